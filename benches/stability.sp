@@ -16,15 +16,25 @@ let mu = (1 - mag(s_1_1)^2)/(mag(s_2_2 - delta*conj(s_1_1)) + mag(s_1_2*s_2_1))
 let f = real(frequency)
 let index = 0
 let lowest = 0
+let band_lowest = 0
+let in_band = (f ge 1g) and (f le 5g)
+let band_mu = mu*in_band + 1e3*(1 - in_band)
 while index < length(mu)
   if mu[index] < mu[lowest]
     let lowest = index
+  end
+  if band_mu[index] < band_mu[band_lowest]
+    let band_lowest = index
   end
   let index = index + 1
 end
 let mu_min = mu[lowest]
 let mu_min_ghz = f[lowest]/1e9
+let mu_band_min = mu[band_lowest]
+let mu_band_min_ghz = f[band_lowest]/1e9
 echo "mu_min = $&mu_min"
 echo "mu_min_ghz = $&mu_min_ghz"
+echo "mu_band_min = $&mu_band_min"
+echo "mu_band_min_ghz = $&mu_band_min_ghz"
 .endc
 .end

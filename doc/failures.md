@@ -3,6 +3,31 @@
 Each entry is a failure met while designing, with its cause and the fix. Figures are from the schematic in
 ngspice 45, at the corner named.
 
+## LNA
+
+- **Gain of 10 dB and NF of 4.9 dB with M1 as one 100-finger device.** With rfmode=1 the kit puts a
+  fixed 40 Ohm gate resistance on every instance. M1 is now 15 instances of 10 fingers, about 3 Ohm.
+- **Input resonance near 2.0 GHz.** Cgs with the Miller part was larger than the hand estimate, so Lg,
+  Ls and the tank were scanned again in simulation.
+- **Current 1.8 % high against the replica.** The replica M2 runs at a low Vds, which left the replica
+  M1 at a lower Vds than M1. The replica M2 is now M2 over 21 while the replica M1 stays M1 over 25.
+- **ibias node at 0.884 V at ss_cold, above the DAC's 0.88 V compliance.** The rhigh between the
+  cascode gate and vb was cut from 2.9 to 2.4 kOhm, which costs about 0.1 dB of gain at ss_hot. The
+  node still passes 0.88 V at ss_cold from about 115 uA (bias code 13 and up), where the DAC loses
+  somewhat more than 1 %. This is open.
+- **Transmit isolation of 13.1 dB at ss_hot with a 5.8 nH gate coil.** The trigger is fixed, so Lg
+  was raised to 8.3 nH with a narrower M1, for about 0.1 dB more NF. The tx bench now gives 16.1 dB
+  at ss_hot.
+- **Cascode gate decoupling of 2 pF cost 0.5 dB of gain and 1.5 dB of S11.** It is now 4 pF.
+- **Nonsense operating point at ss_hot with an ideal ibias source.** One intermediate sizing converged
+  to 132 mA. It did not recur with the final sizes or with the DAC in place, and every current figure
+  is taken from a transient.
+
+## Benches
+
+- **NF read 0.21 dB high.** An instance temp of 16.85 C on the source resistor made it noisy as at
+  317 K in ngspice 45. The source resistor is now noiseless and its 290 K noise is added in the figure.
+
 ## Bias DAC
 
 - **NMOS mirror 7 % high at tt.** The reference diode sat at 0.33 V while the unit drains sat at 0.7 V,
