@@ -26,7 +26,29 @@ production.
 
 ## Results at the typical corner
 
-RESULTS
+All figures are from the schematic, at the nominal codes (bias 8, match 8), untrimmed. They come from
+the last CI run, `make check` in a clean clone of commit aa546ae on 2026-12-22 (signoff run
+signoff/wheat.toml, SIGNOFF OPEN). The worst corner is over the five corners of the locked limits. The
+binding rows are judged after trim, and the trimmed bench is not built yet, so none of the rows on
+gain, NF, S11, current, transmit or power is signed off.
+
+| Figure | Bench | tt | Worst corner | Limit |
+|---|---|---|---|---|
+| Gain at 2.44 GHz, pad to mixer gate | gain | 20.4 dB | 18.5 dB (ss_hot) | 15 dB or more |
+| Noise figure at 2.44 GHz, estimated from .noise | noise | 2.69 dB | 3.53 dB (ss_hot) | 5.5 dB or less |
+| S11, worst from 2.40 to 2.48 GHz | s11 | -16.4 dB | -13.0 dB (ff_cold) | -10 dB or less |
+| LNA supply current | current | 2.508 mA | 2.465 mA (ss_cold), 2.541 mA (ff_hot) | 2.375 to 2.625 mA |
+| Transmit isolation, pad to LNA gate | tx | 18.7 dB | 16.1 dB (ss_hot) | 10 dB or more |
+| Transmit loss, PA port to pin | tx | 0.49 dB | 0.59 dB (ss_hot) | 1.5 dB or less |
+| Off trigger capacitance at its drain | trigger_cap | 34.9 fF | | 60 fF or less (extracted) |
+| Power in receive | power | 3.17 mW | | 6.5 mW or less |
+| Whole macro, receive gain after a 0 dBm burst | function | 20.2 dB | 18.3 dB (ss_hot) | 15 dB or more |
+| Receive settling, 20 pF on rf | function | 1.21 us | 1.61 us (ff_cold) | 10 us or less |
+| Least stability factor mu, 0.1 to 20 GHz | stability | 1.0023 | 1.0017 (ff_cold) | 1 or more |
+| IIP3, two tones at 2.42 and 2.46 GHz | iip3 | -2.1 dBm | | -10 dBm or more (stretch) |
+
+Each figure is printed by its bench as `name = value`, and `signoff run` keeps the table of every run in
+`build/signoff/wheat/spec/table.md`.
 
 ## Running it
 

@@ -1,7 +1,8 @@
 # Design failures
 
-Each entry is a failure met while designing, with its cause and the fix. Figures are from the schematic in
-ngspice 45, at the corner named.
+Each entry is a failure met while designing the first cut, with its cause and the fix. Figures are from
+the schematic in ngspice 45, at the corner named. Most come from runs of a block alone, outside the
+project's benches, and the bench is named where one gave the figure.
 
 ## LNA
 
