@@ -7,38 +7,38 @@ XLg rf g vss coil l=8.3n                  ; tunes out M1's Cgs, and against the 
 XLs source vss vss coil l=0.35n           ; gm*Ls/Cgs gives the real part of the match
 XCrf rf vss cparasitic c=20f              ; pad to coil
 XCg g vss cparasitic c=25f                ; coil to the gate straps and the trigger
-XCsource source vss cparasitic c=20f
+XCsource source vss cparasitic c=20f     ; source straps to Ls, estimate
 
 * INPUT DEVICE
 * M1 is drawn as 15 cells, each with its own gate strap. The RF model puts a fixed 40 Ohm gate resistance
 * on every instance, so one 150-finger instance would carry a gate resistance no layout has.
 XM1a cascode g source vss sg13_lv_nmos w=17.5u l=0.13u ng=10 rfmode=1 as=3.85p ad=3.325p ps=25.4u pd=21.3u    ; 262.5 um in all at 9.5 uA/um, gm/Id near 13, best noise for this Lg
-XM1b cascode g source vss sg13_lv_nmos w=17.5u l=0.13u ng=10 rfmode=1 as=3.85p ad=3.325p ps=25.4u pd=21.3u
-XM1c cascode g source vss sg13_lv_nmos w=17.5u l=0.13u ng=10 rfmode=1 as=3.85p ad=3.325p ps=25.4u pd=21.3u
-XM1d cascode g source vss sg13_lv_nmos w=17.5u l=0.13u ng=10 rfmode=1 as=3.85p ad=3.325p ps=25.4u pd=21.3u
-XM1e cascode g source vss sg13_lv_nmos w=17.5u l=0.13u ng=10 rfmode=1 as=3.85p ad=3.325p ps=25.4u pd=21.3u
-XM1f cascode g source vss sg13_lv_nmos w=17.5u l=0.13u ng=10 rfmode=1 as=3.85p ad=3.325p ps=25.4u pd=21.3u
-XM1g cascode g source vss sg13_lv_nmos w=17.5u l=0.13u ng=10 rfmode=1 as=3.85p ad=3.325p ps=25.4u pd=21.3u
-XM1h cascode g source vss sg13_lv_nmos w=17.5u l=0.13u ng=10 rfmode=1 as=3.85p ad=3.325p ps=25.4u pd=21.3u
-XM1i cascode g source vss sg13_lv_nmos w=17.5u l=0.13u ng=10 rfmode=1 as=3.85p ad=3.325p ps=25.4u pd=21.3u
-XM1j cascode g source vss sg13_lv_nmos w=17.5u l=0.13u ng=10 rfmode=1 as=3.85p ad=3.325p ps=25.4u pd=21.3u
-XM1k cascode g source vss sg13_lv_nmos w=17.5u l=0.13u ng=10 rfmode=1 as=3.85p ad=3.325p ps=25.4u pd=21.3u
-XM1l cascode g source vss sg13_lv_nmos w=17.5u l=0.13u ng=10 rfmode=1 as=3.85p ad=3.325p ps=25.4u pd=21.3u
-XM1m cascode g source vss sg13_lv_nmos w=17.5u l=0.13u ng=10 rfmode=1 as=3.85p ad=3.325p ps=25.4u pd=21.3u
-XM1n cascode g source vss sg13_lv_nmos w=17.5u l=0.13u ng=10 rfmode=1 as=3.85p ad=3.325p ps=25.4u pd=21.3u
-XM1o cascode g source vss sg13_lv_nmos w=17.5u l=0.13u ng=10 rfmode=1 as=3.85p ad=3.325p ps=25.4u pd=21.3u
+XM1b cascode g source vss sg13_lv_nmos w=17.5u l=0.13u ng=10 rfmode=1 as=3.85p ad=3.325p ps=25.4u pd=21.3u    ; as XM1a
+XM1c cascode g source vss sg13_lv_nmos w=17.5u l=0.13u ng=10 rfmode=1 as=3.85p ad=3.325p ps=25.4u pd=21.3u    ; as XM1a
+XM1d cascode g source vss sg13_lv_nmos w=17.5u l=0.13u ng=10 rfmode=1 as=3.85p ad=3.325p ps=25.4u pd=21.3u    ; as XM1a
+XM1e cascode g source vss sg13_lv_nmos w=17.5u l=0.13u ng=10 rfmode=1 as=3.85p ad=3.325p ps=25.4u pd=21.3u    ; as XM1a
+XM1f cascode g source vss sg13_lv_nmos w=17.5u l=0.13u ng=10 rfmode=1 as=3.85p ad=3.325p ps=25.4u pd=21.3u    ; as XM1a
+XM1g cascode g source vss sg13_lv_nmos w=17.5u l=0.13u ng=10 rfmode=1 as=3.85p ad=3.325p ps=25.4u pd=21.3u    ; as XM1a
+XM1h cascode g source vss sg13_lv_nmos w=17.5u l=0.13u ng=10 rfmode=1 as=3.85p ad=3.325p ps=25.4u pd=21.3u    ; as XM1a
+XM1i cascode g source vss sg13_lv_nmos w=17.5u l=0.13u ng=10 rfmode=1 as=3.85p ad=3.325p ps=25.4u pd=21.3u    ; as XM1a
+XM1j cascode g source vss sg13_lv_nmos w=17.5u l=0.13u ng=10 rfmode=1 as=3.85p ad=3.325p ps=25.4u pd=21.3u    ; as XM1a
+XM1k cascode g source vss sg13_lv_nmos w=17.5u l=0.13u ng=10 rfmode=1 as=3.85p ad=3.325p ps=25.4u pd=21.3u    ; as XM1a
+XM1l cascode g source vss sg13_lv_nmos w=17.5u l=0.13u ng=10 rfmode=1 as=3.85p ad=3.325p ps=25.4u pd=21.3u    ; as XM1a
+XM1m cascode g source vss sg13_lv_nmos w=17.5u l=0.13u ng=10 rfmode=1 as=3.85p ad=3.325p ps=25.4u pd=21.3u    ; as XM1a
+XM1n cascode g source vss sg13_lv_nmos w=17.5u l=0.13u ng=10 rfmode=1 as=3.85p ad=3.325p ps=25.4u pd=21.3u    ; as XM1a
+XM1o cascode g source vss sg13_lv_nmos w=17.5u l=0.13u ng=10 rfmode=1 as=3.85p ad=3.325p ps=25.4u pd=21.3u    ; as XM1a
 
 * CASCODE
 XM2 drain ibias cascode vss sg13_lv_nmos w=262.5u l=0.13u ng=150 as=50.4p ad=49.875p ps=323.6u pd=319.5u    ; same fingers as M1, a narrower one costs noise through the cascode node
-XCcascode cascode vss cparasitic c=20f
+XCcascode cascode vss cparasitic c=20f   ; M1 drains to M2 sources, estimate
 
 * OUTPUT TANK
 XLd vdd_lna drain vss coil l=4n           ; 184 Ohm tank at Q 3 gives 20 dB
 XCtune drain vdd_lna cap_cmim w=19.15u l=19.15u    ; 0.55 pF, device and wiring give the rest
 XRq drain vdd_lna vss rppd w=4u l=4.27u b=0    ; about 290 Ohm, takes the tank Q from 8 to 3
 XCc drain out cap_cmim w=25.82u l=25.82u  ; 1 pF, about 30 times the mixer gate
-XCdrain drain vss cparasitic c=25f
-XCout out vss cparasitic c=15f
+XCdrain drain vss cparasitic c=25f       ; M2 drains, tank and Cc, estimate
+XCout out vss cparasitic c=15f           ; route to the mixer gate, estimate
 
 * BIAS REPLICA
 * ibias itself is the cascode gate, and vb sits one resistor drop below it. The replica M1 copy then
