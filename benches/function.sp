@@ -43,6 +43,9 @@ let index = vector(length(time))
 let away = (abs(v(xdut.g) - g_final) ge 3m) and (time lt t_tone_at)
 let t_last = time[vecmax(away*index)]
 let settle_us = (t_last - t_fall)*1e6
+if vecmax(away) < 0.5
+  let settle_us = 0
+end
 echo "settle_us = $&settle_us"
 .endc
 .end

@@ -51,7 +51,7 @@ First review
      - The trimmed bench re-trimmed at every supply and temperature, which hid drift after the
        production trim. Trigger leakage at ff_hot through a 13 kOhm RB moves g by 5.8 mV.
      - serious
-     - The trim runs once at 1.20 V and 27 C and the codes are kept. RB is 10 kOhm. The trigger's off
+     - The trimmed bench is to trim once at 1.20 V and 27 C and keep the codes. RB is 10 kOhm. The trigger's off
        leakage at ff_hot is 78 nA with g at 0.5 V, so g moves by 0.8 mV.
      - Leakage from an operating point of the trigger alone at ff_hot, outside the project's benches.
        The trimmed bench is not built yet and stands in the
@@ -64,21 +64,22 @@ First review
    * - 6
      - The match trim could not see the match, because the input loop Q is near 1.
      - minor
-     - The trim keeps the code with the largest sum of the band-edge gains in dB, and the nominal code
+     - The trim is to keep the code with the largest sum of the band-edge gains in dB, and the nominal code
        unless another gains more than 0.1 dB. Untrimmed S11 at tt is -16.4 dB (bench s11), below the
        -13 dB aim.
      - Known-answer tests of the trim, not built yet.
    * - 7
      - The trim returned codes for a dead or out-of-range die.
      - minor
-     - The trim refuses such a die with a non-zero exit.
+     - The trim is to refuse such a die with a non-zero exit.
      - Tests of the trim with a dead die, an out-of-range die and a garbled measurement, not built yet.
    * - 8
      - mu of 1.2 over 0.1 to 20 GHz cannot be met, since mu is near 1/abs(S22) where the LNA has no gain.
      - minor
      - The bar stays at 1 over the sweep. The bench prints the frequency of the minimum. At tt mu_min is
        1.0023 at 0.1 GHz. The aim of 1.2 from 1 to 5 GHz is missed, with 1.056 at 1.02 GHz
-       (figure mu_band_min), where the output tank gives the LNA little gain and abs(S22) is near 0.95.
+       (figure mu_band_min), where the output tank gives the LNA little gain. A run of the LNA alone, outside the project's
+       benches, put abs(S22) there at 0.95.
      - Bench stability at every corner (row stability).
 
 Second review

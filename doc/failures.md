@@ -29,6 +29,15 @@ project's benches, and the bench is named where one gave the figure.
 - **NF read 0.21 dB high.** An instance temp of 16.85 C on the source resistor made it noisy as at
   317 K in ngspice 45. The source resistor is now noiseless and its 290 K noise is added in the figure.
 
+- **No IIP3 figure at first.** ngspice 45 has no sum() on vectors, so the two-tone amplitudes came out
+  empty. They now use mean() over the window.
+- **S11 bench refused to run with one port.** The sp analysis of ngspice needs at least two ports, so a
+  second port of 1 MOhm only listens at out, beside the mixer load.
+- **Function bench took 147 s at tt with a crude first LNA.** The 50 ps step limit held through the 12 us
+  of settling, where no RF is present. The limit is now 0.5 ns and the step control follows the RF,
+  which gave the same gain within 0.03 dB of a 20 ps run and brought the run to about 100 s with the
+  real blocks.
+
 ## Bias DAC
 
 - **NMOS mirror 7 % high at tt.** The reference diode sat at 0.33 V while the unit drains sat at 0.7 V,
