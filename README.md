@@ -27,7 +27,7 @@ production.
 ## Results at the typical corner
 
 All figures are from the schematic, at the nominal codes (bias 8, match 8), untrimmed. They come from
-the last CI run, `make check` in a clean clone of commit aa546ae on 2026-12-22 (signoff run
+the last CI run, `make check` in a clean clone of commit bb3f217 on 2026-12-22 (signoff run
 signoff/wheat.toml, SIGNOFF OPEN). The worst corner is over the five corners of the locked limits. The
 binding rows are judged after trim, and the trimmed bench is not built yet, so none of the rows on
 gain, NF, S11, current, transmit or power is signed off.
