@@ -3,6 +3,10 @@ WHEAT LNA supply current
 .include parts/macro.sp
 
 Vtx tx_drive 0 0
+* PA IN RECEIVE
+Vpa_emf pa_emf 0 0
+Vpa_on pa_on 0 0
+
 Rterm ant 0 50
 Cblock ant rf 10p
 

@@ -1,5 +1,5 @@
 WHEAT whole macro, transmit burst then receive
-.param bias_code=8 match_code=8 tmax=0.5n
+.param bias_code=8 match_code=8
 .param tx_fall=30n settle_window=12u cycles=24 f_tone=2.44g
 .param t_tone={tx_fall + settle_window}
 .param t_stop={t_tone + cycles/f_tone}
@@ -8,24 +8,82 @@ WHEAT whole macro, transmit burst then receive
 * TRANSMIT CONTROL
 Vtx tx_drive 0 pwl(0 {vdd} {tx_fall} {vdd} {tx_fall + 100p} 0)
 
-* POWER AMPLIFIER PORT, 0 dBM BURST
-Bpa pa_emf 0 v = 0.632*sin(2*pi*2.44e9*time)*(time > 2n)*(time < {tx_fall - 3n})
-Rpa pa_emf pa 50
-Cpa pa rf 10p
+* PA BURST AT THE RATED +4 DBM
+* 1.0 V of EMF behind 50 Ohm is +4 dBm available. The envelope rises and falls over 2 ns, and the PA
+* turns to its off state before tx_en falls.
+.param pa_emf_v=1.0024 ramp=2n burst_start=2n burst_end={tx_fall - 4n}
+Bpa_emf pa_emf 0 v = {pa_emf_v}*sin(2*pi*2.44e9*time)*min(1, max(0, (time - {burst_start})/{ramp}))*min(1, max(0, ({burst_end} - time)/{ramp}))
+Vpa_on pa_on 0 pwl(0 1 {tx_fall - 2n} 1 {tx_fall - 1n} 0)
 
 * ANTENNA PORT, -40 DBM TONE IN RECEIVE
-* The two 10 pF blocks are the largest coupling capacitance the pin may carry, so g recharges as slowly as it ever will.
+* The PA's block and this one make up the 20 pF of coupling that the pin may carry, so g recharges as
+* slowly as it ever will.
 Btone tone_on 0 v = time > {t_tone}
 Bant ant_emf 0 v = {6.325m}*sin(2*pi*{f_tone}*(time - {t_tone}))*v(tone_on)
 Rant ant_emf ant 50
 Cant ant rf 10p
 
-.tran 10p {t_stop} 0 {tmax}
+* STEP DURING THE GAIN WINDOW
+* Breakpoints every 2 ps over the last 5 ns, which hold the 4 ns read for the gain. A 0.5 ns step there
+* reads the gain 0.2 dB low.
+Vpace pace 0 pwl(0 0 2p 1 4p 0) r=0 td={t_stop - 5n}
+Rpace pace 0 1meg
 
-* Settling is the last time g is 3 mV or more away from its value just before the tone, which is about 5 %
-* of the LNA current.
+.tran 10p {t_stop} 0 5n
+
 .control
 set num_threads=1
+
+* DEVICE VOLTAGES DURING THE BURST
+* The first run stops 5 ns after tx_fall.
+* The kit's model cards stop at 1.6 V on every terminal pair and never warn. The bias DAC and the code
+* inverters are static and stay between the rails, so vdd bounds them.
+define mx(a, b) (a + b + abs(a - b))/2
+define pk(x, y) vecmax(abs(x - y))
+define stress(d, g, s, body) mx(mx(mx(pk(d, g), pk(d, s)), mx(pk(d, body), pk(g, s))), mx(pk(g, body), pk(s, body)))
+save rf xdut.g xdut.xbank.mid0_0 xdut.xbank.mid1_0 xdut.xbank.mid1_1 xdut.xbank.mid2_0 xdut.xbank.mid2_1 xdut.xbank.mid2_2 xdut.xbank.mid2_3 xdut.xbank.mid3_0 xdut.xbank.mid3_1 xdut.xbank.mid3_2 xdut.xbank.mid3_3 xdut.xbank.mid3_4 xdut.xbank.mid3_5 xdut.xbank.mid3_6 xdut.xbank.mid3_7 xdut.xbank.bias0 xdut.xbank.bias1 xdut.xbank.bias2 xdut.xbank.bias3 m0 m1 m2 m3 xdut.xbank.half vdd xdut.xlna.cascode xdut.xlna.source xdut.xlna.drain xdut.xlna.vb xdut.xlna.mid xdut.ibias xdut.xtrigger.gate
+tran 2p 35n 0 8p
+let zero = 0*time
+let worst = vecmax(v(vdd))
+let worst = mx(worst, stress(v(xdut.xlna.cascode), v(xdut.g), v(xdut.xlna.source), zero))
+let worst = mx(worst, stress(v(xdut.xlna.drain), v(xdut.ibias), v(xdut.xlna.cascode), zero))
+let worst = mx(worst, stress(v(xdut.xlna.vb), v(xdut.ibias), v(xdut.xlna.mid), zero))
+let worst = mx(worst, stress(v(xdut.xlna.mid), v(xdut.xlna.vb), zero, zero))
+let worst = mx(worst, stress(v(xdut.g), v(xdut.xtrigger.gate), zero, zero))
+let bank_worst = 0
+let bank_worst = mx(bank_worst, stress(v(xdut.xbank.mid0_0), v(m0), zero, zero))
+let bank_worst = mx(bank_worst, stress(v(xdut.xbank.mid1_0), v(m1), zero, zero))
+let bank_worst = mx(bank_worst, stress(v(xdut.xbank.mid1_1), v(m1), zero, zero))
+let bank_worst = mx(bank_worst, stress(v(xdut.xbank.mid2_0), v(m2), zero, zero))
+let bank_worst = mx(bank_worst, stress(v(xdut.xbank.mid2_1), v(m2), zero, zero))
+let bank_worst = mx(bank_worst, stress(v(xdut.xbank.mid2_2), v(m2), zero, zero))
+let bank_worst = mx(bank_worst, stress(v(xdut.xbank.mid2_3), v(m2), zero, zero))
+let bank_worst = mx(bank_worst, stress(v(xdut.xbank.mid3_0), v(m3), zero, zero))
+let bank_worst = mx(bank_worst, stress(v(xdut.xbank.mid3_1), v(m3), zero, zero))
+let bank_worst = mx(bank_worst, stress(v(xdut.xbank.mid3_2), v(m3), zero, zero))
+let bank_worst = mx(bank_worst, stress(v(xdut.xbank.mid3_3), v(m3), zero, zero))
+let bank_worst = mx(bank_worst, stress(v(xdut.xbank.mid3_4), v(m3), zero, zero))
+let bank_worst = mx(bank_worst, stress(v(xdut.xbank.mid3_5), v(m3), zero, zero))
+let bank_worst = mx(bank_worst, stress(v(xdut.xbank.mid3_6), v(m3), zero, zero))
+let bank_worst = mx(bank_worst, stress(v(xdut.xbank.mid3_7), v(m3), zero, zero))
+let worst = mx(worst, bank_worst)
+let worst = mx(worst, stress(v(xdut.xbank.bias0), v(m0), v(xdut.xbank.half), v(vdd)))
+let worst = mx(worst, stress(v(xdut.xbank.bias0), v(m0), zero, zero))
+let worst = mx(worst, stress(v(xdut.xbank.bias1), v(m1), v(xdut.xbank.half), v(vdd)))
+let worst = mx(worst, stress(v(xdut.xbank.bias1), v(m1), zero, zero))
+let worst = mx(worst, stress(v(xdut.xbank.bias2), v(m2), v(xdut.xbank.half), v(vdd)))
+let worst = mx(worst, stress(v(xdut.xbank.bias2), v(m2), zero, zero))
+let worst = mx(worst, stress(v(xdut.xbank.bias3), v(m3), v(xdut.xbank.half), v(vdd)))
+let worst = mx(worst, stress(v(xdut.xbank.bias3), v(m3), zero, zero))
+let rf_peak_v = vecmax(abs(v(rf) - mean(v(rf))))
+let v_device_max_v = worst
+let v_bank_switch_max_v = bank_worst
+echo "v_device_max_v = $&v_device_max_v"
+echo "v_bank_switch_max_v = $&v_bank_switch_max_v"
+echo "rf_peak_v = $&rf_peak_v"
+destroy all
+
+* RECEIVE AFTER THE BURST
 save rf out tx_en xdut.g tone_on
 run
 meas tran t_fall when v(tx_en)=0.6 fall=1
@@ -37,7 +95,9 @@ meas tran pp_rf pp v(rf) from=$&t_from to=$&t_end
 let gain_db = 20*log10(pp_out/pp_rf)
 echo "gain_db = $&gain_db"
 
-let t_quiet = t_tone_at - 5n
+* Settling is the last time g is 3 mV or more away from its value just before the tone, about 3.9 % of
+* the LNA current at a gm/Id of 13.
+let t_quiet = t_tone_at - 200n
 meas tran g_final avg v(xdut.g) from=$&t_quiet to=$&t_tone_at
 let index = vector(length(time))
 let away = (abs(v(xdut.g) - g_final) ge 3m) and (time lt t_tone_at)

@@ -3,6 +3,10 @@ WHEAT voltage gain, pad to mixer gate
 .include parts/macro.sp
 
 Vtx tx_drive 0 0
+* PA IN RECEIVE
+Vpa_emf pa_emf 0 0
+Vpa_on pa_on 0 0
+
 Vsrc src 0 dc 0 ac 1
 Rsrc src ant 50
 Cblock ant rf 10p

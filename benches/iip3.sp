@@ -3,6 +3,10 @@ WHEAT input third-order intercept, two tones
 .include parts/macro.sp
 
 Vtx tx_drive 0 0
+* PA IN RECEIVE
+Vpa_emf pa_emf 0 0
+Vpa_on pa_on 0 0
+
 Vtone1 emf1 0 sin(0 0 1g)
 Vtone2 emf emf1 sin(0 0 1g)
 Rsrc emf ant 50

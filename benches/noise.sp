@@ -5,6 +5,10 @@ WHEAT noise figure
 * The source resistor is noiseless and its 290 K noise enters the figure below, as the definition of NF
 * asks. An instance temp on the resistor is not honoured as written in ngspice 45.
 Vtx tx_drive 0 0
+* PA IN RECEIVE
+Vpa_emf pa_emf 0 0
+Vpa_on pa_on 0 0
+
 Vsrc src 0 dc 0 ac 1
 Rsrc src ant 50 noisy=0
 Cblock ant rf 10p

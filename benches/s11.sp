@@ -3,6 +3,10 @@ WHEAT input match at the pin
 .include parts/macro.sp
 
 Vtx tx_drive 0 0
+* PA IN RECEIVE
+Vpa_emf pa_emf 0 0
+Vpa_on pa_on 0 0
+
 Vport ant 0 dc 0 ac 1 portnum 1 z0 50
 Cblock ant rf 10p
 

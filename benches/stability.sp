@@ -3,6 +3,10 @@ WHEAT two-port stability, pad to mixer gate
 .include parts/macro.sp
 
 Vtx tx_drive 0 0
+* PA IN RECEIVE
+Vpa_emf pa_emf 0 0
+Vpa_on pa_on 0 0
+
 Vport1 ant 0 dc 0 ac 1 portnum 1 z0 50
 Cblock1 ant rf 10p
 Vport2 load 0 dc 0 ac 0 portnum 2 z0 50
