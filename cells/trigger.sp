@@ -10,6 +10,4 @@ XM1 g gate vss vss sg13_lv_nmos w=10u l=0.13u ng=1 ad=3.4p pd=20.68u as=3.4p ps=
 XM2 g gate vss vss sg13_lv_nmos w=10u l=0.13u ng=1 ad=3.4p pd=20.68u as=3.4p ps=20.68u    ; second side, as the first
 XM3 g gate vss vss sg13_lv_nmos w=10u l=0.13u ng=1 ad=3.4p pd=20.68u as=3.4p ps=20.68u    ; third side, as the first
 XM4 g gate vss vss sg13_lv_nmos w=10u l=0.13u ng=1 ad=3.4p pd=20.68u as=3.4p ps=20.68u    ; fourth side, as the first
-
-Xwire g vss cparasitic c=6f    ; drain ring and its strap to g, estimate
 .ends trigger
