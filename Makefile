@@ -2,7 +2,7 @@ CONFIG := signoff/wheat.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all function bench check ron clean
+.PHONY: all function bench test check ron crossings sweeps clean
 
 all: function
 
@@ -17,10 +17,27 @@ ron:
 	signoff sim $(CONFIG) trigger_ron --corner tt
 	signoff sim $(CONFIG) trigger_ron --corner ss_hot
 
-check:
+test:
+	python3 -m unittest discover -s tests -t .
+
+check: test
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
+# Trimmed bench at the crossings, outside CI; doc/crossings.md records the figures
+crossings: layout
+	signoff sim crossings/wheat.toml trimmed --samples 0 --out build/crossings | tee build/crossings.txt
+
+# Match sweeps at the tester's conditions for each corner's process, the cases of the match pick's noise test
+SWEEP_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+sweeps: layout
+	signoff sim $(CONFIG) match_sweep --samples 0 --out build/sweeps
+	for corner in $(SWEEP_CORNERS); do \
+	  cp build/sweeps/spec/match_sweep/$$corner/match_sweep.csv tests/cases/match_sweep_$$corner.csv || exit 1; \
+	done
+
 clean:
 	rm -rf build
+
+include layout/*.mk

@@ -23,7 +23,7 @@ MISSES = {
 
 def read_sweep(path):
     with open(path, newline="") as file:
-        reader = csv.reader(file)
+        reader = csv.reader(line for line in file if not line.startswith("#"))
         header = next(reader, None)
         rows = list(reader)
     if header != COLUMNS:
