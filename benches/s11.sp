@@ -20,5 +20,9 @@ sp lin 81 2.40g 2.48g
 let s11 = db(s_1_1)
 meas sp s11_db max s11
 meas sp s11_244_db find s11 at=2.44g
+meas sp s11_min_db min s11
+let index = vector(length(s11))
+let s11_min_ghz = real(frequency[vecmax(index*(s11 le s11_min_db))])/1e9
+echo "s11_min_ghz = $&s11_min_ghz"
 .endc
 .end

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while designing the first cut, with its cause and the fix. Figures are from
+Each entry is a failure met while designing, with its cause and the fix. Figures are from
 the schematic in ngspice 45, at the corner named. Most come from runs of a block alone, outside the
 project's benches, and the bench is named where one gave the figure.
 
@@ -14,8 +14,15 @@ project's benches, and the bench is named where one gave the figure.
   M1 at a lower Vds than M1. The replica M2 is now M2 over 21 while the replica M1 stays M1 over 25.
 - **ibias node at 0.884 V at ss_cold, above the DAC's 0.88 V compliance.** The rhigh between the
   cascode gate and vb was cut from 2.9 to 2.4 kOhm, which costs about 0.1 dB of gain at ss_hot. The
-  node still passes 0.88 V at ss_cold from about 115 uA (bias code 13 and up), where the DAC loses
-  somewhat more than 1 %. This is open.
+  node still passes 0.88 V at ss_cold from about 115 uA (bias code 13 and up). There the DAC's output
+  falls 0.42 to 0.60 % short of its ideal steps from code 12 to 15 and stays monotonic (figures read
+  from the review of the first cut, not run again here). Every corner and sample trims to codes 5 to 11,
+  so this is left open.
+- **NF rose from 2.69 to 3.00 dB at tt once the PA's off-state impedance sat on the pin.** The PA's
+  5 kOhm costs 0.03 dB. The rest comes from the shunt capacitance at the pin (the PA's 100 fF and the
+  bank's seven fixed units), which centres the match but moves the source impedance away from the noise
+  optimum (bench noise with each part removed in turn). The worst corner stays at 3.86 dB, so this is
+  accepted.
 - **Transmit isolation of 13.1 dB at ss_hot with a 5.8 nH gate coil.** The trigger is fixed, so Lg
   was raised to 8.3 nH with a narrower M1, for about 0.1 dB more NF. The tx bench now gives 16.1 dB
   at ss_hot.
@@ -38,6 +45,15 @@ project's benches, and the bench is named where one gave the figure.
   which gave the same gain within 0.03 dB of a 20 ps run and brought the run to about 100 s with the
   real blocks.
 
+- **Function bench took 4 minutes at tt with 2 ps breakpoints over the whole tone.** Every breakpoint
+  cost about three time points. The breakpoints now cover only the last 5 ns, the step limit is 5 ns
+  through the settling, and a separate 35 ns run at an 8 ps limit measures the device voltages of the
+  burst. The bench takes about 80 s a corner.
+- **g_final measure failed with the 5 ns step limit.** Its 5 ns window held one time point. The window
+  is now the 200 ns before the tone.
+- **Trimmed bench found no PSP model in the ngspice library.** libngspice does not read the start-up
+  file that signoff writes for the decks. The bench sends its lines as commands before it loads the deck.
+
 ## Bias DAC
 
 - **NMOS mirror 7 % high at tt.** The reference diode sat at 0.33 V while the unit drains sat at 0.7 V,
@@ -57,6 +73,13 @@ project's benches, and the bench is named where one gave the figure.
   It is now 50 um long, which raises Q to 23 for 9 fF more off capacitance.
 - **Branch Q of 16 to 22 with 6 and 8 um switches at ss_hot and ss_cold.** The switches are now 10 um
   wide (ng = 2, drain in the middle), which gives Q of 27 or more at every corner.
+
+- **Best match about 350 fF above code 8, past the top of the bank.** The first cut's bank only deepened
+  the match. Seven fixed units were added to the array, and the PA's off-state capacitance also counts.
+  The best code at tt is now 10.
+- **Off switches at 1.56 V at ff_cold with 0 dBm from the PA, near the kit's 1.6 V.** Their midpoints
+  rested at vdd. They now rest at half the supply, and the function bench gives 1.41 V at ff_cold with
+  +4 dBm for every transistor of the macro (1.70 V with the old hold).
 
 ## Trigger
 
