@@ -61,11 +61,12 @@ proc device {name angle x y generator args} {
     place $name $angle $x $y
 }
 
-# Metal pads and cuts from Metal<from> up to Metal<to>. Pads of 0.4 meet the minimum area of
-# Metal2 to Metal4.
-proc stack {x y from to} {
-    for {set level $from} {$level <= $to} {incr level} {square m$level $x $y 0.2}
-    for {set level $from} {$level < $to} {incr level} {square via$level $x $y 0.13}
+# Metal pads and cuts from Metal<from> up to Metal<to>, one cut or a 2 x 2 array. Pads of 0.4
+# meet the minimum area of Metal2 to Metal4.
+proc stack {x y from to {cuts 1}} {
+    set half [expr {$cuts == 1 ? 0.13 : 0.31}]
+    for {set level $from} {$level <= $to} {incr level} {square m$level $x $y [expr {$half + 0.07}]}
+    for {set level $from} {$level < $to} {incr level} {square via$level $x $y $half}
 }
 
 # Local plate coordinates of a north-row unit. A south-row unit is the same drawing turned by
@@ -252,20 +253,23 @@ rect psd $array_west -0.3 $array_east 0.3
 rect psc [expr {$array_west + 0.2}] -0.1 [expr {$array_east - 0.2}] 0.1
 
 # The bottom plate is reached from a Metal5 tab in the middle gap, since Magic keeps Via4 0.81
-# away from a MIM.
+# away from a MIM. Each level has several cuts, because a single cut (about 9 Ohm) in series
+# with a 60 Ohm switch costs the bank much of its Q.
 proc plate_stack {} {
     set x $::stack_x
     set landing [expr {-$::mim - 0.97}]
-    tile_rect m5 [expr {$x - 0.18}] [expr {$landing - 0.18}] [expr {$x + 0.18}] -$::plate
-    tile_rect m4 [expr {$x - 0.2}] [expr {$landing - 0.2}] [expr {$x + 0.2}] [expr {$::switch_y + 0.2}]
-    square via4 {*}[local $x $landing] 0.13
-    stack {*}[local $x $::switch_y] 2 4
+    tile_rect m5 [expr {$x - 0.57}] [expr {$landing - 0.18}] [expr {$x + 0.57}] -$::plate
+    tile_rect m4 [expr {$x - 0.57}] [expr {$landing - 0.18}] [expr {$x + 0.57}] [expr {$landing + 0.18}]
+    tile_rect m4 [expr {$x - 0.38}] $landing [expr {$x + 0.38}] $::switch_y
+    tile_rect via4 [expr {$x - 0.52}] [expr {$landing - 0.13}] [expr {$x + 0.52}] [expr {$landing + 0.13}]
+    stack {*}[local $x $::switch_y] 2 4 2
 }
 
+# Where a row has no switch, its two rails join across the tile.
 proc grounded_plate {} {
     plate_stack
-    stack {*}[local $::stack_x $::switch_y] 1 2
-    tile_rect m1 [expr {$::stack_x - 0.2}] $::switch_y [expr {$::stack_x + 0.2}] [expr {$::switch_y + 0.8}]
+    stack {*}[local $::stack_x $::switch_y] 1 2 2
+    tile_rect m1 -2.9 [expr {$::switch_y - 1.22}] 2.9 [expr {$::switch_y + 1.22}]
 }
 
 foreach row {north south} turn {1 -1} {
@@ -459,7 +463,10 @@ foreach y $line_y bit {0 1 2 3} {
     label_net m$bit m3 [expr {$edge + 0.2}] $y 1
 }
 label_net rf m7 [expr {$rf_end - 1.0}] 0 1
-label_net vss m1 [expr {$ring_east}] [expr {$ring_y - 10.0}] 1
+
+# vss is labelled on the substrate band beside rf, where the bank's return current leaves and
+# where the pad's ground is to join it.
+label_net vss m1 [expr {$array_east - 0.5}] [expr {$inner_rail - 0.3}] 1
 
 # OUTPUT
 select top cell
