@@ -124,7 +124,8 @@ Review of the first cut
 
 The first cut was simulated at tt, ff_cold, ss_cold, ff_hot and the crossings, and its netlists and
 waveforms were read. The rows below give what was found and what we changed. Figures are from the runs
-named in the last column, with the trigger extracted and the other blocks as schematics.
+named in the last column, with the trigger and the trim bank extracted and the other blocks as
+schematics.
 
 .. list-table::
    :header-rows: 1
@@ -143,7 +144,7 @@ named in the last column, with the trigger extracted and the other blocks as sch
      - The PA is one bench part (benches/parts/pa_port.sp). In transmit it is a 50 Ohm source. In receive
        it presents the off-state impedance that the macro requires of the PA, 5 kOhm in parallel with
        100 fF (README). Every receive bench and the trimmed bench carry it. At tt and nominal codes, NF is
-       3.00 dB and S11 -22.7 dB.
+       3.03 dB and S11 -22.8 dB (benches noise and s11).
      - Benches noise, s11, gain, stability, iip3, function and trimmed, at every corner.
    * - 2
      - Off bank switches came near the kit's 1.6 V limits, which ngspice never flags. An off midpoint
@@ -152,16 +153,16 @@ named in the last column, with the trigger extracted and the other blocks as sch
      - The pin is rated for +4 dBm available at the PA port (Bluetooth power class 2), and the function
        bench bursts at that power. Off midpoints are held at half the supply from a divider in the bank.
        Project row device_voltage takes the largest voltage on any terminal pair of a macro transistor
-       during the burst: 1.41 V at ff_cold. With the hold back at vdd the same run gives 1.70 V.
+       during the burst: 1.39 V at ff_cold. With the hold back at vdd, a run with the bank as a schematic
+       gives 1.70 V there.
      - Bench function at every corner, row device_voltage.
    * - 3
      - The match bank was not centred. Code 15 gave the best S11 at tt, and the best match lay about
        350 fF above code 8.
      - serious
      - Seven fixed units join the bank's array, which with the PA's off-state capacitance puts the best
-       code at tt at 10 (tests/cases/match_sweep_tt.csv) and the S11 minimum at code 8 at 2.43 GHz
-       (bench s11, figure s11_min_ghz). The trimmed codes are 2 to 12 over the corners and 6 to 7 over
-       the samples.
+       code at tt at 8 (tests/cases/match_sweep_tt.csv), with its S11 minimum at 2.43 GHz (bench s11,
+       figure s11_min_ghz). The trimmed codes are 3 to 11 over the corners and 6 to 7 over the samples.
      - Bench trimmed (figure match_code) at every corner and sample.
    * - 4
      - The match trim's signal was small. The sum of the band-edge gains moved 0.18 to 0.33 dB over the
@@ -169,7 +170,7 @@ named in the last column, with the trigger extracted and the other blocks as sch
      - serious
      - The pick fits a least-squares quadratic to the sum over all 16 codes and takes its peak. A test adds
        seeded 0.05 dB noise to stored sweeps at each corner's process (make sweeps) and checks that every
-       pick has S11 of -10 dB or better. Now that the bank is centred, every code gives -16.4 dB or better
+       pick has S11 of -10 dB or better. Now that the bank is centred, every code gives -16.7 dB or better
        at the tester's conditions, so the pick cannot go wrong there. On a steep synthetic sweep the fit
        still picks a bad code in 1 of 200 draws, which stays as a listed miss.
      - tests/test_match_noise.py.

@@ -11,8 +11,10 @@ layout: build/layout/trigger.gds
 
 check: build/layout/trigger.gds
 
+# Magic exits 0 even when its script stops on an error, so the old GDS is removed first.
 build/layout/trigger.gds: layout/trigger.tcl layout/rhigh_layers.py
 	mkdir -p build/layout
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/trigger.tcl </dev/null
 	$(PYTHON_EXE) layout/rhigh_layers.py $@
 

@@ -20,8 +20,8 @@ BAND = (2.40e9, 2.48e9)
 CENTRE = 2.44e9
 
 # Drop of pad gain from the tester's 1.20 V and 27 C to the worst of 1.08 and 1.32 V and -20 and 85 C
-# with the codes kept. 1.50 dB is the largest over the 16 mismatch samples at tt in this bench's run of
-# 2026-12-22 (trim_pad_gain_db less gain_db).
+# with the codes kept. The largest over the 16 mismatch samples at tt is 1.49 dB (trim_pad_gain_db less
+# gain_db) in this bench's run of 2026-12-22 with both drawn blocks extracted.
 GAIN_DROP_DB = 1.5
 
 # FIGURE, SENSE OVER CONDITIONS

@@ -14,8 +14,8 @@ production.
    +-----+--------------+-------------------------+
    |                    |                         |
  trimbank            lna: Lg 8.3 nH            clamp (the chip's SCR)
- 15 x 30 fF cap_cmim    |
- + NMOS switches        g ---- trigger: 4 x NMOS 10u/0.13u to vss,
+ 15 x 30 fF switched    |
+ + 7 x 30 fF fixed      g ---- trigger: 4 x NMOS 10u/0.13u to vss,
  m0..m3                 |      gates through rhigh from tx_en
                        M1 (Ls to vss), M2 cascode, Ld tank -> Cc -> out -> mixer gate
                         |
@@ -24,45 +24,87 @@ production.
  iref (10 uA) -> biasdac (b0..b3) -> ibias 100 uA at code 8 -> replica in lna
 ```
 
-## Results at the typical corner
+## Results after trim
 
-All figures are from the schematic, at the nominal codes (bias 8, match 8), untrimmed. They come from
-the last CI run, `make check` in a clean clone of commit bb3f217 on 2026-12-22 (signoff run
-signoff/wheat.toml, SIGNOFF OPEN). The worst corner is over the five corners of the locked limits. The
-binding rows are judged after trim, and the trimmed bench is not built yet, so none of the rows on
-gain, NF, S11, current, transmit or power is signed off.
+Every die is trimmed once at the tester's 1.20 V and 27 C, and the codes are then kept over the whole
+supply and temperature range. The figures below come from `make check` in the working tree of commit
+COMMIT on 2026-12-22 (signoff run signoff/wheat.toml, SIGNOFF OPEN with only the model row open). The
+trigger and the trim bank are extracted layouts (capacitance only), and the LNA and the bias DAC are
+schematics with estimated wire loads. Each of the 16 mismatch samples at tt is also measured at 1.08
+and 1.32 V and at -20 and 85 C with its codes kept, and the worst of those is its figure.
 
-| Figure | Bench | tt | Worst corner | Limit |
-|---|---|---|---|---|
-| Gain at 2.44 GHz, pad to mixer gate | gain | 20.4 dB | 18.5 dB (ss_hot) | 15 dB or more |
-| Noise figure at 2.44 GHz, estimated from .noise | noise | 2.69 dB | 3.53 dB (ss_hot) | 5.5 dB or less |
-| S11, worst from 2.40 to 2.48 GHz | s11 | -16.4 dB | -13.0 dB (ff_cold) | -10 dB or less |
-| LNA supply current | current | 2.508 mA | 2.465 mA (ss_cold), 2.541 mA (ff_hot) | 2.375 to 2.625 mA |
-| Transmit isolation, pad to LNA gate | tx | 18.7 dB | 16.1 dB (ss_hot) | 10 dB or more |
-| Transmit loss, PA port to pin | tx | 0.49 dB | 0.59 dB (ss_hot) | 1.5 dB or less |
-| Off trigger capacitance at its drain | trigger_cap | 34.9 fF | | 60 fF or less (extracted) |
-| Power in receive | power | 3.17 mW | | 6.5 mW or less |
-| Whole macro, receive gain after a 0 dBm burst | function | 20.2 dB | 18.3 dB (ss_hot) | 15 dB or more |
-| Receive settling, 20 pF on rf | function | 1.21 us | 1.61 us (ff_cold) | 10 us or less |
-| Least stability factor mu, 0.1 to 20 GHz | stability | 1.0023 | 1.0017 (ff_cold) | 1 or more |
-| IIP3, two tones at 2.42 and 2.46 GHz | iip3 | -2.1 dBm | | -10 dBm or more (stretch) |
+| Figure | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | Worst sample | Limit |
+|---|---|---|---|---|---|---|---|---|
+| Codes kept (bias, match) | trimmed | 8, 7 | 8, 3 | 8, 7 | 8, 5 | 8, 11 | 5 to 11, 6 to 7 | |
+| Gain at 2.44 GHz, pad to mixer gate | trimmed | 20.2 dB | 21.5 dB | 18.3 dB | 21.6 dB | 18.7 dB | 18.8 dB | 15 dB or more |
+| Noise figure at 2.44 GHz, estimated from .noise | trimmed | 3.01 dB | 2.32 dB | 3.88 dB | 2.32 dB | 3.85 dB | | 5.5 dB or less |
+| S11, worst from 2.40 to 2.48 GHz | trimmed | -22.7 dB | -20.0 dB | -19.5 dB | -16.1 dB | -22.0 dB | -18.2 dB | -10 dB or less |
+| S11 untrimmed, nominal codes | s11 | -22.8 dB | -22.0 dB | -19.0 dB | -16.5 dB | -23.8 dB | | |
+| LNA supply current | trimmed | 2.508 mA | 2.465 mA | 2.485 mA | 2.538 mA | 2.541 mA | 2.436, 2.578 mA | 2.375 to 2.625 mA |
+| LNA current untrimmed, nominal codes | current | 2.508 mA | 2.465 mA | 2.485 mA | 2.538 mA | 2.541 mA | | |
+| Transmit isolation, pad to LNA gate | trimmed | 18.7 dB | 17.5 dB | 16.1 dB | 20.1 dB | 18.4 dB | | 10 dB or more |
+| Transmit loss, PA port to pin | trimmed | 0.65 dB | 0.61 dB | 0.73 dB | 0.58 dB | 0.72 dB | | 1.5 dB or less |
+| Off trigger capacitance at its drain, extracted | trigger_cap | 41.4 fF | | | | | | 60 fF or less |
+| Power in receive | trimmed | 3.18 mW | | | | | | 6.5 mW or less |
+| Whole macro, receive gain after a +4 dBm burst | function | 20.2 dB | 21.5 dB | 18.3 dB | 21.6 dB | 18.7 dB | | 15 dB or more |
+| Receive settling, 20 pF on rf | function | 1.32 us | 1.18 us | 0.97 us | 1.73 us | 1.37 us | | 10 us or less |
+| Largest transistor terminal voltage, +4 dBm burst | function | 1.27 V | 1.15 V | 1.14 V | 1.39 V | 1.39 V | | 1.6 V or less |
+| Least stability factor mu, 0.1 to 20 GHz | stability | 1.0023 | 1.0027 | 1.0035 | 1.0017 | 1.0022 | | 1 or more |
+| IIP3, two tones at 2.42 and 2.46 GHz | iip3 | -2.5 dBm | | | | | | -10 dBm or more (stretch) |
+| Model gain error | model | not built | | | | | | 0.5 dB or less |
 
-Each figure is printed by its bench as `name = value`, and `signoff run` keeps the table of every run in
-`build/signoff/wheat/spec/table.md`.
+The worst sample is the worst of the 16 mismatch samples at tt, each at its own worst supply and
+temperature. Untrimmed, the current runs from 2.31 to 2.71 mA over the samples, which is why the bias is
+trimmed.
+
+The least mu lies at 0.1 GHz, where the LNA has no gain and mu tends to 1/abs(S22). The stability bench
+therefore also prints the least mu from 1 to 5 GHz (mu_band_min), 1.056 at 1.02 GHz at tt.
+
+The trimmed bench at the four crossings of the ranges is recorded in `doc/crossings.md`.
+
+## Layout
+
+The trigger and the trim bank are drawn by the Magic scripts in `layout/` from the kit's device
+generators. Both pass the kit's DRC and match their schematics (`signoff run signoff/trigger.toml` and
+`signoff/trimbank.toml`). The trigger's four fingers surround the empty 6 um clamp site with their sources
+inward. The bank places its 22 units in one array inside a ring of dummies.
+
+| Trigger | Trim bank |
+|---|---|
+| ![trigger](doc/trigger_layout.png) | ![trim bank](doc/trimbank_layout.png) |
 
 ## Running it
 
-The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's
-sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off. Until every part of the
-specification is built, `signoff run` ends SIGNOFF OPEN, and `signoff/pending` lists what is still open.
+The project needs ngspice 45 (with its shared library), the IHP SG13G2 PDK under `$PDK_ROOT`, Magic,
+KLayout's Python module, Python 3.11 with NumPy, and `signoff`, the project's sign-off tool. Only a run
+whose last line reads SIGNOFF PASS is signed off. Until every part of the specification is built,
+`signoff run` ends SIGNOFF OPEN, and `signoff/pending` lists what is still open.
 
 ```
 make          # main job: the whole macro in transient at tt (bench function)
-make check    # the tests: signoff run on every configuration in signoff/, then the pending list
+make check    # the tests: unit tests of the trim, the layouts, signoff run on every configuration, the pending list
 ```
 
-`make bench BENCH=s11 CORNER=ss_hot` runs one bench at one corner, and `make ron` gives the trigger's
-on-resistance at tt and ss_hot. There is nothing to compile yet, since every block is SPICE.
+`make bench BENCH=s11 CORNER=ss_hot` runs one bench at one corner. `make ron` gives the trigger's
+on-resistance at tt and ss_hot, `make crossings` runs the trimmed bench at the crossings, and `make
+sweeps` writes the match sweeps in `tests/cases/` that the match pick's noise test reads.
+
+## Trim
+
+`trim/` is the production procedure. The bias code is the one whose I(vdd_lna) is nearest 2.5 mA over
+all 16 codes at the nominal match code. The match code is the peak of a least-squares quadratic fit to
+the sum of the gains at 2.40 and 2.48 GHz over all 16 codes, so a tester's 0.05 dB repeatability does not
+decide it. A die is refused, with a non-zero exit, when the kept current is outside 2.375 to 2.625 mA, a
+reading failed, or the pad gain at 2.44 GHz is under 15 dB plus the drop to the worst supply and
+temperature. The pad gain is the gain from the source's EMF less 20 log10(abs(1 + S11)/2). A kept code of
+0 or 15 is flagged.
+
+```
+python3 -m trim RECORD.json --gain-drop-db 1.5
+```
+
+The record holds the 16 currents and the match readings (`tests/cases/record_typical.json` is an
+example). The trimmed bench uses the same functions on a simulated die, with a drop of 1.5 dB.
 
 ## Ports
 
@@ -78,9 +120,17 @@ on-resistance at tt and ss_hot. There is nothing to compile yet, since every blo
 | vdd | supply | Bias DAC and bank biasing, 1.08 to 1.32 V |
 | vss | ground | Ground and p-substrate |
 
-The board and the PA must couple to rf through capacitors, at most 20 pF in all. After a transmit burst
-the pin discharges to 0 V, and in receive RB recharges it with those capacitors. With 20 pF the LNA gate
-is back within 3 mV of its bias (about 5 % of the LNA current) within 10 us of tx_en falling.
+## Requirements on the neighbours
+
+- The board and the PA must couple to rf through capacitors, at most 20 pF in all. After a transmit
+  burst the pin discharges to 0 V, and in receive RB recharges it with those capacitors. With 20 pF the
+  LNA gate is back within 3 mV of its bias (3.9 % of the LNA current) within 10 us of tx_en falling.
+- The pin is rated for +4 dBm available at the PA port (Bluetooth power class 2). At that power every
+  transistor of the macro stays within the kit's 1.6 V limits.
+- In receive the PA must present an off-state impedance of 5 kOhm in parallel with 100 fF at the pin.
+  The bank's centre allows for that capacitance. A PA left at 50 Ohm in receive would halve the signal
+  and take NF beyond the specification.
+- tx_en must fall only after the PA has turned off.
 
 ## Blocks
 
@@ -88,14 +138,16 @@ is back within 3 mV of its bias (about 5 % of the LNA current) within 10 us of t
 |---|---|---|
 | lna | cells/lna.sp | Gate coil, M1 with source coil, cascode M2, tank with an rppd for Q of about 3, 1 pF coupling capacitor, replica bias |
 | trigger | cells/trigger.sp | Four 10 um NMOS fingers around the clamp site, gates through rhigh from tx_en |
-| trimbank | cells/trimbank.sp | 15 unit cap_cmim of 30 fF, each with its own NMOS switch, off midpoints held at vdd |
+| trimbank | cells/trimbank.sp | 15 switched unit cap_cmim of 30 fF, each with its own NMOS switch, off midpoints held at half the supply, and 7 fixed units |
 | biasdac | cells/biasdac.sp | Cascoded NMOS unit cells, a fixed part of 24 units plus 1, 2, 4 and 8, into a PMOS self-cascode mirror of 5 |
 | wheat | cells/wheat.sp | The macro, instances of the four blocks |
 | coil | models/coil.sp | Coil model with Q of 8 at 2.44 GHz and 27 C, TopMetal2's resistance tempco and substrate capacitance |
 
-The benches in `benches/` are plain ngspice decks. The clamp (80 fF and 1 nA at 1.32 V), the mixer's
-input transistor, the tx_en driver and the code pin drivers are bench parts in `benches/parts/`. Antenna
-and PA ports are 50 Ohm with 10 pF DC blocks.
+The benches in `benches/` are plain ngspice decks, except the trimmed bench (`benches/tester/`), which
+drives one ngspice library session per die so that a mismatch sample keeps its draws through the trim
+and the measurements. The clamp (80 fF and 1 nA at 1.32 V), the PA (a 50 Ohm source in transmit, its
+off-state impedance in receive), the mixer's input transistor, the tx_en driver and the code pin drivers
+are bench parts in `benches/parts/`. Antenna and PA ports couple through 10 pF.
 
 The design review is in `doc/design_review.rst`, and the failures met while designing are in
 `doc/failures.md`.

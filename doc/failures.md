@@ -76,10 +76,11 @@ project's benches, and the bench is named where one gave the figure.
 
 - **Best match about 350 fF above code 8, past the top of the bank.** The first cut's bank only deepened
   the match. Seven fixed units were added to the array, and the PA's off-state capacitance also counts.
-  The best code at tt is now 10.
+  The best code at tt is now 8.
 - **Off switches at 1.56 V at ff_cold with 0 dBm from the PA, near the kit's 1.6 V.** Their midpoints
-  rested at vdd. They now rest at half the supply, and the function bench gives 1.41 V at ff_cold with
-  +4 dBm for every transistor of the macro (1.70 V with the old hold).
+  rested at vdd. They now rest at half the supply, and the function bench gives 1.39 V at ff_cold with
+  +4 dBm for every transistor of the macro, with the bank drawn. The old hold gave 1.70 V there, with the
+  bank as a schematic.
 
 ## Trigger
 
