@@ -27,10 +27,10 @@ production.
 ## Results after trim
 
 Every die is trimmed once at the tester's 1.20 V and 27 C, and the codes are then kept over the whole
-supply and temperature range. The figures below come from `make check` in the working tree of commit
-COMMIT on 2026-12-22 (signoff run signoff/wheat.toml, SIGNOFF OPEN with only the model row open). The
-trigger and the trim bank are extracted layouts (capacitance only), and the LNA and the bias DAC are
-schematics with estimated wire loads. Each of the 16 mismatch samples at tt is also measured at 1.08
+supply and temperature range. The figures below come from the last CI run, `.ci/run` in a clean clone
+of commit a229b83 on 2026-12-22 (signoff run signoff/wheat.toml, SIGNOFF OPEN with only the model row
+open). The trigger and the trim bank are extracted layouts (capacitance only), and the LNA and the bias
+DAC are schematics with estimated wire loads. Each of the 16 mismatch samples at tt is also measured at 1.08
 and 1.32 V and at -20 and 85 C with its codes kept, and the worst of those is its figure.
 
 | Figure | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | Worst sample | Limit |

@@ -5,8 +5,8 @@ trimmed bench once, outside CI, at the four crossings that the specification's r
 die is trimmed at 1.20 V and 27 C with the crossing's process and passives, and then measured at the
 crossing's own supply and temperature with its codes kept.
 
-The figures come from `make crossings` (configuration `crossings/wheat.toml`) in the working tree of
-commit COMMIT on 2026-12-22, with the trigger and the trim bank extracted and the LNA and the bias DAC as
+The figures come from `make crossings` (configuration `crossings/wheat.toml`) in a clean clone of commit
+a229b83 on 2026-12-22, with the trigger and the trim bank extracted and the LNA and the bias DAC as
 schematics. Every binding row is met at every crossing, and no block stopped working.
 
 | Crossing | Process | Supply | Temperature | Resistors | Capacitors |
