@@ -1,5 +1,6 @@
 drc off
 units microns
+source [file join [file dirname [info script]] draw.tcl]
 
 # PLAN (um, clamp site centred on the origin)
 set site 3.0           ;# half side of the empty clamp site
@@ -12,16 +13,6 @@ set ring_west -9.3
 set resistor_x -8.2
 set bridge 1.0         ;# half width of each Metal3 vss bridge
 set cut_pitch 0.34     ;# Cont size plus spacing
-
-proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-proc around {layer margin x1 y1 x2 y2} {
-    rect $layer [expr {$x1 - $margin}] [expr {$y1 - $margin}] \
-        [expr {$x2 + $margin}] [expr {$y2 + $margin}]
-}
 
 proc port_label {name layer x1 y1 x2 y2} {
     box values $x1 $y1 $x2 $y2
@@ -51,15 +42,6 @@ proc staggered_drain {parameters} {
         $metal_surround $contact_size $diff_type $diff_contact_type m1 horz]
     popbox
     return $extents
-}
-
-proc place {name angle x y} {
-    select cell $name
-    if {$angle != 0} {rotate $angle}
-    lassign [box values] llx lly urx ury
-    move e [expr {$x - ($llx + $urx) / 2.0}]
-    move n [expr {$y - ($lly + $ury) / 2.0}]
-    select clear
 }
 
 load trigger -silent
@@ -130,15 +112,7 @@ foreach sign {-1 1} {
 }
 
 # PTAP RING
-box values $ring_west -$ring $ring $ring
-sg13g2::subconn_guard_draw
-foreach {x1 y1 x2 y2} [list \
-        $ring_west -$ring $ring_west $ring \
-        $ring -$ring $ring $ring \
-        $ring_west $ring $ring $ring \
-        $ring_west -$ring $ring -$ring] {
-    around m1 0.25 $x1 $y1 $x2 $y2
-}
+substrate_ring $ring_west -$ring $ring $ring
 
 # VSS BRIDGES
 # The source ring is enclosed by the gate and drain rings, so it reaches the ptap ring on

@@ -1,5 +1,6 @@
 drc off
 units microns
+source [file join [file dirname [info script]] draw.tcl]
 
 # PLAN (um)
 # Unit columns sit at x = pitch * (column + 1), with the west dummy column on x = 0. The two
@@ -21,17 +22,6 @@ set west_margin 5.5     ;# from the west dummy column to the first bias riser
 set row_y [expr {$split + $plate}]
 set outer_y [expr {$row_y + $pitch}]
 
-proc rect {layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
-        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    paint $layer
-}
-
-proc around {layer margin x1 y1 x2 y2} {
-    rect $layer [expr {$x1 - $margin}] [expr {$y1 - $margin}] \
-        [expr {$x2 + $margin}] [expr {$y2 + $margin}]
-}
-
 proc square {layer x y half} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
@@ -44,15 +34,6 @@ proc label_net {name layer x y {port 0}} {
         port make
         select clear
     }
-}
-
-proc place {name angle x y} {
-    select cell $name
-    if {$angle != 0} {rotate $angle}
-    lassign [box values] llx lly urx ury
-    move e [expr {$x - ($llx + $urx) / 2.0}]
-    move n [expr {$y - ($lly + $ury) / 2.0}]
-    select clear
 }
 
 proc device {name angle x y generator args} {
@@ -431,15 +412,7 @@ label_net half m2 $half_x 0
 set ring_west [expr {$bottom_x - 2.0}]
 set ring_east [expr {$east_column + $plate + 2.6}]
 set ring_y [expr {$bus_start + 3 * $gate_pitch + 1.6}]
-box values $ring_west -$ring_y $ring_east $ring_y
-sg13g2::subconn_guard_draw
-foreach {x1 y1 x2 y2} [list \
-        $ring_west -$ring_y $ring_west $ring_y \
-        $ring_east -$ring_y $ring_east $ring_y \
-        $ring_west $ring_y $ring_east $ring_y \
-        $ring_west -$ring_y $ring_east -$ring_y] {
-    around m1 0.25 $x1 $y1 $x2 $y2
-}
+substrate_ring $ring_west -$ring_y $ring_east $ring_y
 
 # vss at the divider foot
 set bottom_head [expr {$foot - 60.48}]

@@ -1,0 +1,28 @@
+PYTHON_EXE ?= python3
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := trigger trimbank
+
+# Included ahead of the top's first rule, this file would take over the default goal, so it
+# hands the choice back at its end.
+layout_default_goal := $(.DEFAULT_GOAL)
+
+.PHONY: layout pictures
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+check: layout
+
+# Magic exits 0 even when its script stops on an error, so the old GDS is removed first and a
+# failed run leaves nothing for rhigh_layers.py to read.
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/rhigh_layers.py
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$*.tcl </dev/null
+	$(PYTHON_EXE) layout/rhigh_layers.py $@
+
+pictures: layout
+	for cell in $(LAYOUTS); do \
+	  klayout -zz -rd gds=build/layout/$$cell.gds -rd png=doc/$${cell}_layout.png -r layout/plot.py || exit 1; \
+	done
+
+.DEFAULT_GOAL := $(layout_default_goal)
