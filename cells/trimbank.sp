@@ -5,19 +5,20 @@
 * supply keeps it within the kit's 1.6 V limits at the rated PA power, and still far enough above ground
 * that the drain junction never forward-biases.
 XRtop vdd half vss rhigh w=0.5u l=60u b=0    ; about 195 kOhm a side, 3 uA
-XRbottom half vss vss rhigh w=0.5u l=60u b=0
+XRbottom half vss vss rhigh w=0.5u l=60u b=0    ; equal to XRtop
 XChalf half vss cap_cmim w=25.82u l=25.82u   ; 1 pF, holds half against RF fed back through the bias resistors
 
 * BIT COMPLEMENTS
 * The hold comes from the complement of each bit, so no standing current flows through an on switch.
+* Each inverter only holds its midpoints against leakage, so it is near minimum size.
 XMp0 bias0 m0 half vdd sg13_lv_pmos w=0.5u l=0.26u ng=1    ; doubled length for leakage
-XMn0 bias0 m0 vss vss sg13_lv_nmos w=0.5u l=0.26u ng=1
+XMn0 bias0 m0 vss vss sg13_lv_nmos w=0.5u l=0.26u ng=1    ; as its PMOS
 XMp1 bias1 m1 half vdd sg13_lv_pmos w=0.5u l=0.26u ng=1    ; doubled length for leakage
-XMn1 bias1 m1 vss vss sg13_lv_nmos w=0.5u l=0.26u ng=1
+XMn1 bias1 m1 vss vss sg13_lv_nmos w=0.5u l=0.26u ng=1    ; as its PMOS
 XMp2 bias2 m2 half vdd sg13_lv_pmos w=0.5u l=0.26u ng=1    ; doubled length for leakage
-XMn2 bias2 m2 vss vss sg13_lv_nmos w=0.5u l=0.26u ng=1
+XMn2 bias2 m2 vss vss sg13_lv_nmos w=0.5u l=0.26u ng=1    ; as its PMOS
 XMp3 bias3 m3 half vdd sg13_lv_pmos w=0.5u l=0.26u ng=1    ; doubled length for leakage
-XMn3 bias3 m3 vss vss sg13_lv_nmos w=0.5u l=0.26u ng=1
+XMn3 bias3 m3 vss vss sg13_lv_nmos w=0.5u l=0.26u ng=1    ; as its PMOS
 
 * SWITCHED UNITS
 * Every unit is a 29.7 fF cap_cmim in series with a 10 um switch (Ron about 60 Ohm at tt, branch Q near 35),
@@ -79,7 +80,7 @@ XR3_7 bias3 mid3_7 vss rhigh w=0.5u l=50u b=0
 * FIXED UNITS
 * Seven units tied straight to vss put the best match near code 8 with the PA's off-state capacitance on
 * the pin. They sit in the same array as the switched units, so the range tracks the centre.
-XCfix0 rf vss cap_cmim w=4.4u l=4.4u
+XCfix0 rf vss cap_cmim w=4.4u l=4.4u    ; the switched unit's capacitor, so both track
 XCfix1 rf vss cap_cmim w=4.4u l=4.4u
 XCfix2 rf vss cap_cmim w=4.4u l=4.4u
 XCfix3 rf vss cap_cmim w=4.4u l=4.4u

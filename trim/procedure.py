@@ -35,26 +35,23 @@ class TrimResult:
 
 # INPUT CHECKS
 
-def _real(value, name):
+def _number(value, name, kind, cast):
     if value is None:
         raise TrimError(f"{name} has no value")
-    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+    if isinstance(value, bool) or not isinstance(value, kind):
         raise TrimError(f"{name} is not a number: {value!r}")
-    value = float(value)
-    if not math.isfinite(value):
-        raise TrimError(f"{name} is not finite: {value!r}")
-    return value
-
-
-def _complex(value, name):
-    if value is None:
-        raise TrimError(f"{name} has no value")
-    if isinstance(value, bool) or not isinstance(value, numbers.Complex):
-        raise TrimError(f"{name} is not a number: {value!r}")
-    value = complex(value)
+    value = cast(value)
     if not (math.isfinite(value.real) and math.isfinite(value.imag)):
         raise TrimError(f"{name} is not finite: {value!r}")
     return value
+
+
+def _real(value, name):
+    return _number(value, name, numbers.Real, float)
+
+
+def _complex(value, name):
+    return _number(value, name, numbers.Complex, complex)
 
 
 def _series(values, name, convert=_real, count=None):

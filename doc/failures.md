@@ -1,8 +1,9 @@
 # Design failures
 
-Each entry is a failure met while designing, with its cause and the fix. Figures are from
-the schematic in ngspice 45, at the corner named. Most come from runs of a block alone, outside the
-project's benches, and the bench is named where one gave the figure.
+Each entry is a failure met while designing, with its cause and the fix. Figures are from ngspice 45
+at the corner named, with every block as a schematic unless an entry says that a block was drawn. Most
+come from runs of a block alone, outside the project's benches, and the bench is named where one gave
+the figure.
 
 ## LNA
 
