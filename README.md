@@ -28,7 +28,7 @@ production.
 
 Every die is trimmed once at the tester's 1.20 V and 27 C, and the codes are then kept over the whole
 supply and temperature range. The figures below come from the last CI run, `.ci/run` in a clean clone
-of commit 572039a on 2026-12-22 (signoff run signoff/wheat.toml, SIGNOFF OPEN with only the model row
+of commit 3427c4f on 2026-12-22 (signoff run signoff/wheat.toml, SIGNOFF OPEN with only the model row
 open). The trigger and the trim bank are extracted layouts (capacitance only), and the LNA and the bias
 DAC are schematics with estimated wire loads. Each of the 16 mismatch samples at tt is also measured at 1.08
 and 1.32 V and at -20 and 85 C with its codes kept, and the worst of those is its figure.
