@@ -2,7 +2,7 @@ CONFIG := signoff/wheat.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all function bench test check ron crossings sweeps clean
+.PHONY: all function bench test lint model check ron crossings sweeps clean
 
 all: function
 
@@ -20,7 +20,18 @@ ron:
 test:
 	python3 -m unittest discover -s tests -t .
 
-check: test
+# Real-number model: Icarus with its warnings, then Verilator's lint. Indexing a parameter table by
+# code makes @* watch the whole table, which Icarus reports and which is intended.
+lint:
+	mkdir -p build/model
+	iverilog -g2012 -Wall -Wno-sensitivity-entire-array -o build/model/wheat.vvp model/wheat.sv model/wheat_tb.sv
+	verilator --lint-only -Wall --timing --top-module wheat_tb model/wheat.sv model/wheat_tb.sv
+
+# Model bench at every corner, while designing; CI runs it within signoff run
+model: layout
+	signoff sim $(CONFIG) model --samples 0 --out build/model
+
+check: test lint
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
