@@ -2,7 +2,7 @@ CONFIG := signoff/wheat.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all function bench test check ron crossings sweeps clean
+.PHONY: all function bench test check ron crossings sweeps curves plots clean
 
 all: function
 
@@ -36,6 +36,27 @@ sweeps: layout
 	for corner in $(SWEEP_CORNERS); do \
 	  cp build/sweeps/spec/match_sweep/$$corner/match_sweep.csv tests/cases/match_sweep_$$corner.csv || exit 1; \
 	done
+
+# Datasheet curves at every corner, outside CI
+CURVES := build/curves/spec/curves
+CURVE_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+CURVES_RUN = signoff sim $(CONFIG) curves --samples 0 --out build/curves at commit $(shell git describe --always --dirty)
+curves: layout
+	signoff sim $(CONFIG) curves --samples 0 -j 2 --out build/curves
+
+# The datasheet's PNGs in doc/. Without matplotlib in python3, a venv in build/venv brings it.
+# The model figure is drawn only when MODEL_CSV exists, with MODEL_RUN as its footnote.
+MATPLOTLIB := matplotlib==3.11.2
+PLOT_PYTHON = $(shell python3 -c 'import matplotlib' 2>/dev/null && echo python3 || echo build/venv/bin/python3)
+MODEL_CSV ?= build/model/spec/model/tt/model_vs_transistors.csv
+MODEL_RUN ?= $(MODEL_CSV) at commit $(shell git describe --always --dirty)
+plots: curves
+	python3 -c 'import matplotlib' 2>/dev/null || build/venv/bin/python3 -c 'import matplotlib' 2>/dev/null || \
+	  { python3 -m venv build/venv && build/venv/bin/pip install $(MATPLOTLIB); }
+	$(PLOT_PYTHON) doc/plots.py --run "$(CURVES_RUN)" \
+	  --currents $(CURVE_CORNERS:%=$(CURVES)/%/currents.csv) \
+	  --response $(CURVES)/tt/response.csv --noise $(CURVES)/tt/noise.csv
+	if [ -f "$(MODEL_CSV)" ]; then $(PLOT_PYTHON) doc/plots.py --run "$(MODEL_RUN)" --model $(MODEL_CSV); fi
 
 clean:
 	rm -rf build
