@@ -40,9 +40,10 @@ sweeps: layout
 # Datasheet curves at every corner, outside CI
 CURVES := build/curves/spec/curves
 CURVE_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
-CURVES_RUN = signoff sim $(CONFIG) curves --samples 0 --out build/curves at commit $(shell git describe --always --dirty)
+CURVES_SIM := signoff sim $(CONFIG) curves --samples 0 -j 2 --out build/curves
+CURVES_RUN = $(CURVES_SIM) at commit $(shell git describe --always --dirty)
 curves: layout
-	signoff sim $(CONFIG) curves --samples 0 -j 2 --out build/curves
+	$(CURVES_SIM)
 
 # The datasheet's PNGs in doc/. Without matplotlib in python3, a venv in build/venv brings it.
 # The model figure is drawn only when MODEL_CSV exists, with MODEL_RUN as its footnote.

@@ -190,12 +190,16 @@ def draw_gain(curves, run, path):
     for match, curve in curves.items():
         line, = ax.plot(curve["freq_ghz"], curve["pad_gain_db"], linewidth=1.2, label=f"match code {match}")
         ax.plot(curve["freq_ghz"], curve["emf_gain_db"], linewidth=1.0, linestyle="--", color=line.get_color())
-    ax.plot([], [], color="0.3", label="pad to out")
+    ax.plot([], [], color="0.3", label="pad to out (codes overlap)")
     ax.plot([], [], color="0.3", linestyle="--", label="source EMF to out")
+
+    # room below the curves for the legend
+    low, high = ax.get_ylim()
+    ax.set_ylim(low - 0.45 * (high - low), high)
     ax.set_xlabel("Frequency (GHz)")
     ax.set_ylabel("Voltage gain (dB)")
     ax.set_title("Receive gain to the mixer gate", fontsize=10)
-    ax.legend(fontsize=7, ncol=2)
+    ax.legend(fontsize=7, ncol=3, loc="lower center")
     finish(fig, [ax], path)
 
 
