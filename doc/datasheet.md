@@ -1,0 +1,310 @@
+# WHEAT datasheet
+
+WHEAT is the 2.4 GHz receive front end of a Bluetooth Low Energy radio on IHP SG13G2. One RF pin
+(rf) carries the antenna and the power amplifier. In receive, an inductively degenerated cascode LNA
+amplifies the pin voltage onto the gate of the mixer that follows. In transmit, a shunt NMOS at the LNA
+gate grounds the receive arm. The same NMOS is the trigger of the pad ring's SCR clamp, so the pin
+needs no separate trigger device, ballast or series resistor. This is the semi-self-protection scheme.
+Two 4-bit codes, both pins, are set once in production: one recentres the input match and one sets the
+LNA current.
+
+These are first-draft notes for the designer who places the macro. Only the trigger and the trim bank
+are drawn. The LNA with its three coils and the bias DAC exist as schematics only, and the coils are a
+model (Q of 8 at 2.44 GHz and 27 C, TopMetal2 spirals), so the macro has no complete layout yet.
+
+## How it works
+
+```
+ antenna --10 pF--+                              +--10 pF-- PA: 50 Ohm in transmit,
+                  |                              |          5 kOhm || 100 fF in receive
+                  +-------------- rf ------------+
+                                   |
+       +---------------------------+----------------------------+
+       |                           |                            |
+   trimbank                    Lg 8.3 nH                   SCR clamp (the chip's),
+   7 fixed + 15 switched           |                       placed in the empty site
+   units of about 30 fF,           |                       at the trigger's centre
+   m0..m3                     g ---+--- trigger: 4 NMOS 10/0.13 um to vss,
+                                   |    gates through 33 kOhm rhigh from tx_en
+                                   +--- RB 10 kOhm from vb
+                                   |
+                          M1, Ls 0.35 nH to vss
+                                   |
+                          M2 cascode, gate on ibias
+                                   |
+                          Ld 4 nH, 0.55 pF, rppd to vdd_lna (tank Q about 3)
+                                   |
+                          Cc 1 pF ---> out ---> mixer gate
+
+ iref 10 uA ---> biasdac (b0..b3) ---> ibias, 100 uA at code 8 ---> replica of M1 and M2 ---> vb
+```
+
+- **Receive arm.** The pin reaches the LNA gate (g) through the 8.3 nH gate coil, which tunes out the
+  gate capacitance of M1. The 0.35 nH source coil sets the real part of the input impedance. M1 is 262.5 um
+  wide, drawn as 15 instances of 10 fingers to keep the model's gate resistance low. The cascode M2 has
+  the same fingers. The drain tank is damped by an rppd to a Q of about 3, which flattens the gain over
+  the band, and a 1 pF capacitor couples it to out.
+- **Trigger at the LNA gate.** Four sg13_lv_nmos fingers of 10 um by 0.13 um have their drains on g and
+  their sources and bodies on vss. With tx_en high they ground g, so M1 turns off and the gate coil with
+  the trigger's on-resistance forms a shunt branch at the pin. Isolation rests on the ratio of that
+  branch's impedance to the on-resistance, which is why the gate coil is 8.3 nH. With tx_en low the
+  trigger is off and loads g with its drain capacitance only.
+- **Bias.** The bias DAC sums a fixed part of 24 units and binary-weighted units switched by b0..b3,
+  each unit 1/16 of the 10 uA reference, and a PMOS self-cascode mirror multiplies the sum by 5 into
+  ibias. At code 8 that is 32 units and 100 uA. One code step is one unit, 1/32 of the nominal current,
+  and codes 0 to 15 span 24/32 to 39/32 of it by design. ibias is itself the cascode gate, and a replica
+  of the M1 and M2 stack below it sets vb, which reaches g through RB. The replica holds M1's
+  drain voltage, so the LNA current follows ibias and not vdd_lna.
+- **Bank at the pad.** The trim bank hangs 15 switched cap_cmim units of 29.7 fF (bit k has 2^k units)
+  and 7 fixed units directly on rf. Each switched unit has its own 10 um NMOS switch to vss, and an off
+  switch's midpoint is held at half the supply through rhigh, which keeps its terminals within the kit's
+  1.6 V at the rated PA power. The fixed units and the PA's off-state capacitance put the best match near
+  code 8.
+
+## Ports
+
+| Port | Direction | Connects to | Levels |
+|---|---|---|---|
+| rf | inout | RF pad with the chip's SCR clamp at the trigger's centre, the antenna and the PA through coupling capacitors | Rests at the LNA gate bias in receive, 0.56 V at tt. Pulled to 0 V DC in transmit |
+| out | out | Gate of the mixer's input transistor | AC coupled through 1 pF, DC set by the mixer's bias |
+| tx_en | in | CMOS logic of the radio controller, vdd domain | High (vdd) in transmit, low (0 V) in receive |
+| b0..b3 | in | Bias code, static after trim, b0 the LSB | 0 V or vdd, nominal code 8 |
+| m0..m3 | in | Match code, static after trim, m0 the LSB | 0 V or vdd, nominal code 8 |
+| iref | in | 10 uA reference current source | Current flows into the pin |
+| vdd_lna | supply | LNA stack | 1.08 to 1.32 V, 2.5 mA after trim |
+| vdd | supply | Bias DAC, bank midpoint hold, code inverters | 1.08 to 1.32 V |
+| vss | ground | Ground and p-substrate | 0 V |
+
+The rf rest level is g_final of bench function at tt (run sim, below). The port order of the subcircuit
+is rf out tx_en b0 b1 b2 b3 m0 m1 m2 m3 iref vdd_lna vdd vss.
+
+## Operating conditions
+
+The figures in these notes were simulated under the conditions below, which are also the parts of the benches.
+
+| Condition | Value |
+|---|---|
+| Supplies vdd and vdd_lna | 1.08 to 1.32 V, both at the same value in the benches |
+| Temperature | -20 to 85 C |
+| Reference | 10 uA into iref, fed from vdd in the benches |
+| PA in transmit | 50 Ohm source, rated at +4 dBm available at the PA port (1.0 V of EMF), through its 10 pF coupling capacitor |
+| PA in receive | Must present 5 kOhm in parallel with 100 fF, behind its 10 pF coupling capacitor |
+| Coupling capacitance on rf | 20 pF at most in all (10 pF from the PA and 10 pF from the antenna in the benches) |
+| Antenna and tester port | 50 Ohm through 10 pF |
+| Clamp on rf | The chip's SCR, modelled as 80 fF with 1 nA of leakage at 1.32 V |
+| Load on out | Mixer input transistor, sg13_lv_nmos 20 um by 0.13 um in 4 fingers, gate biased at 0.5 V through about 39 kOhm of rhigh |
+| tx_en driver | Two-stage CMOS buffer on vdd (PMOS 4 um, NMOS 2 um at the output) |
+| Code pin drivers | 0 V or vdd through 1 kOhm |
+| Wire loads assumed in the schematic | 20 fF pad to gate coil, 25 fF on g, 15 fF on the route from out to the mixer gate |
+
+A few rules follow from these conditions.
+
+- The pin rests at the LNA gate bias, so the board and the PA must couple to rf through capacitors.
+  After a burst the pin has been pulled to 0 V, and RB recharges g together with those capacitors. With
+  20 pF, g is back within 3 mV of its bias 0.97 to 1.73 us after tx_en falls (run CI). More coupling
+  capacitance was not simulated.
+- The PA must turn off before tx_en falls. The function bench turns it off 1 ns ahead.
+- A PA that stays at 50 Ohm in receive halves the signal at the pin and takes the noise figure beyond the
+  specification's limit. The bank's centre also allows for the PA's 100 fF.
+- At +4 dBm the pin swings about 0.47 V peak at tt (run sim, bench function, rf_peak_v), and the largest
+  voltage across any two terminals of a macro transistor is 1.39 V at the fast corners (run CI).
+
+## Trim
+
+Each die is trimmed once on the tester, at 1.20 V and 27 C with tx_en low and the PA off, and the codes
+are then kept over the whole supply and temperature range. `trim/procedure.py` holds the procedure, and
+the trimmed bench runs the same functions on each simulated die.
+
+1. **Bias code.** With the match code at 8, I(vdd_lna) is read at each of the 16 bias codes. The code
+   whose current is nearest 2.5 mA is kept. A tie goes to the code nearer 8.
+2. **Match code.** At the kept bias code, the gain from a 50 Ohm source's EMF to the mixer gate is read
+   at 2.40, 2.44 and 2.48 GHz for each of the 16 match codes, with the reflection at 2.44 GHz. A
+   least-squares quadratic is fitted to the sum of the gains at 2.40 and 2.48 GHz over all 16 codes, and
+   the code nearest its peak is kept. If the fit has no peak inside the range, the end with the larger
+   fitted value is kept. Near its top the sum steps by only 0.002 to 0.03 dB a code, below a tester's
+   0.05 dB repeatability, so the fit places the peak where the largest single reading could not.
+3. **Pad-gain check.** The EMF gain at 2.44 GHz and the kept codes is converted to pad gain by
+   subtracting 20 log10(abs(1 + S11)/2). It must be at least 15 dB plus the drop to the worst supply
+   and temperature, taken as 1.5 dB, so 16.5 dB in all. The largest drop over the 16 mismatch samples
+   at tt was 1.49 dB, in the trimmed bench's run of 2026-12-22 with both drawn blocks extracted.
+
+A die is refused with exit code 1 when the kept current lies outside 2.375 to 2.625 mA, when any reading
+failed or cannot be read, when the match readings were taken at another bias code than the one kept, or
+when the pad gain is short. A record or option that cannot be read gives exit code 2. A kept code of 0 or
+15 is flagged in the output but not refused.
+
+```
+python3 -m trim RECORD.json --gain-drop-db 1.5
+```
+
+The record holds i_lna_ma (16 currents in mA) and a match object with bias_code and 16 values each of
+gain_240_db, gain_244_db, gain_248_db, reflection_244_re and reflection_244_im. For the example record
+`tests/cases/record_typical.json` the command prints bias code 8, match code 9, 2.5075 mA and a pad gain
+of 19.996 dB, and exits 0.
+
+The trimmed bench reads the gain as the voltage at out. On silicon that node is the mixer gate, with no
+test access from the macro, so the gain readings must come through the receive chain that follows or
+through a test access that the chip provides.
+
+## Results
+
+### Runs and netlists
+
+Each figure below names one of these runs.
+
+- **CI.** `.ci/run` in a clean clone of commit 3427c4f on 2026-12-22 (`signoff run signoff/wheat.toml`,
+  SIGNOFF OPEN with only the model row open). These are the figures of the README.
+- **sim.** `signoff sim signoff/wheat.toml BENCH --corner CORNER`, one run for each bench and corner, on
+  commit cc1e75f on 2026-12-23. Its circuits and benches are those of 3427c4f.
+- **bank.** `signoff run signoff/trimbank.toml --only spec` on commit cc1e75f on 2026-12-23.
+- **crossings.** `make crossings` on commit a229b83 on 2026-12-22, recorded in the Crossings notes.
+
+The netlist column says what was simulated.
+
+- **mixed.** The LNA and the bias DAC as schematics with junction areas and estimated wire loads, the
+  trigger and the trim bank extracted from their layouts with capacitance only.
+- **extracted.** The block alone, extracted from its layout with capacitance only.
+- **model.** The real-number model.
+
+| Corner | Process | Supply | Temperature | Resistors | Capacitors |
+|---|---|---|---|---|---|
+| tt | tt | 1.20 V | 27 C | typical | typical |
+| ss_cold | ss | 1.08 V | -20 C | low (bcs) | high (wcs) |
+| ss_hot | ss | 1.08 V | 85 C | low (bcs) | low (bcs) |
+| ff_cold | ff | 1.32 V | -20 C | high (wcs) | high (wcs) |
+| ff_hot | ff | 1.32 V | 85 C | high (wcs) | low (bcs) |
+
+### After trim
+
+Bench trimmed trims each corner's die at 1.20 V and 27 C and then measures it at the corner's own
+supply and temperature. Each of the 16 fixed-seed mismatch samples at tt is trimmed the same way and
+then measured at 1.08 and 1.32 V and at -20 and 85 C with its codes kept, and the worst of those is its
+figure. All rows are run CI with the mixed netlist. Limits are the specification's.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Worst sample | Limit |
+|---|---|---|---|---|---|---|---|
+| Codes kept (bias, match) | 8, 7 | 8, 3 | 8, 7 | 8, 5 | 8, 11 | 5 to 11, 6 to 7 | |
+| Gain at 2.44 GHz, pad to mixer gate | 20.2 dB | 21.5 dB | 18.3 dB | 21.6 dB | 18.7 dB | 18.8 dB | 15 dB or more |
+| Noise figure at 2.44 GHz, from .noise | 3.01 dB | 2.32 dB | 3.88 dB | 2.32 dB | 3.85 dB | | 5.5 dB or less |
+| S11, worst from 2.40 to 2.48 GHz | -22.7 dB | -20.0 dB | -19.5 dB | -16.1 dB | -22.0 dB | -18.2 dB | -10 dB or less |
+| LNA supply current | 2.508 mA | 2.465 mA | 2.485 mA | 2.538 mA | 2.541 mA | 2.436, 2.578 mA | 2.375 to 2.625 mA |
+| Transmit isolation, pad to LNA gate | 18.7 dB | 17.5 dB | 16.1 dB | 20.1 dB | 18.4 dB | | 10 dB or more |
+| Transmit loss, PA port to pin | 0.65 dB | 0.61 dB | 0.73 dB | 0.58 dB | 0.72 dB | | 1.5 dB or less |
+| Power in receive, both supplies and iref | 3.18 mW | | | | | | 6.5 mW or less, tt |
+
+An empty cell is a figure that its row does not judge there. The bench computed it in run CI, but the
+value was not kept. Power is judged at tt alone, and the table of untrimmed figures below gives it at
+the other corners too.
+
+### Other rows
+
+These benches run the macro at the nominal codes (bias 8, match 8), not at the trimmed codes.
+
+| Figure | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit | Run, netlist |
+|---|---|---|---|---|---|---|---|---|
+| Receive gain after a +4 dBm burst, whole macro in transient | function | 20.2 dB | 21.5 dB | 18.3 dB | 21.6 dB | 18.7 dB | 15 dB or more | CI, mixed |
+| Receive settling, 20 pF on rf, g within 3 mV | function | 1.32 us | 1.18 us | 0.97 us | 1.73 us | 1.37 us | 10 us or less (project) | CI, mixed |
+| Largest terminal voltage of a transistor, +4 dBm burst | function | 1.27 V | 1.15 V | 1.14 V | 1.39 V | 1.39 V | 1.6 V or less (project) | CI, mixed |
+| Least stability factor mu, 0.1 to 20 GHz | stability | 1.0023 | 1.0027 | 1.0035 | 1.0017 | 1.0022 | 1 or more | CI, mixed |
+| Off trigger capacitance at its drain, 2.44 GHz | trigger_cap | 41.4 fF | | | | | 60 fF or less, tt | CI, extracted |
+| Trim bank Q at code 15, 2.44 GHz | trimbank | 51.9 | 40.5 | 41.8 | 56.7 | 56.0 | 20 or more (project) | bank, extracted |
+| **Model gain error, largest over the codes** | model | **not built** | | | | | 0.5 dB or less | model |
+
+The model row stays open until the real-number model and its bench exist, and its figure will come from
+the model bench. A limit marked (project) belongs to a row of the project, not of the specification.
+
+- The least mu lies at 0.1 GHz, where the LNA has no gain and mu tends to 1/abs(S22). From 1 to 5 GHz
+  the least mu is 1.056, at 1.02 GHz at tt (run CI, mu_band_min).
+- Run sim repeated bench function at tt and gave 20.22 dB, 1.32 us and 1.268 V, the same as run CI.
+- The bank alone presents 359 fF at code 0 and 681 fF at code 15 at tt, a step of 21.4 fF a code
+  (run bank, extracted, including the fixed units). Over the corners the step runs from 18.7 fF
+  (ss_hot) to 24.2 fF (ff_cold).
+- At the four crossings of the ranges (run crossings), all binding rows hold. The least gain is
+  18.6 dB, the largest noise figure 3.86 dB and the worst S11 -17.4 dB, and the kept match codes stay
+  within 3 to 11.
+
+### Stretch rows and untrimmed figures
+
+These rows are printed and gate nothing. All are at the nominal codes except the noise-figure stretch
+row, which takes the trimmed figure.
+
+| Figure | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | Aim | Run, netlist |
+|---|---|---|---|---|---|---|---|---|
+| Gain at 2.44 GHz, untrimmed | gain | 20.23 dB | 21.54 dB | 18.31 dB | 21.61 dB | 18.75 dB | 15 dB or more | sim, mixed |
+| Noise figure at 2.44 GHz, untrimmed, from .noise | noise | 3.03 dB | 2.44 dB | 3.91 dB | 2.39 dB | 3.78 dB | 5.5 dB or less | sim, mixed |
+| S11 from 2.40 to 2.48 GHz, untrimmed | s11 | -22.8 dB | -22.0 dB | -19.0 dB | -16.5 dB | -23.8 dB | -10 dB or less | CI, mixed |
+| LNA supply current, untrimmed | current | 2.508 mA | 2.465 mA | 2.485 mA | 2.538 mA | 2.541 mA | 2.375 to 2.625 mA | CI, mixed |
+| Transmit isolation, untrimmed | tx | 18.70 dB | 17.50 dB | 16.11 dB | 20.14 dB | 18.41 dB | 10 dB or more | sim, mixed |
+| Transmit loss, untrimmed | tx | 0.67 dB | 0.71 dB | 0.75 dB | 0.64 dB | 0.68 dB | 1.5 dB or less | sim, mixed |
+| Power in receive, untrimmed | power | 3.18 mW | 2.81 mW | 2.83 mW | 3.53 mW | 3.54 mW | 6.5 mW or less, tt | sim, mixed |
+| Noise figure at the worst corner, after trim | trimmed | | | 3.88 dB | | | 4.5 dB or less | CI, mixed |
+| IIP3, two tones at 2.42 and 2.46 GHz | iip3 | -2.5 dBm | | | | | -10 dBm or more, tt | CI, mixed |
+
+Untrimmed, the LNA current of the 16 mismatch samples runs from 2.31 to 2.71 mA (run CI), which is why
+the bias is trimmed. Of the power at tt, 3.01 mW is the LNA stack and 0.165 mW the DAC, the bank hold and
+the reference (run sim).
+
+## Protection
+
+The macro follows the semi-self-protection scheme of "Semiself-Protection Scheme for Gigahertz
+High-Frequency Output ESD Protection" (Sections II.A and II.B). There the output transistor itself
+triggers an SCR, and because its source lies closer to the SCR's cathode than its drain, the ESD current
+passes through the SCR once it has turned on and not through the transistor (Section II.B). The paper's
+failure analysis found no damage in the trigger (Section III.A). The scheme needs no ballast or series
+resistor and no separate trigger device (Sections I and IV), which keeps the pad's capacitance low
+(Section III.C). "Self-Triggered SCR in Output Driver for Enhanced ESD Robustness"
+(Sections II.B and III) describes a related arrangement, in which the driver's own parasitic device
+triggers the SCR and the current is routed away from the driver.
+
+In WHEAT the trigger is the LNA's transmit shunt, and the design does the following for the scheme.
+
+- The trigger's four 10 um fingers surround an empty 6 um square site for the clamp, 40 um of width in
+  all, as in the paper's device.
+- Each finger's source faces the site, toward the clamp's cathode, and its drain faces outward. The
+  drain contacts are staggered against the source contacts, no silicide block is drawn, and a ptap ring
+  surrounds the trigger. The bodies are tied to the substrate.
+- No resistor, ballast or extra trigger device stands between the pin and any transistor. The pin
+  reaches M1 and the trigger drains through the gate coil, and the bank's switches through their
+  cap_cmim units. The resistors on RF nodes (RB at g and the bank's midpoint holds) only feed bias.
+- The trigger's gates are tied and fed from tx_en through about 33 kOhm of rhigh, far above the gate
+  reactance at 2.44 GHz, so the off device loads g with little more than its drain capacitance
+  (41.4 fF extracted at tt, run CI).
+
+The clamp itself belongs to the chip, and the chip's SCR must be placed in the empty site with its
+cathode next to the trigger's sources. The benches model it as 80 fF with 1 nA of leakage.
+
+No ESD event was simulated, because the kit gives no snapback model for its devices or for an SCR.
+Whether the trigger turns the clamp on, and turns off after it, is therefore not shown. Note also that
+the trigger's drains sit on g, behind the 8.3 nH gate coil, while the paper's output transistor has its
+drain on the pad. The effect of the coil on triggering was not analysed.
+
+## Not run, and open rows
+
+These were not run, or were run only in part.
+
+- No ESD simulation, as above.
+- The real-number model and its comparison with the transistors do not exist.
+- Mismatch was run at tt alone. Over the samples, only gain, S11 and current are judged.
+- The function, stability and IIP3 benches run at the nominal codes only, not at each die's trimmed
+  codes. The function, settling and device-voltage rows were not run at the crossings.
+- IIP3 and the trigger capacitance were run at tt only.
+- Noise is a small-signal estimate from .noise. No noise is simulated in transient.
+- tx_en falling before the PA turns off was not simulated.
+- The LNA, its coils and the bias DAC are not drawn, so nothing of them is extracted.
+- The bias DAC's output falls 0.42 to 0.60 % short of its ideal steps at codes 12 to 15 at ss_cold. That
+  figure comes from the review of the first cut and was not run again. The dies of run CI kept bias
+  codes from 5 to 11.
+
+Two design aims that are not rows of the specification are missed. The trigger's on-resistance is
+20.4 Ohm at ss_hot against an aim of 16 Ohm (14.9 Ohm at tt, run sim, bench trigger_ron), and the gate
+coil was raised instead. The least mu from 1 to 5 GHz is 1.056 against an aim of 1.2.
+
+The open rows of signoff/pending, with their best figures:
+
+| Row | State | Best figure |
+|---|---|---|
+| wheat:spec:model | Model row open, since the model and its bench are not built | None |
+| model_bench | Real-number SystemVerilog model of gain, match and current for each code, and its bench, not built | None |
+| fault_circuit_model | Planted circuit fault that moves a figure of the model, not built | None |
+| datasheet | These notes are a first draft | None |
+| match_pick_steep_sweep | Listed miss of the match pick's noise test | On a synthetic sweep whose S11 rises 1.5 dB a code, 1 bad pick (code 14 or 15) in 200 draws with 0.05 dB of reading noise. No bad pick on the simulated sweeps, where every code gives -16.7 dB or better |
