@@ -25,8 +25,9 @@ First review
      - serious
      - Rule is now Ron of 16 Ohm or less at ss_hot for a 16 dB aim. The trigger is fixed at four 10 um
        fingers and measures 14.9 Ohm at tt and 20.4 Ohm at ss_hot (bench trigger_ron), so the aim on
-       Ron is missed. Lg was raised to 8.3 nH instead, which gives 18.7 dB of isolation and 0.49 dB of
-       loss at tt, and 16.1 dB and 0.59 dB at ss_hot (bench tx).
+       Ron is missed. Lg was raised to 8.3 nH instead, which gives 18.7 dB of isolation and 0.67 dB of
+       loss at tt, and 16.1 dB and 0.75 dB at ss_hot (bench tx on 2026-12-23, with the PA part and the
+       drawn bank).
      - Benches trigger_ron (``make ron``) and tx at tt and ss_hot. Row tx_isolation at every corner after trim
        (bench trimmed).
    * - 2
@@ -109,7 +110,8 @@ Second review
      - serious
      - The pin may carry at most 20 pF of coupling capacitance. With that much, g must be within 3 mV of
        its bias 10 us after tx_en falls (project row settling). The function bench uses two 10 pF
-       blocks and gives 1.21 us at tt with RB of 10 kOhm.
+       blocks and gives 1.32 us at tt with RB of 10 kOhm (2026-12-23, with the PA part and both drawn
+       blocks).
      - Bench function at every corner, row settling.
    * - 3
      - The trim refused a die on gain from the source EMF, which reads 6 dB under the pad gain at match.
