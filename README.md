@@ -24,6 +24,9 @@ production.
  iref (10 uA) -> biasdac (b0..b3) -> ibias 100 uA at code 8 -> replica in lna
 ```
 
+The datasheet, `doc/datasheet.md`, holds the notes for placing the macro: operating conditions, the
+trim, every result with its run, the curves, the real-number model and the protection scheme.
+
 ## Results after trim
 
 Every die is trimmed once at the tester's 1.20 V and 27 C, and the codes are then kept over the whole
@@ -51,7 +54,7 @@ and 1.32 V and at -20 and 85 C with its codes kept, and the worst of those is it
 | Largest transistor terminal voltage, +4 dBm burst | function | 1.27 V | 1.15 V | 1.14 V | 1.39 V | 1.39 V | | 1.6 V or less |
 | Least stability factor mu, 0.1 to 20 GHz | stability | 1.0023 | 1.0027 | 1.0035 | 1.0017 | 1.0022 | | 1 or more |
 | IIP3, two tones at 2.42 and 2.46 GHz | iip3 | -2.5 dBm | | | | | | -10 dBm or more (stretch) |
-| Model gain error | model | not built | | | | | | 0.5 dB or less |
+| Real-number model against the transistors, largest gain error | model | 0.012 dB | 0.010 dB | 0.009 dB | 0.014 dB | 0.045 dB | | 0.5 dB or less |
 
 The worst sample is the worst of the 16 mismatch samples at tt, each at its own worst supply and
 temperature. Untrimmed, the current runs from 2.31 to 2.71 mA over the samples, which is why the bias is
@@ -76,18 +79,22 @@ inward. The bank places its 22 units in one array inside a ring of dummies.
 ## Running it
 
 The project needs ngspice 45 (with its shared library), the IHP SG13G2 PDK under `$PDK_ROOT`, Magic,
-KLayout's Python module, Python 3.11 with NumPy, and `signoff`, the project's sign-off tool. Only a run
+KLayout's Python module, Python 3.11 with NumPy, Icarus Verilog and Verilator, and `signoff`, the
+project's sign-off tool. Only a run
 whose last line reads SIGNOFF PASS is signed off. Until every part of the specification is built,
 `signoff run` ends SIGNOFF OPEN, and `signoff/pending` lists what is still open.
 
 ```
 make          # main job: the whole macro in transient at tt (bench function)
-make check    # the tests: unit tests of the trim, the layouts, signoff run on every configuration, the pending list
+make check    # the tests: unit tests, the model's lint, the layouts, signoff run on every configuration, the pending list
 ```
 
 `make bench BENCH=s11 CORNER=ss_hot` runs one bench at one corner. `make ron` gives the trigger's
 on-resistance at tt and ss_hot, `make crossings` runs the trimmed bench at the crossings, and `make
-sweeps` writes the match sweeps in `tests/cases/` that the match pick's noise test reads.
+sweeps` writes the match sweeps in `tests/cases/` that the match pick's noise test reads. `make model`
+runs the model bench at every corner, `make plots` draws the datasheet's curves (it installs matplotlib
+in `build/venv` if it is missing), and `make yield` trims many seeded dies on the model. None of these
+is part of CI.
 
 ## Trim
 
@@ -142,10 +149,12 @@ example). The trimmed bench uses the same functions on a simulated die, with a d
 | biasdac | cells/biasdac.sp | Cascoded NMOS unit cells, a fixed part of 24 units plus 1, 2, 4 and 8, into a PMOS self-cascode mirror of 5 |
 | wheat | cells/wheat.sp | The macro, instances of the four blocks |
 | coil | models/coil.sp | Coil model with Q of 8 at 2.44 GHz and 27 C, TopMetal2's resistance tempco and substrate capacitance |
+| model | model/wheat.sv | Real-number model of gain, match and current for each code, with its parameters from the model bench |
 
 The benches in `benches/` are plain ngspice decks, except the trimmed bench (`benches/tester/`), which
 drives one ngspice library session per die so that a mismatch sample keeps its draws through the trim
-and the measurements. The clamp (80 fF and 1 nA at 1.32 V), the PA (a 50 Ohm source in transmit, its
+and the measurements, and the model bench (`benches/model/`), which simulates the blocks for the model's
+parameters and compares the model with the transistors. The clamp (80 fF and 1 nA at 1.32 V), the PA (a 50 Ohm source in transmit, its
 off-state impedance in receive), the mixer's input transistor, the tx_en driver and the code pin drivers
 are bench parts in `benches/parts/`. Antenna and PA ports couple through 10 pF.
 

@@ -8,9 +8,9 @@ needs no separate trigger device, ballast or series resistor. This is the semi-s
 Two 4-bit codes, both pins, are set once in production: one recentres the input match and one sets the
 LNA current.
 
-These are first-draft notes for the designer who places the macro. Only the trigger and the trim bank
-are drawn. The LNA with its three coils and the bias DAC exist as schematics only, and the coils are a
-model (Q of 8 at 2.44 GHz and 27 C, TopMetal2 spirals), so the macro has no complete layout yet.
+These notes are for the designer who places the macro. Only the trigger and the trim bank are drawn.
+The LNA with its three coils and the bias DAC exist as schematics only, and the coils are a model (Q of 8
+at 2.44 GHz and 27 C, TopMetal2 spirals), so the macro has no complete layout yet.
 
 ## How it works
 
@@ -158,6 +158,9 @@ Each figure below names one of these runs.
   commit cc1e75f on 2026-12-23. Its circuits and benches are those of 3427c4f.
 - **bank.** `signoff run signoff/trimbank.toml --only spec` on commit cc1e75f on 2026-12-23.
 - **crossings.** `make crossings` on commit a229b83 on 2026-12-22, recorded in the Crossings notes.
+- **curves.** `make plots` on commit fad91a3 on 2026-12-23 (bench curves at every corner, then
+  `doc/plots.py`). Its circuits are those of 3427c4f.
+- **model.** `make model` (bench model at every corner) on commit b861860 on 2026-12-23.
 
 The netlist column says what was simulated.
 
@@ -208,10 +211,10 @@ These benches run the macro at the nominal codes (bias 8, match 8), not at the t
 | Least stability factor mu, 0.1 to 20 GHz | stability | 1.0023 | 1.0027 | 1.0035 | 1.0017 | 1.0022 | 1 or more | CI, mixed |
 | Off trigger capacitance at its drain, 2.44 GHz | trigger_cap | 41.4 fF | | | | | 60 fF or less, tt | CI, extracted |
 | Trim bank Q at code 15, 2.44 GHz | trimbank | 51.9 | 40.5 | 41.8 | 56.7 | 56.0 | 20 or more (project) | bank, extracted |
-| **Model gain error, largest over the codes** | model | **not built** | | | | | 0.5 dB or less | model |
+| Model gain error at 2.44 GHz, largest over 32 code settings | model | 0.012 dB | 0.010 dB | 0.009 dB | 0.014 dB | 0.045 dB | 0.5 dB or less | model, model against mixed |
 
-The model row stays open until the real-number model and its bench exist, and its figure will come from
-the model bench. A limit marked (project) belongs to a row of the project, not of the specification.
+The model row compares the real-number model with the transistors (see the model's section below). A
+limit marked (project) belongs to a row of the project, not of the specification.
 
 - The least mu lies at 0.1 GHz, where the LNA has no gain and mu tends to 1/abs(S22). From 1 to 5 GHz
   the least mu is 1.056, at 1.02 GHz at tt (run CI, mu_band_min).
@@ -243,6 +246,91 @@ row, which takes the trimmed figure.
 Untrimmed, the LNA current of the 16 mismatch samples runs from 2.31 to 2.71 mA (run CI), which is why
 the bias is trimmed. Of the power at tt, 3.01 mW is the LNA stack and 0.165 mW the DAC, the bank hold and
 the reference (run sim).
+
+### Curves at tt
+
+These plots come from run curves, with the trimmed bias code at tt (8) and the mixed netlist. The
+pad gain does not depend on the match code, since the bank is a shunt at the pad, so its five curves lie
+on one line. The gain from the source EMF and S11 show what the bank moves.
+
+![Gain against frequency](gain_vs_frequency.png)
+
+![S11 against frequency](s11_vs_frequency.png)
+
+![Noise figure against frequency](nf_vs_frequency.png)
+
+At match code 8 the noise figure is 3.02, 3.03 and 3.05 dB at 2.40, 2.44 and 2.48 GHz. The S11 minimum
+stays at 2.42 to 2.43 GHz for every match code, and the bank sets its depth, from -24.0 dB at code 0 to
+-49.6 dB at code 8.
+
+![LNA current against bias code at the corners](current_vs_bias_code.png)
+
+The current steps by 72 to 77 uA a code over the corners, so the 2.375 to 2.625 mA window holds three or
+four codes at each corner.
+
+## Real-number model
+
+`model/wheat.sv` gives the pad gain, the gain from the tester's EMF and the reflection at the tester's
+port at 2.40, 2.44 and 2.48 GHz, and I(vdd_lna), for every bias and match code. It is a small-signal
+model, written as the equations of the network, with one parameter set for each corner. It compiles in
+Icarus Verilog and lints clean in Verilator (`make lint`).
+
+- **M1 with its source coil.** Z_m1 = R_g + W + Z_s (1 + g_m W), with W = 1/(j w C_gs) and
+  Z_s = R_s + j w L_s. The gate-source voltage is v_g W / Z_m1.
+- **Gate node.** Y_g = 1/Z_m1 + j w (C_gate + C_trigger) + G_trigger, where C_gate holds the gate wiring and
+  M1's gate-drain capacitance.
+- **Receive arm.** The gate coil's series branch R_Lg + j w L_g in series with the gate node.
+- **Cascode and tank.** The drain current g_m v_gs reaches the drain through alpha/(1 + j w tau), into
+  the drain load G + j w C + 1/(j w L), and reaches out through the 1 pF coupling capacitor as
+  v_drain / (1 + C_load/C_c - j G_load/(w C_c)).
+- **Pad.** The bank at code 0 with the clamp and the PA in receive, the step of each set bit, the LNA's own
+  pad-side capacitance and the receive arm, all in parallel. The tester is 1 V of EMF behind 50 Ohm and
+  10 pF.
+- **Current.** I(vdd_lna) = k (I_0 + sum of the set bits' steps) + I_offset, from the DAC's steps and the
+  replica mirror.
+
+Every parameter comes from block simulations that the model bench runs at the same corner.
+
+| Block simulation | Parameters |
+|---|---|
+| The lna, fed from its own bias DAC at each bias code, with the mixer load. One copy is driven at the pad, one at the gate and one at the tank's supply end | Gate coil and the LNA's pad side (from the pad and gate drives together), C_gs, R_g, C_gate, R_s and L_s (gate fit with v_source/v_gate), g_m (operating point, summed over M1's cells), drain load, alpha and tau, output divider, all at each bias code. DAC steps and the mirror line from the same operating points |
+| The trim bank (extracted), clamp and PA in receive, at match codes 0, 1, 2, 4 and 8 | Pad admittance at code 0, and each bit's step of conductance and capacitance |
+| The trigger (extracted) off, its drain held at the LNA's gate bias | G_trigger and C_trigger |
+
+At tt and bias code 8 the bench gives C_gs = 611 fF, g_m = 32.7 mS, L_g = 8.30 nH, a bank step of 21.1 fF
+for bit 0, C_trigger = 38.3 fF and alpha = 1.09 (run model). Alpha lies between 1.05 and 1.11 at the
+corners. It is not the cascode's loss alone, since it also takes up M1's gate-drain and body currents,
+which the input equations leave out. The DAC's steps are 3.11 to 3.14 uA for bit 0 and the mirror's slope
+24.1 at tt.
+
+### Model bench
+
+Bench model runs the block simulations, writes the parameter file, runs the model in Icarus at every code,
+and applies the trim's bias pick and match pick to the model at the corner's own supply and temperature.
+The transistors of the whole macro then run .ac at the same codes: all 16 bias codes at the kept match
+code, and all 16 match codes at the kept bias code. The bench prints gain_error_db, the largest
+difference at 2.44 GHz over those 32 settings of the pad gain and of the gain from the tester's EMF. Any
+failed simulation or unread figure stops it with a non-zero exit.
+
+| Corner | Kept codes on the model (bias, match) | Gain error | Current error | Model pad gain at the kept codes |
+|---|---|---|---|---|
+| tt | 8, 7 | 0.012 dB | 0.004 mA | 20.22 dB |
+| ss_cold | 8, 7 | 0.010 dB | 0.008 mA | 21.53 dB |
+| ss_hot | 8, 0 | 0.009 dB | 0.004 mA | 18.31 dB |
+| ff_cold | 8, 10 | 0.014 dB | 0.003 mA | 21.60 dB |
+| ff_hot | 7, 4 | 0.045 dB | 0.030 mA | 18.63 dB |
+
+The codes differ from those of the trimmed bench, because the model bench trims at the corner's own
+supply and temperature and the tester at 1.20 V and 27 C. The model's S11 at 2.44 GHz lies within 2.0 dB
+of the transistors', where S11 is -20 to -50 dB and its decibels move fast.
+
+![Model against transistors at tt](model_vs_transistors.png)
+
+The planted circuit fault dac_mirror_half (tests/faults/dac_mirror_half.patch) draws the DAC's PMOS mirror
+with five output units instead of ten. In a patched copy at tt the model follows it, with g_m of 23.3 mS
+and a pad gain of 17.9 dB at bias code 15, and the model row still holds (0.009 dB). No bias code then
+reaches 2.375 mA, so the trim refuses the die at every corner and the current row fails, which is how
+CI catches it.
 
 ## Protection
 
@@ -283,7 +371,8 @@ drain on the pad. The effect of the coil on triggering was not analysed.
 These were not run, or were run only in part.
 
 - No ESD simulation, as above.
-- The real-number model and its comparison with the transistors do not exist.
+- The model bench runs at the five corners only, not over mismatch, and compares gain at 2.44 GHz. Its
+  S11 and current are printed and not judged.
 - Mismatch was run at tt alone. Over the samples, only gain, S11 and current are judged.
 - The function, stability and IIP3 benches run at the nominal codes only, not at each die's trimmed
   codes. The function, settling and device-voltage rows were not run at the crossings.
@@ -303,8 +392,4 @@ The open rows of signoff/pending, with their best figures:
 
 | Row | State | Best figure |
 |---|---|---|
-| wheat:spec:model | Model row open, since the model and its bench are not built | None |
-| model_bench | Real-number SystemVerilog model of gain, match and current for each code, and its bench, not built | None |
-| fault_circuit_model | Planted circuit fault that moves a figure of the model, not built | None |
-| datasheet | These notes are a first draft | None |
 | match_pick_steep_sweep | Listed miss of the match pick's noise test | On a synthetic sweep whose S11 rises 1.5 dB a code, 1 bad pick (code 14 or 15) in 200 draws with 0.05 dB of reading noise. No bad pick on the simulated sweeps, where every code gives -16.7 dB or better |
