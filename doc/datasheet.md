@@ -332,6 +332,19 @@ and a pad gain of 17.9 dB at bias code 15, and the model row still holds (0.009 
 reaches 2.375 mA, so the trim refuses the die at every corner and the current row fails, which is how
 CI catches it.
 
+## Layout
+
+The trigger and the trim bank are drawn from the kit's device generators by the Magic scripts in
+`layout/`. Both pass the kit's DRC and match their schematics in run CI (`signoff run` on
+signoff/trigger.toml and signoff/trimbank.toml), and every figure marked extracted comes from their
+netlists with capacitance only. The trigger's four fingers surround the empty 6 um clamp site with their
+sources inward. The bank places its 22 units in one array inside a ring of dummies. The pictures are drawn
+by `make pictures` from the GDS that `make layout` builds.
+
+| Trigger | Trim bank |
+|---|---|
+| ![trigger](trigger_layout.png) | ![trim bank](trimbank_layout.png) |
+
 ## Protection
 
 The macro follows the semi-self-protection scheme of "Semiself-Protection Scheme for Gigahertz
