@@ -2,7 +2,7 @@ CONFIG := signoff/wheat.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all function bench test lint model check ron crossings sweeps curves plots clean
+.PHONY: all function bench test lint model check ron crossings sweeps curves plots yield clean
 
 all: function
 
@@ -69,6 +69,45 @@ plots: curves
 	  --currents $(CURVE_CORNERS:%=$(CURVES)/%/currents.csv) \
 	  --response $(CURVES)/tt/response.csv --noise $(CURVES)/tt/noise.csv
 	if [ -f "$(MODEL_CSV)" ]; then $(PLOT_PYTHON) doc/plots.py --run "$(MODEL_RUN)" --model $(MODEL_CSV); fi
+
+# Trim yield on the real-number model, outside CI. The model bench gives the parameter sets at the tester's
+# 1.20 V and 27 C: tt with its 16 mismatch samples, and the process of every other corner. They are made
+# again only when older than the model, its bench, the cells or the layouts. Each stamp holds the command
+# and commit that made its sets, for the report.
+YIELD := build/yield
+YIELD_AT := --at vdd=1.2 --at temp=27
+YIELD_POINT := temp_27.0_vdd_1.2
+comma := ,
+YIELD_CORNER_LIST := ss_cold,ss_hot,ff_cold,ff_hot
+YIELD_CORNERS := $(subst $(comma), ,$(YIELD_CORNER_LIST))
+YIELD_SAMPLE_COUNT := 16
+YIELD_SAMPLES := $(shell seq 1 $(YIELD_SAMPLE_COUNT))
+YIELD_DIES ?= 500
+YIELD_SEED ?= 1
+YIELD_SOURCES := model/wheat.sv model/wheat_tb.sv $(wildcard benches/model/*.py benches/model/*.sp) \
+  benches/tester/trimmed.py benches/tester/session.py $(wildcard benches/parts/*.sp cells/*.sp) models/coil.sp \
+  $(CONFIG) signoff/wheat.limits.toml $(LAYOUTS:%=build/layout/%.gds)
+YIELD_TT_SIM := signoff sim $(CONFIG) model --corner tt --samples $(YIELD_SAMPLE_COUNT) $(YIELD_AT) -j 2 --out $(YIELD)/tt
+YIELD_CORNER_SIM := signoff sim $(CONFIG) model --corner $(YIELD_CORNER_LIST) --samples 0 $(YIELD_AT) -j 2 \
+  --out $(YIELD)/corners
+
+$(YIELD)/tt.stamp: $(YIELD_SOURCES)
+	rm -f $@
+	$(YIELD_TT_SIM)
+	mkdir -p $(YIELD) && echo "$(YIELD_TT_SIM) at commit $$(git describe --always --dirty)" > $@
+
+$(YIELD)/corners.stamp: $(YIELD_SOURCES)
+	rm -f $@
+	$(YIELD_CORNER_SIM)
+	mkdir -p $(YIELD) && echo "$(YIELD_CORNER_SIM) at commit $$(git describe --always --dirty)" > $@
+
+yield: $(YIELD)/tt.stamp $(YIELD)/corners.stamp
+	python3 model/yield.py --dies $(YIELD_DIES) --seed $(YIELD_SEED) \
+	  --nominal $(YIELD)/tt/spec/model/tt_$(YIELD_POINT)/wheat_parameters.txt \
+	  --corner $(YIELD_CORNERS:%=$(YIELD)/corners/spec/model/%_$(YIELD_POINT)/wheat_parameters.txt) \
+	  --sample $(YIELD_SAMPLES:%=$(YIELD)/tt/spec/model/tt_$(YIELD_POINT)_sample_%/wheat_parameters.txt) \
+	  --run "$$(cat $(YIELD)/tt.stamp)" --run "$$(cat $(YIELD)/corners.stamp)" \
+	  --scratch $(YIELD)/scratch --out $(YIELD)/yield.txt
 
 clean:
 	rm -rf build
