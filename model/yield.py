@@ -112,7 +112,7 @@ def draw_dies(nominal, corners, samples, count, seed):
 
 class Model:
     def __init__(self, folder):
-        self.folder = Path(folder)
+        self.folder = Path(folder).resolve()
         self.binary = self.folder / "wheat.vvp"
         self.folder.mkdir(parents=True, exist_ok=True)
         self.call(["iverilog", "-g2012", "-o", str(self.binary)] + [str(s) for s in MODEL_SOURCES])

@@ -1,6 +1,7 @@
 import contextlib
 import importlib
 import io
+import os
 import re
 import shutil
 import tempfile
@@ -147,6 +148,17 @@ class YieldRunTest(Folder):
         self.assertRegex(text, r"Kept \d+ of 20 dies")
         self.assertIn("Bias code kept:", text)
         self.assertRegex(text, r"LNA current +2\.\d{4}")
+
+    def test_relative_scratch_folder(self):
+        arguments = self.files(scaled(1.0), scaled(0.9), [scaled(1.005), scaled(0.995)])
+        here = os.getcwd()
+        os.chdir(self.folder)
+        try:
+            status, _, errors = self.run_main(*arguments, "--dies", 2, "--scratch", "scratch")
+        finally:
+            os.chdir(here)
+        self.assertEqual(status, 0, errors)
+        self.assertTrue((self.folder / "scratch" / "wheat_parameters.txt").exists())
 
     def test_broken_sample_stops_the_run(self):
         arguments = self.files(scaled(1.0), scaled(0.9), [scaled(1.0), scaled(1.0).replace("tau 3 ", "tau 3 x")])
