@@ -161,6 +161,7 @@ Each figure below names one of these runs.
 - **curves.** `make plots` on commit fad91a3 on 2026-12-23 (bench curves at every corner, then
   `doc/plots.py`). Its circuits are those of 3427c4f.
 - **model.** `make model` (bench model at every corner) on commit b861860 on 2026-12-23.
+- **yield.** `make yield` as described in the model's section.
 
 The netlist column says what was simulated.
 
@@ -332,6 +333,32 @@ and a pad gain of 17.9 dB at bias code 15, and the model row still holds (0.009 
 reaches 2.375 mA, so the trim refuses the die at every corner and the current row fails, which is how
 CI catches it.
 
+### Trim yield on the model
+
+`make yield` runs the Python trim on the model over many seeded dies. The model bench first gives
+parameter sets at the tester's 1.20 V and 27 C for tt, for the four other corners' process and passives,
+and for the 16 fixed-seed mismatch samples at tt. Each die is then the tt set, plus a uniform share of
+the step from tt to one corner drawn at random, plus a mismatch part drawn with the covariance of the 16
+samples. The trim of `trim/procedure.py` runs on each die's model with the trimmed bench's gain drop of
+1.5 dB. One run (seed 1, 500 dies, parameter sets from commit 7544582, trim at commit 0afdcf7, on
+2026-12-23) gave the following.
+
+| Result | Value |
+|---|---|
+| Dies refused | 0 of 500 |
+| Bias codes kept | 3 to 14, and 7 to 9 for 66 % of the dies |
+| Match codes kept | 2 to 12, and 6 to 8 for 68 % of the dies |
+| Kept code at 0 or 15 | none |
+| LNA current after trim | 2.460 to 2.539 mA, mean 2.500 mA |
+| Pad gain at 2.44 GHz after trim, 1.20 V and 27 C | 19.72 to 20.84 dB, mean 20.30 dB |
+
+Note that the mismatch sets are an estimate of the spread, not of particular dies. In a mismatch sample
+every block copy of the model bench has draws of its own, which differ from those of the macro's
+transistors, so the model is not held to the transistors over mismatch. Over the 16 samples its gain
+error reached 0.91 dB and its current error 0.47 mA (the runs above). The model row is judged at the
+five corners, where the model and the transistors are the same circuit. The process part is a straight
+line between tt and a corner, and the study holds the tester's conditions only.
+
 ## Layout
 
 The trigger and the trim bank are drawn from the kit's device generators by the Magic scripts in
@@ -384,8 +411,9 @@ drain on the pad. The effect of the coil on triggering was not analysed.
 These were not run, or were run only in part.
 
 - No ESD simulation, as above.
-- The model bench runs at the five corners only, not over mismatch, and compares gain at 2.44 GHz. Its
-  S11 and current are printed and not judged.
+- The model bench runs at the five corners only, and compares gain at 2.44 GHz. Its S11 and current are
+  printed and not judged. Over mismatch the model's blocks do not carry the macro's draws (see the yield
+  study).
 - Mismatch was run at tt alone. Over the samples, only gain, S11 and current are judged.
 - The function, stability and IIP3 benches run at the nominal codes only, not at each die's trimmed
   codes. The function, settling and device-voltage rows were not run at the crossings.
