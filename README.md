@@ -31,8 +31,8 @@ trim, every result with its run, the curves, the real-number model and the prote
 
 Every die is trimmed once at the tester's 1.20 V and 27 C, and the codes are then kept over the whole
 supply and temperature range. The figures below come from the last CI run, `.ci/run` in a clean clone
-of commit 3427c4f on 2026-12-22 (signoff run signoff/wheat.toml, SIGNOFF OPEN with only the model row
-open). The trigger and the trim bank are extracted layouts (capacitance only), and the LNA and the bias
+of commit 9d53e62 on 2026-12-23 (signoff run signoff/wheat.toml, SIGNOFF PASS, 9.5 minutes on 8
+cores). The trigger and the trim bank are extracted layouts (capacitance only), and the LNA and the bias
 DAC are schematics with estimated wire loads. Each of the 16 mismatch samples at tt is also measured at 1.08
 and 1.32 V and at -20 and 85 C with its codes kept, and the worst of those is its figure.
 
@@ -40,15 +40,15 @@ and 1.32 V and at -20 and 85 C with its codes kept, and the worst of those is it
 |---|---|---|---|---|---|---|---|---|
 | Codes kept (bias, match) | trimmed | 8, 7 | 8, 3 | 8, 7 | 8, 5 | 8, 11 | 5 to 11, 6 to 7 | |
 | Gain at 2.44 GHz, pad to mixer gate | trimmed | 20.2 dB | 21.5 dB | 18.3 dB | 21.6 dB | 18.7 dB | 18.8 dB | 15 dB or more |
-| Noise figure at 2.44 GHz, estimated from .noise | trimmed | 3.01 dB | 2.32 dB | 3.88 dB | 2.32 dB | 3.85 dB | | 5.5 dB or less |
+| Noise figure at 2.44 GHz, estimated from .noise | trimmed | 3.01 dB | 2.32 dB | 3.88 dB | 2.32 dB | 3.85 dB | 3.87 dB | 5.5 dB or less |
 | S11, worst from 2.40 to 2.48 GHz | trimmed | -22.7 dB | -20.0 dB | -19.5 dB | -16.1 dB | -22.0 dB | -18.2 dB | -10 dB or less |
 | S11 untrimmed, nominal codes | s11 | -22.8 dB | -22.0 dB | -19.0 dB | -16.5 dB | -23.8 dB | | |
 | LNA supply current | trimmed | 2.508 mA | 2.465 mA | 2.485 mA | 2.538 mA | 2.541 mA | 2.436, 2.578 mA | 2.375 to 2.625 mA |
 | LNA current untrimmed, nominal codes | current | 2.508 mA | 2.465 mA | 2.485 mA | 2.538 mA | 2.541 mA | | |
-| Transmit isolation, pad to LNA gate | trimmed | 18.7 dB | 17.5 dB | 16.1 dB | 20.1 dB | 18.4 dB | | 10 dB or more |
-| Transmit loss, PA port to pin | trimmed | 0.65 dB | 0.61 dB | 0.73 dB | 0.58 dB | 0.72 dB | | 1.5 dB or less |
+| Transmit isolation, pad to LNA gate | trimmed | 18.7 dB | 17.5 dB | 16.1 dB | 20.1 dB | 18.4 dB | 16.5 dB | 10 dB or more |
+| Transmit loss, PA port to pin | trimmed | 0.65 dB | 0.61 dB | 0.73 dB | 0.58 dB | 0.72 dB | 0.75 dB | 1.5 dB or less |
 | Off trigger capacitance at its drain, extracted | trigger_cap | 41.4 fF | | | | | | 60 fF or less |
-| Power in receive | trimmed | 3.18 mW | | | | | | 6.5 mW or less |
+| Power in receive | trimmed | 3.18 mW | 2.81 mW | 2.83 mW | 3.53 mW | 3.54 mW | 3.60 mW | 6.5 mW or less at tt |
 | Whole macro, receive gain after a +4 dBm burst | function | 20.2 dB | 21.5 dB | 18.3 dB | 21.6 dB | 18.7 dB | | 15 dB or more |
 | Receive settling, 20 pF on rf | function | 1.32 us | 1.18 us | 0.97 us | 1.73 us | 1.37 us | | 10 us or less |
 | Largest transistor terminal voltage, +4 dBm burst | function | 1.27 V | 1.15 V | 1.14 V | 1.39 V | 1.39 V | | 1.6 V or less |
@@ -57,7 +57,7 @@ and 1.32 V and at -20 and 85 C with its codes kept, and the worst of those is it
 | Real-number model against the transistors, largest gain error | model | 0.012 dB | 0.010 dB | 0.009 dB | 0.014 dB | 0.045 dB | | 0.5 dB or less |
 
 The worst sample is the worst of the 16 mismatch samples at tt, each at its own worst supply and
-temperature. Untrimmed, the current runs from 2.31 to 2.71 mA over the samples, which is why the bias is
+temperature. Untrimmed, the current runs from 2.32 to 2.71 mA over the samples, which is why the bias is
 trimmed.
 
 The least mu lies at 0.1 GHz, where the LNA has no gain and mu tends to 1/abs(S22). The stability bench
@@ -81,8 +81,8 @@ inward. The bank places its 22 units in one array inside a ring of dummies.
 The project needs ngspice 45 (with its shared library), the IHP SG13G2 PDK under `$PDK_ROOT`, Magic,
 KLayout's Python module, Python 3.11 with NumPy, Icarus Verilog and Verilator, and `signoff`, the
 project's sign-off tool. Only a run
-whose last line reads SIGNOFF PASS is signed off. Until every part of the specification is built,
-`signoff run` ends SIGNOFF OPEN, and `signoff/pending` lists what is still open.
+whose last line reads SIGNOFF PASS is signed off. `signoff/pending` lists what is still open, and CI
+prints it.
 
 ```
 make          # main job: the whole macro in transient at tt (bench function)

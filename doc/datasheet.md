@@ -152,8 +152,8 @@ through a test access that the chip provides.
 
 Each figure below names one of these runs.
 
-- **CI.** `.ci/run` in a clean clone of commit 3427c4f on 2026-12-22 (`signoff run signoff/wheat.toml`,
-  SIGNOFF OPEN with only the model row open). These are the figures of the README.
+- **CI.** `.ci/run` in a clean clone of commit 9d53e62 on 2026-12-23 (`signoff run` on every
+  configuration, each ending SIGNOFF PASS). These are the figures of the README.
 - **sim.** `signoff sim signoff/wheat.toml BENCH --corner CORNER`, one run for each bench and corner, on
   commit cc1e75f on 2026-12-23. Its circuits and benches are those of 3427c4f.
 - **bank.** `signoff run signoff/trimbank.toml --only spec` on commit cc1e75f on 2026-12-23.
@@ -189,16 +189,15 @@ figure. All rows are run CI with the mixed netlist. Limits are the specification
 |---|---|---|---|---|---|---|---|
 | Codes kept (bias, match) | 8, 7 | 8, 3 | 8, 7 | 8, 5 | 8, 11 | 5 to 11, 6 to 7 | |
 | Gain at 2.44 GHz, pad to mixer gate | 20.2 dB | 21.5 dB | 18.3 dB | 21.6 dB | 18.7 dB | 18.8 dB | 15 dB or more |
-| Noise figure at 2.44 GHz, from .noise | 3.01 dB | 2.32 dB | 3.88 dB | 2.32 dB | 3.85 dB | | 5.5 dB or less |
+| Noise figure at 2.44 GHz, from .noise | 3.01 dB | 2.32 dB | 3.88 dB | 2.32 dB | 3.85 dB | 3.87 dB | 5.5 dB or less |
 | S11, worst from 2.40 to 2.48 GHz | -22.7 dB | -20.0 dB | -19.5 dB | -16.1 dB | -22.0 dB | -18.2 dB | -10 dB or less |
 | LNA supply current | 2.508 mA | 2.465 mA | 2.485 mA | 2.538 mA | 2.541 mA | 2.436, 2.578 mA | 2.375 to 2.625 mA |
-| Transmit isolation, pad to LNA gate | 18.7 dB | 17.5 dB | 16.1 dB | 20.1 dB | 18.4 dB | | 10 dB or more |
-| Transmit loss, PA port to pin | 0.65 dB | 0.61 dB | 0.73 dB | 0.58 dB | 0.72 dB | | 1.5 dB or less |
-| Power in receive, both supplies and iref | 3.18 mW | | | | | | 6.5 mW or less, tt |
+| Transmit isolation, pad to LNA gate | 18.7 dB | 17.5 dB | 16.1 dB | 20.1 dB | 18.4 dB | 16.5 dB | 10 dB or more |
+| Transmit loss, PA port to pin | 0.65 dB | 0.61 dB | 0.73 dB | 0.58 dB | 0.72 dB | 0.75 dB | 1.5 dB or less |
+| Power in receive, both supplies and iref | 3.18 mW | 2.81 mW | 2.83 mW | 3.53 mW | 3.54 mW | 3.60 mW | 6.5 mW or less, tt |
 
-An empty cell is a figure that its row does not judge there. The bench computed it in run CI, but the
-value was not kept. Power is judged at tt alone, and the table of untrimmed figures below gives it at
-the other corners too.
+Over the samples, only gain, S11 and current are judged, and power is judged at tt alone. The other
+cells are the bench's printed figures in run CI, given for reference.
 
 ### Other rows
 
@@ -212,7 +211,7 @@ These benches run the macro at the nominal codes (bias 8, match 8), not at the t
 | Least stability factor mu, 0.1 to 20 GHz | stability | 1.0023 | 1.0027 | 1.0035 | 1.0017 | 1.0022 | 1 or more | CI, mixed |
 | Off trigger capacitance at its drain, 2.44 GHz | trigger_cap | 41.4 fF | | | | | 60 fF or less, tt | CI, extracted |
 | Trim bank Q at code 15, 2.44 GHz | trimbank | 51.9 | 40.5 | 41.8 | 56.7 | 56.0 | 20 or more (project) | bank, extracted |
-| Model gain error at 2.44 GHz, largest over 32 code settings | model | 0.012 dB | 0.010 dB | 0.009 dB | 0.014 dB | 0.045 dB | 0.5 dB or less | model, model against mixed |
+| Model gain error at 2.44 GHz, largest over 32 code settings | model | 0.012 dB | 0.010 dB | 0.009 dB | 0.014 dB | 0.045 dB | 0.5 dB or less | CI, model against mixed |
 
 The model row compares the real-number model with the transistors (see the model's section below). A
 limit marked (project) belongs to a row of the project, not of the specification.
@@ -244,7 +243,7 @@ row, which takes the trimmed figure.
 | Noise figure at the worst corner, after trim | trimmed | | | 3.88 dB | | | 4.5 dB or less | CI, mixed |
 | IIP3, two tones at 2.42 and 2.46 GHz | iip3 | -2.5 dBm | | | | | -10 dBm or more, tt | CI, mixed |
 
-Untrimmed, the LNA current of the 16 mismatch samples runs from 2.31 to 2.71 mA (run CI), which is why
+Untrimmed, the LNA current of the 16 mismatch samples runs from 2.32 to 2.71 mA (run CI), which is why
 the bias is trimmed. Of the power at tt, 3.01 mW is the LNA stack and 0.165 mW the DAC, the bank hold and
 the reference (run sim).
 
@@ -299,7 +298,7 @@ Every parameter comes from block simulations that the model bench runs at the sa
 | The trigger (extracted) off, its drain held at the LNA's gate bias | G_trigger and C_trigger |
 
 At tt and bias code 8 the bench gives C_gs = 611 fF, g_m = 32.7 mS, L_g = 8.30 nH, a bank step of 21.1 fF
-for bit 0, C_trigger = 38.3 fF and alpha = 1.09 (run model). Alpha lies between 1.05 and 1.11 at the
+for bit 0, C_trigger = 38.3 fF and alpha = 1.09 (run model; run CI prints the same C_gs, g_m and bank step). Alpha lies between 1.05 and 1.11 at the
 corners. It is not the cascode's loss alone, since it also takes up M1's gate-drain and body currents,
 which the input equations leave out. The DAC's steps are 3.11 to 3.14 uA for bit 0 and the mirror's slope
 24.1 at tt.
@@ -311,7 +310,8 @@ and applies the trim's bias pick and match pick to the model at the corner's own
 The transistors of the whole macro then run .ac at the same codes: all 16 bias codes at the kept match
 code, and all 16 match codes at the kept bias code. The bench prints gain_error_db, the largest
 difference at 2.44 GHz over those 32 settings of the pad gain and of the gain from the tester's EMF. Any
-failed simulation or unread figure stops it with a non-zero exit.
+failed simulation or unread figure stops it with a non-zero exit. The table is run CI, the model against
+the mixed netlist, and run model gave the same figures.
 
 | Corner | Kept codes on the model (bias, match) | Gain error | Current error | Model pad gain at the kept codes |
 |---|---|---|---|---|
