@@ -11,8 +11,8 @@ sys.path.insert(0, str(ROOT))
 
 from benches.model import extract                                          # noqa: E402
 from benches.tester import figures                                         # noqa: E402
-from benches.tester.session import Session, SimulationFailed               # noqa: E402
-from benches.tester.trimmed import Tester, deck, run_bench                 # noqa: E402
+from benches.tester.session import SimulationFailed                        # noqa: E402
+from benches.tester.trimmed import Tester, deck, open_session, run_bench   # noqa: E402
 from trim import procedure as trim                                         # noqa: E402
 
 SWEEP = "ac lin 9 2.36g 2.52g"
@@ -133,10 +133,7 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
-    session = Session(Path(folder, "model.spice.log"))
-    for line in Path(os.environ["SPICE_USERINIT_DIR"], ".spiceinit").read_text().splitlines():
-        if line.strip() and not line.startswith("*"):
-            session.command(line)
+    session = open_session(folder, "model.spice")
     blocks = Blocks(session, folder)
 
     # PARAMETERS FROM THE BLOCKS

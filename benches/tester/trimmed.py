@@ -116,13 +116,18 @@ def show(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def start(folder, name):
+def open_session(folder, name):
     session = Session(Path(folder, f"{name}.log"))
 
     # The library does not read signoff's start-up file by itself.
     for line in Path(os.environ["SPICE_USERINIT_DIR"], ".spiceinit").read_text().splitlines():
         if line.strip() and not line.startswith("*"):
             session.command(line)
+    return session
+
+
+def start(folder, name):
+    session = open_session(folder, name)
     session.command(f"source {deck(folder)}")
     return Tester(session)
 

@@ -434,5 +434,5 @@ The open rows of signoff/pending, with their best figures:
 | Row | State | Best figure |
 |---|---|---|
 | match_pick_steep_sweep | Listed miss of the match pick's noise test | On a synthetic sweep whose S11 rises 1.5 dB a code, 1 bad pick (code 14 or 15) in 200 draws with 0.05 dB of reading noise. No bad pick on the simulated sweeps, where every code gives -16.7 dB or better |
-| model_over_mismatch | The model is not held to the transistors over mismatch (not a row of the specification) | Gain error up to 0.91 dB and current error up to 0.47 mA over the 16 samples at tt, 0.045 dB at worst over the corners |
-| trim_gain_drop_margin | The trim's 1.5 dB allowance for the gain drop is 0.01 dB above the largest simulated drop | Largest drop 1.49 dB over the samples at tt; every simulated die keeps 18.3 dB or more |
+| model_over_mismatch | The model is not held to the transistors over mismatch (not a row of the specification) | Gain error up to 0.91 dB and current error up to 0.47 mA over the 16 samples at tt (run yield), 0.045 dB at worst over the corners (run CI) |
+| trim_gain_drop_margin | The trim's 1.5 dB allowance for the gain drop is 0.01 dB above the largest simulated drop | Largest drop 1.49 dB over the samples at tt (trimmed bench, 2026-12-22); every die of run CI keeps 18.3 dB or more |

@@ -93,12 +93,15 @@ the figure.
 - **Model 0.16 dB under the transistors at every code, tt.** The LNA block that gives the model's
   parameters was first fed from an ideal current source. In the macro the bias DAC's wide PMOS outputs
   add their capacitance to the cascode gate beside Cvc, which lifts the gain. Each copy of the LNA in the
-  model bench is now fed from its own bias DAC, and the error fell to 0.012 dB.
+  model bench is now fed from its own bias DAC, and the error fell to 0.012 dB. Both figures are from a
+  prototype of the model bench at tt on 2026-12-23, not kept; the model bench in CI gives 0.012 dB.
 - **PSP's operating-point capacitances of the RF device are not usable.** For one M1 cell, cgg reads
-  1.7 fF while the gate admittance at 2.44 GHz gives 46.7 fF. The model takes gm from the operating point
-  and Cgs from a fit to the LNA's AC response.
+  1.7 fF while the gate admittance at 2.44 GHz gives 46.7 fF (a deck of one M1 cell at its tt operating
+  point, run once on 2026-12-23 and not kept). The model takes gm from the operating point and Cgs from a
+  fit to the LNA's AC response.
 - **Gate fit without the source voltage was degenerate.** Fitting Cgs, the source coil and the gate
-  wiring to the gate admittance alone gave 8 nH of source inductance and 180 fF of Cgs. The fit now also
-  uses v(source)/v(g) from the same drive, and gives 611 fF and 0.29 nH at tt.
+  wiring to the gate admittance alone gave 8 nH of source inductance and 180 fF of Cgs (prototype at tt,
+  not kept). The fit now also uses v(source)/v(g) from the same drive, and the model bench gives Cgs of
+  611 fF at tt in CI.
 - **Model stopped at its parameter file in Icarus.** Icarus 13 compared a string in a case statement as
   zero bits wide, and it has no unpacked array parameters. The names are now compared with if statements.
