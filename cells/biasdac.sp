@@ -16,7 +16,7 @@ XMtop mid gate vdd vdd sg13_lv_pmos w=80u l=4u ng=8 ; 10 uA per unit, triode par
 XMbottom drain gate mid vdd sg13_lv_pmos w=240u l=1u ng=24 ; aspect ratio 12 times the top one, saturated
 .ends biasdac_pmos
 
-.subckt biasdac iref b0 b1 b2 b3 ibias vdd vss
+.subckt biasdac iref b0 b1 b2 b3 en ibias vdd vss
 
 * CODE INVERTERS
 XMinvp0 b0_n b0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; drives dump gates only

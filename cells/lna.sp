@@ -1,6 +1,6 @@
 .include ../models/coil.sp
 
-.subckt lna rf g out ibias vdd_lna vss
+.subckt lna rf g out ibias lg vdd_lna vdd vss
 
 * INPUT MATCH
 XLg rf g vss coil l=8.3n                  ; tunes out M1's Cgs, and against the trigger's Ron sets transmit isolation

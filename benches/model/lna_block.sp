@@ -9,23 +9,23 @@ Xbias_code b0 b1 b2 b3 0 code_pins code={bias_code} level={vdd}
 
 Iref_a vdd iref_a 10u
 Vdac_a dac_a ibias_a 0
-Xbias_a iref_a b0 b1 b2 b3 dac_a vdd 0 biasdac
+Xbias_a iref_a b0 b1 b2 b3 vdd dac_a vdd 0 biasdac
 Vlna_a vdd_a 0 {vdd}
 Va drive_a 0 dc 0 ac 1
 Cblock_a drive_a rf_a 1
-Xa rf_a g_a out_a ibias_a vdd_a 0 lna
+Xa rf_a g_a out_a ibias_a 0 vdd_a vdd 0 lna
 Xmixer_a out_a mixer_bias mixer_supply 0 mixer_load
 
 Iref_b vdd iref_b 10u
-Xbias_b iref_b b0 b1 b2 b3 ibias_b vdd 0 biasdac
+Xbias_b iref_b b0 b1 b2 b3 vdd ibias_b vdd 0 biasdac
 Vlna_b vdd_b 0 {vdd}
 Vb drive_b 0 dc 0 ac 1
 Cblock_b drive_b g_b 1
-Xb rf_b g_b out_b ibias_b vdd_b 0 lna
+Xb rf_b g_b out_b ibias_b 0 vdd_b vdd 0 lna
 Xmixer_b out_b mixer_bias mixer_supply 0 mixer_load
 
 Iref_c vdd iref_c 10u
-Xbias_c iref_c b0 b1 b2 b3 ibias_c vdd 0 biasdac
+Xbias_c iref_c b0 b1 b2 b3 vdd ibias_c vdd 0 biasdac
 Vlna_c vdd_c 0 dc {vdd} ac 1
-Xc rf_c g_c out_c ibias_c vdd_c 0 lna
+Xc rf_c g_c out_c ibias_c 0 vdd_c vdd 0 lna
 Xmixer_c out_c mixer_bias mixer_supply 0 mixer_load

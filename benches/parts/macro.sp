@@ -1,2 +1,3 @@
 .include ../../cells/wheat.sp
 .include neighbours.sp
+.include mode_pins.sp

@@ -1,4 +1,5 @@
 .include neighbours.sp
+.include mode_pins.sp
 .param bias_code=8 match_code=8 transmit=0
 
 * TESTER PORT
