@@ -145,8 +145,14 @@ def trim_model(points):
 
     def measure_match(bias, match):
         gains = [points[(bias, match, f)]["emf_gain_db"] for f in BAND]
-        return {"gain_240_db": gains[0], "gain_244_db": gains[1], "gain_248_db": gains[2],
-                "reflection_244": points[(bias, match, CENTRE)]["reflection"]}
+        reading = {"gain_240_db": gains[0], "gain_244_db": gains[1], "gain_248_db": gains[2],
+                   "reflection_244": points[(bias, match, CENTRE)]["reflection"]}
+        for fixture in ("inductive", "capacitive"):
+            for f, label in ((BAND[0], "240"), (BAND[2], "248")):
+                point = points[(bias, match, f)]
+                reading[f"{fixture}_{label}_db"] = trim.fixture_gain_db(point["emf_gain_db"], point["reflection"],
+                                                                          f, fixture)
+        return reading
 
     return trim.trim_die(measure_current, measure_match, GAIN_DROP_DB)
 

@@ -43,7 +43,7 @@ class CommandTest(unittest.TestCase):
         self.assertEqual(done.returncode, 0, done.stderr)
         self.assertEqual(done.stderr, "")
         self.assertEqual(printed(done.stdout), {"bias_code": "8", "match_code": "9",
-                                                "current_ma": "2.5075", "pad_gain_db": "19.996"})
+                                                "current_ma": "2.5075", "pad_gain_db": "20.508"})
         self.assertNotIn("flag:", done.stdout)
 
     def test_flags_printed(self):
@@ -75,8 +75,8 @@ class CommandTest(unittest.TestCase):
         self.assertRefused(run(self.write(record), "--gain-drop-db", "1.0"), "bias code 2")
 
     def test_short_pad_gain(self):
-        done = run(self.write(Die().record(8)), "--gain-drop-db", "5.5")
-        self.assertRefused(done, "below the required 20.50 dB")
+        done = run(self.write(Die().record(8)), "--gain-drop-db", "5.6")
+        self.assertRefused(done, "below the required 20.60 dB")
 
     def test_unreadable_record(self):
         record = Die().record(8)

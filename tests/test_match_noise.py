@@ -8,17 +8,17 @@ from trim import pick_match_code
 
 CASES = Path(__file__).resolve().parent / "cases"
 SWEEPS = sorted(CASES.glob("match_sweep_*.csv"))
-COLUMNS = ["code", "gain_240_db", "gain_248_db", "s11_worst_db"]
+COLUMNS = ["code", "gain_240_db", "gain_248_db", "inductive_240_db", "inductive_248_db", "capacitive_240_db",
+           "capacitive_248_db", "s11_244_db", "s11_worst_db"]
+GAIN_COLUMNS = [1, 2, 3, 4, 5, 6]
 NOISE_DB = 0.05
 DRAWS = 200
 S11_LIMIT_DB = -10.0
 
 # LISTED MISSES
-# With one reading a code, the fit picks code 14 or 15 on the synthetic sweep in about 1 draw in 110
-# (1 of the 200 here), where S11 is above -10 dB.
-MISSES = {
-    "match_sweep_synthetic.csv",
-}
+# None at present. The synthetic sweep, whose S11 rises 1.5 dB a code, was one while the pick fitted a
+# parabola to the plain port's gains, and it now passes with the detuning fixtures.
+MISSES = set()
 
 
 def read_sweep(path):
@@ -29,9 +29,9 @@ def read_sweep(path):
     if header != COLUMNS:
         raise ValueError(f"{path.name}: columns are {header}, expected {COLUMNS}")
     table = np.array([[float(value) for value in row] for row in rows])
-    if table.shape != (16, 4) or list(table[:, 0]) != list(range(16)):
+    if table.shape != (16, len(COLUMNS)) or list(table[:, 0]) != list(range(16)):
         raise ValueError(f"{path.name}: expected one row for each match code 0 to 15")
-    return table[:, 1], table[:, 2], table[:, 3]
+    return table[:, GAIN_COLUMNS].T, table[:, 7], table[:, 8]
 
 
 class MatchNoiseTest(unittest.TestCase):
@@ -42,13 +42,16 @@ class MatchNoiseTest(unittest.TestCase):
                 read_sweep(path)
 
     def check_sweep(self, path):
-        low, high, s11 = read_sweep(path)
+        readings, s11_centre, s11_worst = read_sweep(path)
+        best = int(np.argmin(s11_centre))
         rng = np.random.default_rng(1)
-        picks = [pick_match_code(low + rng.normal(0, NOISE_DB, 16), high + rng.normal(0, NOISE_DB, 16))
+        picks = [pick_match_code(*(reading + rng.normal(0, NOISE_DB, 16) for reading in readings))
                  for _ in range(DRAWS)]
-        bad = sorted({code for code in picks if s11[code] > S11_LIMIT_DB})
-        self.assertEqual(bad, [], f"{path.name}: picks with S11 above {S11_LIMIT_DB} dB, "
-                                  f"{sum(s11[code] > S11_LIMIT_DB for code in picks)} of {DRAWS} draws")
+        far = sorted({code for code in picks if abs(code - best) > 1})
+        self.assertEqual(far, [], f"{path.name}: picks more than one code from {best}, the best S11 at 2.44 GHz, "
+                                  f"in {sum(abs(code - best) > 1 for code in picks)} of {DRAWS} draws")
+        bad = sorted({code for code in picks if s11_worst[code] > S11_LIMIT_DB})
+        self.assertEqual(bad, [], f"{path.name}: picks with S11 above {S11_LIMIT_DB} dB")
 
 
 def sweep_test(path):

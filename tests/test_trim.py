@@ -4,7 +4,7 @@ import unittest
 import numpy as np
 
 from tests.dies import Die
-from trim import (DieRefused, TrimError, gain_db_at, pad_gain_db, pick_bias_code, pick_match_code,
+from trim import (DieRefused, TrimError, fixture_gain_db, gain_db_at, pad_gain_db, pick_bias_code, pick_match_code,
                   supply_current_ma, trim_die)
 
 CODES = np.arange(16)
@@ -205,48 +205,92 @@ class BiasCodeTest(unittest.TestCase):
 
 # MATCH CODE
 
-def edge_gains(sums, tilt=0.04):
-    sums = np.asarray(sums, dtype=float)
-    return list(14.0 + tilt * CODES + sums / 2), list(13.6 - tilt * CODES + sums / 2)
+def readings(die, bias=8):
+    """The six gains that the match pick takes, at every code of a made-up die."""
+    table = [die.match(bias, code) for code in range(16)]
+    return [[reading[key] for reading in table] for key in MATCH_GAINS]
+
+
+MATCH_GAINS = ("gain_240_db", "gain_248_db", "inductive_240_db", "inductive_248_db",
+               "capacitive_240_db", "capacitive_248_db")
 
 
 class MatchCodeTest(unittest.TestCase):
-    def assertPick(self, sums, code):
-        low, high = edge_gains(sums)
-        self.assertEqual(pick_match_code(low, high), code)
-        self.assertEqual(pick_match_code(mirrored(low), mirrored(high)), 15 - code)
+    def assertPick(self, peak, code):
+        self.assertEqual(pick_match_code(*readings(Die(peak=peak))), code)
 
-    def test_peak(self):
-        self.assertPick(-0.004 * (CODES - 6.3) ** 2, 6)
+        # the same pad seen from the other end of the bank
+        self.assertEqual(pick_match_code(*(mirrored(gains) for gains in readings(Die(peak=15 - peak)))), code)
+        self.assertEqual(pick_match_code(*readings(Die(peak=15 - peak))), 15 - code)
+
+    def test_best_reflection(self):
+        self.assertPick(6.3, 6)
+        self.assertPick(9.6, 10)
+
+    def test_common_gain_cancels(self):
+        # a gain past the pad that moves with the code, the same in every reading, leaves the pick alone
+        common = 0.3 * CODES - 0.02 * CODES ** 2
+        self.assertEqual(pick_match_code(*(list(np.add(g, common)) for g in readings(Die(peak=7.2)))), 7)
 
     def test_outlier_does_not_win(self):
-        sums = -0.003 * (CODES - 9.2) ** 2
-        sums[3] = 0.05
-        self.assertPick(sums, 9)
+        gains = readings(Die(peak=9.2))
+        for reading in gains:
+            reading[3] += 0.1
+        self.assertEqual(pick_match_code(*gains), 9)
 
-    def test_both_edges_count(self):
-        low = list(14.0 - 0.004 * (CODES - 4) ** 2)
-        high = list(13.6 - 0.004 * (CODES - 12) ** 2)
-        self.assertEqual(pick_match_code(low, high), 8)
-        self.assertEqual(pick_match_code(high, low), 8)
+    def test_unequal_edges(self):
+        # the 2.48 GHz readings of a die whose best code is 4, the 2.40 GHz ones of a die whose best is 12
+        low, high = readings(Die(peak=12.0)), readings(Die(peak=4.0))
+        picked = pick_match_code(low[0], high[1], low[2], high[3], low[4], high[5])
+        swapped = pick_match_code(high[0], low[1], high[2], low[3], high[4], low[5])
+        self.assertTrue(4 < picked < 12 and 4 < swapped < 12, (picked, swapped))
 
-    def test_peak_beyond_the_bank(self):
-        self.assertPick(-0.003 * (CODES - 17.0) ** 2, 15)
-
-    def test_rising(self):
-        self.assertPick(0.01 * CODES, 15)
-
-    def test_valley(self):
-        self.assertPick(0.002 * (CODES - 6.0) ** 2, 15)
+    def test_best_beyond_the_bank(self):
+        self.assertPick(17.0, 15)
+        self.assertPick(-2.0, 0)
 
     def test_bad_readings(self):
-        low, high = edge_gains(-0.004 * (CODES - 8) ** 2)
-        cases = {"15 readings": (low[:15], high), "NaN": (low[:3] + [math.nan] + low[4:], high),
-                 "missing": (low, high[:3] + [None] + high[4:]), "no list": (low, None),
-                 "text": (low, high[:3] + ["13.6"] + high[4:])}
+        gains = readings(Die())
+
+        def spoiled(index, value, at=3):
+            copy = [list(g) for g in gains]
+            copy[index][at] = value
+            return copy
+
+        cases = {"15 readings": [gains[0][:15]] + gains[1:], "NaN": spoiled(2, math.nan),
+                 "missing": spoiled(5, None), "no list": gains[:1] + [None] + gains[2:], "text": spoiled(4, "13.6"),
+                 "no impedance": [spoiled(2, gains[0][3] + 3.0)[k] if k == 2 else spoiled(4, gains[0][3] + 3.0)[k]
+                                  for k in range(6)]}
         for name, arguments in cases.items():
             with self.subTest(name), self.assertRaises(TrimError):
                 pick_match_code(*arguments)
+
+
+class FixtureGainTest(unittest.TestCase):
+    def test_matched_port(self):
+        # a 50 Ohm port: each fixture of about 100 Ohm divides the 100 Ohm loop by 100 + 100j
+        self.assertAlmostEqual(fixture_gain_db(20.0, 0, 2.44e9, "inductive"),
+                               20 - 10 * math.log10(1 + (2 * math.pi * 2.44e9 * 6.52e-9 / 100) ** 2), places=9)
+        self.assertAlmostEqual(fixture_gain_db(20.0, 0, 2.44e9, "capacitive"),
+                               20 - 10 * math.log10(1 + (1 / (2 * math.pi * 2.44e9 * 0.652e-12) / 100) ** 2),
+                               places=9)
+        self.assertAlmostEqual(fixture_gain_db(20.0, 0, 2.44e9, "inductive"), 16.99, places=2)
+
+    def test_sign_of_detuning(self):
+        # a capacitive pad (reflection below the real axis) favours the inductive fixture
+        reflection = complex(0.0, -0.2)
+        inductive = fixture_gain_db(20.0, reflection, 2.44e9, "inductive")
+        capacitive = fixture_gain_db(20.0, reflection, 2.44e9, "capacitive")
+        self.assertGreater(inductive - capacitive, 0.5)
+        self.assertAlmostEqual(fixture_gain_db(20.0, reflection.conjugate(), 2.44e9, "capacitive"), inductive,
+                               places=2)
+
+    def test_bad_inputs(self):
+        cases = {"fixture": (20.0, 0, 2.44e9, "resistive"), "frequency": (20.0, 0, 0.0, "inductive"),
+                 "gain": (None, 0, 2.44e9, "inductive"), "reflection": (20.0, "0", 2.44e9, "inductive")}
+        for name, arguments in cases.items():
+            with self.subTest(name), self.assertRaises(TrimError):
+                fixture_gain_db(*arguments)
 
 
 # WHOLE PROCEDURE
@@ -260,9 +304,7 @@ class TrimDieTest(unittest.TestCase):
         self.assertAlmostEqual(result.current_ma, 2.5075, places=9)
         self.assertEqual(len(result.currents_ma), 16)
         self.assertAlmostEqual(result.currents_ma[0], 2.5 * 1.003 * 24 / 32, places=9)
-        self.assertEqual(len(result.match_sums_db), 16)
-        self.assertAlmostEqual(result.match_sums_db[9], 27.6 - 0.25 * (0.2 / 9) ** 2, places=9)
-        self.assertAlmostEqual(result.pad_gain_db, 19.9961, places=4)
+        self.assertAlmostEqual(result.pad_gain_db, 20.5078, places=4)
         self.assertEqual(result.required_gain_db, 17.0)
         self.assertEqual(result.flags, [])
 
@@ -343,17 +385,17 @@ class TrimDieTest(unittest.TestCase):
             trim_die(die.current, refuse, 1.0)
 
     def test_pad_gain_counts_the_source(self):
-        # 10 dB from the EMF is 15.6 dB at the pad, enough with no drop and short with 1 dB
+        # 10 dB from the EMF is 16.1 dB at the port, enough with no drop and short with 1.2 dB
         die = Die(emf_gain_db=10.0)
-        self.assertAlmostEqual(trim_die(die.current, die.match, 0.0).pad_gain_db, 15.5961, places=4)
-        with self.assertRaisesRegex(DieRefused, "below the required 16.00 dB"):
-            trim_die(die.current, die.match, 1.0)
+        self.assertAlmostEqual(trim_die(die.current, die.match, 0.0).pad_gain_db, 16.1078, places=4)
+        with self.assertRaisesRegex(DieRefused, "below the required 16.20 dB"):
+            trim_die(die.current, die.match, 1.2)
 
     def test_pad_gain_short(self):
         die = Die()
-        self.assertEqual(trim_die(die.current, die.match, 4.9).match_code, 9)
-        with self.assertRaisesRegex(DieRefused, "pad gain 20.00 dB"):
-            trim_die(die.current, die.match, 5.1)
+        self.assertEqual(trim_die(die.current, die.match, 5.4).match_code, 9)
+        with self.assertRaisesRegex(DieRefused, "pad gain 20.51 dB"):
+            trim_die(die.current, die.match, 5.6)
 
     def test_codes_at_the_ends_are_flagged(self):
         die = Die(scale=0.82, peak=-0.5)

@@ -5,7 +5,9 @@ import sys
 
 from .procedure import CODES, DieRefused, TrimError, trim_die
 
-LISTS = ("gain_240_db", "gain_244_db", "gain_248_db", "reflection_244_re", "reflection_244_im")
+GAINS = ("gain_240_db", "gain_244_db", "gain_248_db",
+         "inductive_240_db", "inductive_248_db", "capacitive_240_db", "capacitive_248_db")
+LISTS = GAINS + ("reflection_244_re", "reflection_244_im")
 
 
 def load_record(path):
@@ -44,12 +46,9 @@ def measurements(record):
         imaginary = match["reflection_244_im"][code]
         readable = all(isinstance(part, numbers.Real) and not isinstance(part, bool)
                        for part in (real, imaginary))
-        return {
-            "gain_240_db": match["gain_240_db"][code],
-            "gain_244_db": match["gain_244_db"][code],
-            "gain_248_db": match["gain_248_db"][code],
-            "reflection_244": complex(real, imaginary) if readable else None,
-        }
+        reading = {key: match[key][code] for key in GAINS}
+        reading["reflection_244"] = complex(real, imaginary) if readable else None
+        return reading
 
     return measure_current, measure_match
 

@@ -10,7 +10,17 @@ TARGET_CURRENT_MA = 2.5
 CURRENT_LOW_MA = 2.375
 CURRENT_HIGH_MA = 2.625
 MIN_PAD_GAIN_DB = 15.0
-MATCH_KEYS = ("gain_240_db", "gain_244_db", "gain_248_db", "reflection_244")
+MATCH_KEYS = ("gain_240_db", "gain_244_db", "gain_248_db", "reflection_244",
+              "inductive_240_db", "inductive_248_db", "capacitive_240_db", "capacitive_248_db")
+
+# TESTER PORT AND DETUNING FIXTURES
+# The port reads the band-edge gains twice more, once through a series inductor and once through a series
+# capacitor, each of 100 Ohm at 2.44 GHz. Near the match the plain port's gain moves only in the second
+# order of the pad's detuning, but the three readings together give the impedance past the port.
+TESTER_OHM = 50.0
+TESTER_BLOCK_F = 10e-12
+FIXTURE_INDUCTANCE_H = 6.52e-9
+FIXTURE_CAPACITANCE_F = 0.652e-12
 
 
 class TrimError(Exception):
@@ -27,7 +37,6 @@ class TrimResult:
     match_code: int
     current_ma: float
     currents_ma: list
-    match_sums_db: list
     pad_gain_db: float
     required_gain_db: float
     flags: list
@@ -124,6 +133,25 @@ def pad_gain_db(emf_gain_db, reflection):
     return gain - 20 * math.log10(abs(1 + g) / 2)
 
 
+def fixture_gain_db(emf_gain_db, reflection, frequency_hz, fixture):
+    """EMF gain through the fixture, from the plain port's gain and reflection at the same frequency."""
+    gain = _real(emf_gain_db, "EMF gain")
+    g = _complex(reflection, "reflection")
+    f = _real(frequency_hz, "frequency")
+    if f <= 0:
+        raise TrimError(f"frequency of {f:g} Hz is not positive")
+    if fixture == "inductive":
+        reactance = 2 * math.pi * f * FIXTURE_INDUCTANCE_H
+    elif fixture == "capacitive":
+        reactance = -1 / (2 * math.pi * f * FIXTURE_CAPACITANCE_F)
+    else:
+        raise TrimError(f"no fixture named {fixture!r}")
+
+    # the series element adds to the source: Z + R = 2R/(1 - g) seen from the EMF
+    total = 2 * TESTER_OHM
+    return gain + 20 * math.log10(abs(total / (total + 1j * reactance * (1 - g))))
+
+
 # PICKS
 
 def pick_bias_code(currents_ma):
@@ -136,21 +164,56 @@ def pick_bias_code(currents_ma):
     return min(range(CODES), key=rank)
 
 
-def pick_match_code(gain_240_db, gain_248_db):
-    sums = (_series(gain_240_db, "gain at 2.40 GHz", count=CODES)
-            + _series(gain_248_db, "gain at 2.48 GHz", count=CODES))
+def port_impedance(plain_db, inductive_db, capacitive_db, frequency_hz):
+    """Impedance past the tester's 50 Ohm at every code, from its gains through the three fixtures.
 
-    # The sum steps by only 0.002 to 0.03 dB near its top, below a tester's 0.05 dB repeatability,
-    # so a least-squares quadratic over all 16 codes places the peak instead of the largest reading.
-    centre = (CODES - 1) / 2
-    curve, slope, _ = np.polyfit(np.arange(CODES) - centre, sums, 2)
-    if curve < 0:
-        peak = centre - slope / (2 * curve)
-        if 0 <= peak <= CODES - 1:
-            return int(math.floor(peak + 0.5))
+    With A the port's impedance plus 50 Ohm, a fixture of reactance X divides the gain by
+    abs(A + jX) / abs(A). Both fixtures together give abs(A) and its imaginary part.
+    """
+    plain = _series(plain_db, "plain gain", count=CODES)
+    inductive = _series(inductive_db, "inductive gain", count=CODES)
+    capacitive = _series(capacitive_db, "capacitive gain", count=CODES)
+    f = _real(frequency_hz, "frequency")
+    if f <= 0:
+        raise TrimError(f"frequency of {f:g} Hz is not positive")
+    x_l = 2 * math.pi * f * FIXTURE_INDUCTANCE_H
+    x_c = -1 / (2 * math.pi * f * FIXTURE_CAPACITANCE_F)
 
-    # no interior maximum: the end with the larger fitted value, the lower on a tie
-    return CODES - 1 if slope > 0 else 0
+    # per code: 10^((plain - fixture)/10) - 1 = (2 X Im(A) + X^2) / abs(A)^2, linear in 1/abs(A)^2 and Im(A)/abs(A)^2
+    p = 10 ** ((plain - inductive) / 10) - 1
+    q = 10 ** ((plain - capacitive) / 10) - 1
+    determinant = 2 * x_l * x_c * (x_l - x_c)
+    inverse_square = (2 * x_c * p - 2 * x_l * q) / determinant
+    scaled_imaginary = (x_l ** 2 * q - x_c ** 2 * p) / determinant
+    impedances = []
+    for code in range(CODES):
+        if not inverse_square[code] > 0:
+            raise TrimError(f"fixture gains at code {code} give no port impedance")
+        imaginary = scaled_imaginary[code] / inverse_square[code]
+        real_square = 1 / inverse_square[code] - imaginary ** 2
+        if not real_square > 0:
+            raise TrimError(f"fixture gains at code {code} give a port impedance with no real part")
+        impedances.append(complex(math.sqrt(real_square) - TESTER_OHM, imaginary))
+    return np.array(impedances)
+
+
+def pick_match_code(plain_240_db, plain_248_db, inductive_240_db, inductive_248_db,
+                    capacitive_240_db, capacitive_248_db):
+    codes = np.arange(CODES) - (CODES - 1) / 2
+    centre = np.zeros(CODES, dtype=complex)
+    for f, plain, inductive, capacitive in ((2.40e9, plain_240_db, inductive_240_db, capacitive_240_db),
+                                            (2.48e9, plain_248_db, inductive_248_db, capacitive_248_db)):
+        block = 1j / (2 * math.pi * f * TESTER_BLOCK_F)
+        pad = 1 / (port_impedance(plain, inductive, capacitive, f) + block)
+
+        # Each code adds one unit's susceptance at the pad and hardly any loss, so a constant conductance and
+        # a straight susceptance through all 16 codes smooth a tester's 0.05 dB of reading noise.
+        fitted = np.mean(pad.real) + 1j * np.polyval(np.polyfit(codes, pad.imag, 1), codes)
+        centre += (1 / fitted - block) / 2
+
+    # the mean of the band edges stands for 2.44 GHz
+    reflection = np.abs((centre - TESTER_OHM) / (centre + TESTER_OHM))
+    return int(min(range(CODES), key=lambda code: (round(reflection[code], 12), abs(code - NOMINAL_CODE), code)))
 
 
 # PROCEDURE
@@ -201,8 +264,12 @@ def trim_die(measure_current, measure_match, gain_drop_db):
                 readings[key].append(convert(reading[key], f"{key} at match code {code}"))
         except (TrimError, TypeError) as error:
             raise DieRefused(str(error)) from None
-    match = pick_match_code(readings["gain_240_db"], readings["gain_248_db"])
-    sums = [a + b for a, b in zip(readings["gain_240_db"], readings["gain_248_db"])]
+    try:
+        match = pick_match_code(readings["gain_240_db"], readings["gain_248_db"],
+                                readings["inductive_240_db"], readings["inductive_248_db"],
+                                readings["capacitive_240_db"], readings["capacitive_248_db"])
+    except TrimError as error:
+        raise DieRefused(str(error)) from None
 
     # pad gain at the kept codes
     try:
@@ -216,4 +283,4 @@ def trim_die(measure_current, measure_match, gain_drop_db):
 
     flags = [f"{name} code {code} is at the end of its range"
              for name, code in (("bias", bias), ("match", match)) if code in (0, CODES - 1)]
-    return TrimResult(bias, match, current, currents, sums, pad, required, flags)
+    return TrimResult(bias, match, current, currents, pad, required, flags)

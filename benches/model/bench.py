@@ -52,6 +52,16 @@ class Blocks:
         self.session.command("remcirc")
 
 
+def match_gains(model, bias):
+    """The trim's six match readings at every match code, the fixtures' from the model's plain port."""
+    readings = [[model[(bias, code, round(f))]["emf_gain_db"] for code in range(trim.CODES)] for f in (2.40e9, 2.48e9)]
+    for fixture in ("inductive", "capacitive"):
+        for f in (2.40e9, 2.48e9):
+            points = [model[(bias, code, round(f))] for code in range(trim.CODES)]
+            readings.append([trim.fixture_gain_db(p["emf_gain_db"], p["reflection"], f, fixture) for p in points])
+    return readings
+
+
 # BLOCK SIMULATIONS
 
 def lna_blocks(blocks, device_names):
@@ -150,8 +160,7 @@ def main():
     model = run_model(folder, extract.parameter_text(scalars, per_code))
     centre = round(extract.CENTRE_HZ)
     bias = trim.pick_bias_code([1e3 * model[(c, trim.NOMINAL_CODE, centre)]["i_lna_a"] for c in range(trim.CODES)])
-    match = trim.pick_match_code([model[(bias, c, round(2.40e9))]["emf_gain_db"] for c in range(trim.CODES)],
-                                 [model[(bias, c, round(2.48e9))]["emf_gain_db"] for c in range(trim.CODES)])
+    match = trim.pick_match_code(*match_gains(model, bias))
     show("model_bias_code", bias)
     show("model_match_code", match)
 

@@ -6,8 +6,13 @@
 * In receive it is a 50 Ohm source and in transmit the antenna's 50 Ohm load. Its resistor is noiseless,
 * and the 290 K source noise enters the noise figure as its definition asks.
 Vtest test_emf 0 dc 0 ac {1 - transmit}
-Rtest test_emf ant 50 noisy=0
+Rtest test_emf fixture 50 noisy=0
 Ctest ant rf 10p
+
+* DETUNING FIXTURE
+* A short here. The match readings alter it to the series inductor, and Ctest to the block in series
+* with the series capacitor, so that no node is left without a DC path.
+Lfixture fixture ant 1f
 
 * TRANSMIT CONTROL AND PA
 Vtx tx_drive 0 {transmit*vdd}

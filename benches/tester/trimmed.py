@@ -24,6 +24,11 @@ CENTRE = 2.44e9
 # gain_db) in this bench's run of 2026-12-22 with both drawn blocks extracted.
 GAIN_DROP_DB = 1.5
 
+# DETUNING FIXTURES: name, element of the tester port, value while reading, value otherwise
+FIXTURES = (("inductive", "lfixture", trim.FIXTURE_INDUCTANCE_H, 1e-15),
+            ("capacitive", "ctest", 1 / (1 / trim.TESTER_BLOCK_F + 1 / trim.FIXTURE_CAPACITANCE_F),
+             trim.TESTER_BLOCK_F))
+
 # FIGURE, SENSE OVER CONDITIONS
 SENSES = {"gain_db": "min", "nf_db": "max", "s11_db": "max", "i_lna_ma": "far",
           "tx_isolation_db": "min", "tx_loss_db": "max", "power_mw": "max"}
@@ -49,8 +54,9 @@ class Tester:
         self.session = session
         self.temp = None
 
-    def set(self, vdd, temp, bias, match, transmit=0):
-        for name, value in (("vdd", vdd), ("bias_code", bias), ("match_code", match), ("transmit", transmit)):
+    def set(self, vdd, temp, bias, match, transmit=0, enable=1, low_gain=0):
+        for name, value in (("vdd", vdd), ("bias_code", bias), ("match_code", match), ("transmit", transmit),
+                            ("enable", enable), ("low_gain", low_gain)):
             self.session.command(f"alterparam {name}={value}")
         self.session.command("reset")
 
@@ -80,10 +86,21 @@ class Tester:
         freq = self.session.vector("frequency").real
         emf_gain = self.session.vector("out")
         gamma = figures.reflection(self.session.vector("ant"))
-        return {"gain_240_db": trim.gain_db_at(freq, emf_gain, 2.40e9),
-                "gain_244_db": trim.gain_db_at(freq, emf_gain, 2.44e9),
-                "gain_248_db": trim.gain_db_at(freq, emf_gain, 2.48e9),
-                "reflection_244": complex(gamma[1])}
+        reading = {"gain_240_db": trim.gain_db_at(freq, emf_gain, 2.40e9),
+                   "gain_244_db": trim.gain_db_at(freq, emf_gain, 2.44e9),
+                   "gain_248_db": trim.gain_db_at(freq, emf_gain, 2.48e9),
+                   "reflection_244": complex(gamma[1])}
+
+        # detuning fixtures, each put back before the next
+        for fixture, element, value, short in FIXTURES:
+            self.session.command(f"alter {element} = {value!r}")
+            self.analyse("ac lin 3 2.40g 2.48g")
+            freq = self.session.vector("frequency").real
+            emf_gain = self.session.vector("out")
+            for f, label in ((2.40e9, "240"), (2.48e9, "248")):
+                reading[f"{fixture}_{label}_db"] = trim.gain_db_at(freq, emf_gain, f)
+            self.session.command(f"alter {element} = {short!r}")
+        return reading
 
     def receive(self):
         self.analyse("ac lin 81 2.40g 2.48g")
@@ -106,8 +123,15 @@ class Tester:
         self.set(vdd, temp, bias, match)
         i_lna, i_vdd = self.currents()
         gain, s11, nf = self.receive()
-        self.set(vdd, temp, bias, match, transmit=1)
-        isolation, loss = self.transmit()
+
+        # transmit works whatever en is, so both states count
+        isolations, losses = [], []
+        for enable in (1, 0):
+            self.set(vdd, temp, bias, match, transmit=1, enable=enable)
+            isolation, loss = self.transmit()
+            isolations.append(isolation)
+            losses.append(loss)
+        isolation, loss = min(isolations), max(losses)
         return {"gain_db": gain, "nf_db": nf, "s11_db": s11, "i_lna_ma": i_lna,
                 "tx_isolation_db": isolation, "tx_loss_db": loss, "power_mw": vdd * (i_lna + i_vdd)}
 

@@ -1,27 +1,20 @@
-"""Generates the made-up die records record_*.json that tests/cases/records.csv lists.
+"""Generates the made-up die records record_*.json that tests/cases/records.csv lists, from tests/dies.py.
 
-Each die follows a simple model with no noise. The LNA current is (24 + code) / 32 of 2.5 mA,
-scaled by the die's process factor. The sum of the EMF gains at 2.40 and 2.48 GHz is a parabola
-that peaks at the die's best match code, and the reflection at 2.44 GHz is 0.05 there and grows
-by 0.06j a code away from it.
+Each die is the made-up die of tests/dies.py: an LNA current of (24 + code) / 32 of 2.5 mA scaled by
+the die's process factor, and a pad that the tester's port sees as exactly 50 Ohm at the die's best
+match code.
 """
 import json
+import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from tests.dies import Die                                                 # noqa: E402
 
 
 def die(scale, peak, bias_code):
-    match = {"bias_code": bias_code, "gain_240_db": [], "gain_244_db": [], "gain_248_db": [],
-             "reflection_244_re": [], "reflection_244_im": []}
-    for code in range(16):
-        drop = 0.25 * ((code - peak) / 9) ** 2
-        tilt = 0.04 * (code - 8)
-        match["gain_240_db"].append(round(14.0 + tilt - drop / 2, 5))
-        match["gain_244_db"].append(round(14.4 - drop, 5))
-        match["gain_248_db"].append(round(13.6 - tilt - drop / 2, 5))
-        match["reflection_244_re"].append(0.05)
-        match["reflection_244_im"].append(round(0.06 * (code - peak), 5))
-    currents = [round(2.5 * scale * (24 + code) / 32, 5) for code in range(16)]
-    return {"i_lna_ma": currents, "match": match}
+    return Die(scale=scale, peak=peak).record(bias_code)
 
 
 def write(name, record):
