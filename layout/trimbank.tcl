@@ -10,13 +10,12 @@ set pitch 6.2           ;# Metal5 plate of 5.6 and the 0.6 space of the generato
 set plate 2.8           ;# half side of a bottom plate
 set mim 2.2             ;# half side of the MIM
 set top 2.0             ;# half side of the TopMetal1 top plate
-set split 0.5           ;# half the space between the two unit rows
+set split 1.45          ;# half the space between the two unit rows, room for three rows of Via4 a side
 set switch_y -1.0       ;# switch centre below its plate centre
-set stack_x -1.0        ;# bottom plate stack beside the plate centre
 set resistor_x 1.2
 set resistor_foot 0.6   ;# lower contact of the bias resistor above the plate centre
 set gate_pitch 0.6      ;# m0..m3 lines on Metal3, centred on y = 0
-set bus_start 55.2      ;# first bias line, north and south
+set bus_start 56.15     ;# first bias line, north and south
 set west_margin 5.5     ;# from the west dummy column to the first bias riser
 
 set row_y [expr {$split + $plate}]
@@ -233,24 +232,33 @@ rect m1 $array_west -$inner_rail $array_east $inner_rail
 rect psd $array_west -0.3 $array_east 0.3
 rect psc [expr {$array_west + 0.2}] -0.1 [expr {$array_east - 0.2}] 0.1
 
-# The bottom plate is reached from a Metal5 tab in the middle gap, since Magic keeps Via4 0.81
-# away from a MIM. Each level has several cuts, because a single cut (about 9 Ohm) in series
-# with a 60 Ohm switch costs the bank much of its Q.
+# PLATE PATH
+# The bottom plate reaches the drain through plates on Metal2 to Metal4 under it, and a Metal5 tab
+# carries it into the middle gap for its Via4, since Magic keeps Via4 0.81 from a MIM. At the
+# kit's typical 9 Ohm a cut for Via1 to Via4 and 17 Ohm a contact (Magic technology file of the
+# kit, extract section, style ngspice) the path counts 39 cuts of Via4 (0.23 Ohm), 33 of Via3
+# (0.27), 22 of Via2 (0.41) and well under a square of metal, about 1 Ohm. The generator's drain
+# adds its 10 cuts of Via1 and 14 contacts (2.1 Ohm), which only a longer drain strip would lower.
+# Metal2 stays a strip over the drain, because a full plate on Metal2 over the vss rails put
+# about 1 fF more on every midpoint.
 proc plate_stack {} {
-    set x $::stack_x
-    set landing [expr {-$::mim - 0.97}]
-    tile_rect m5 [expr {$x - 0.57}] [expr {$landing - 0.18}] [expr {$x + 0.57}] -$::plate
-    tile_rect m4 [expr {$x - 0.57}] [expr {$landing - 0.18}] [expr {$x + 0.57}] [expr {$landing + 0.18}]
-    tile_rect m4 [expr {$x - 0.38}] $landing [expr {$x + 0.38}] $::switch_y
-    tile_rect via4 [expr {$x - 0.52}] [expr {$landing - 0.13}] [expr {$x + 0.52}] [expr {$landing + 0.13}]
-    stack {*}[local $x $::switch_y] 2 4 2
+    set gap [expr {-$::row_y + 0.13}]
+    set low [expr {$::switch_y - 0.7}]
+    set high [expr {$::switch_y + 0.7}]
+    tile_rect m5 -2.8 $gap 2.8 -$::plate
+    tile_rect via4 -2.69 [expr {$gap + 0.06}] 2.69 [expr {-$::mim - 0.82}]
+    tile_rect m4 -2.75 $gap 2.75 $high
+    tile_rect via3 -2.3 [expr {$low + 0.06}] 2.3 [expr {$high - 0.06}]
+    tile_rect m3 -2.36 $low 2.36 $high
+    tile_rect via2 -2.3 [expr {$::switch_y - 0.31}] 2.3 [expr {$::switch_y + 0.31}]
+    tile_rect m2 -2.36 [expr {$::switch_y - 0.36}] 2.36 [expr {$::switch_y + 0.36}]
 }
 
 # Where a row has no switch, its two rails join across the tile.
 proc grounded_plate {} {
     plate_stack
-    stack {*}[local $::stack_x $::switch_y] 1 2 2
     tile_rect m1 -2.9 [expr {$::switch_y - 1.22}] 2.9 [expr {$::switch_y + 1.22}]
+    tile_rect via1 -2.3 [expr {$::switch_y - 1.16}] 2.3 [expr {$::switch_y + 1.16}]
 }
 
 foreach row {north south} turn {1 -1} {
@@ -326,7 +334,7 @@ for {set bit 0} {$bit < 4} {incr bit} {
 # off switch rests at half of vdd.
 set pmos_x [expr {-$west_margin - 5.5}]
 set nmos_x [expr {$pmos_x + 2.0}]
-set inverter_y 5.5
+set inverter_y 6.45
 set inverter_pitch 2.4
 for {set bit 0} {$bit < 4} {incr bit} {
     set y [expr {$inverter_y + $bit * $inverter_pitch}]
@@ -380,7 +388,7 @@ for {set bit 0} {$bit < 4} {incr bit} {
 set half_x [expr {$pmos_x - 6.4}]
 set top_x [expr {$half_x + 0.8}]
 set bottom_x [expr {$half_x - 0.8}]
-set foot 4.5
+set foot 5.5
 device XRtop 0 $top_x [expr {-$foot + 30.24}] rhigh w 0.5 l 60 bar 0 guard 0 doports 0
 device XRbottom 0 $bottom_x [expr {$foot - 30.24}] rhigh w 0.5 l 60 bar 0 guard 0 doports 0
 rect m2 $top_x [expr {-$foot - 0.15}] $half_x [expr {-$foot + 0.15}]
