@@ -1,0 +1,63 @@
+import unittest
+
+from benches.review.path_resistance import ExtractionError, resistance, unit_paths
+from benches.review.split_holds import SplitError, figures, split_holds
+
+BANK = """.subckt trimbank rf m0 vss
+X1 rf mid0_0 cap_cmim l=4.4u w=4.4u
+X2 mid0_0__a m0 vss vss sg13_lv_nmos w=5u l=0.13u
+X3 vss m0 mid0_0__b vss sg13_lv_nmos w=5u l=0.13u
+X4 bias0 mid0_0__c vss rhigh l=50u w=0.5u postsim=1
+Rw1 mid0_0 mid0_0__n 1.0
+Rw2 mid0_0__n mid0_0__a 2.0
+Rw3 mid0_0__n mid0_0__b 6.0
+Rw4 mid0_0__n mid0_0__c 30.0
+.ends trimbank
+"""
+
+
+class ResistanceTest(unittest.TestCase):
+    def test_series_and_parallel(self):
+        network = [("a", "b", 2.0), ("b", "c", 3.0), ("a", "c", 5.0)]
+        self.assertAlmostEqual(resistance(network, "a", "c"), 2.5)
+        self.assertAlmostEqual(resistance(network, "c", "a"), 2.5)
+
+    def test_worst_terminal_in_either_order(self):
+        self.assertAlmostEqual(unit_paths(BANK)["mid0_0"], 7.0)
+        swapped = BANK.replace("Rw2 mid0_0__n mid0_0__a 2.0", "Rw2 mid0_0__n mid0_0__a 6.0") \
+            .replace("Rw3 mid0_0__n mid0_0__b 6.0", "Rw3 mid0_0__n mid0_0__b 2.0")
+        self.assertAlmostEqual(unit_paths(swapped)["mid0_0"], 7.0)
+
+    def test_unreached_terminal_fails(self):
+        with self.assertRaises(ExtractionError):
+            unit_paths(BANK.replace("Rw3 mid0_0__n mid0_0__b 6.0\n", ""))
+
+    def test_no_unit_fails(self):
+        with self.assertRaises(ExtractionError):
+            unit_paths("garbled\n")
+
+
+class SplitTest(unittest.TestCase):
+    def test_hold_becomes_a_chain(self):
+        text, count = split_holds(BANK, "trimbank", 50, 10)
+        self.assertEqual(count, 1)
+        pieces = [line for line in text.splitlines() if " rhigh " in line]
+        self.assertEqual(len(pieces), 10)
+        self.assertTrue(all("l=5u" in line and "postsim=1" in line for line in pieces))
+        self.assertTrue(pieces[0].split()[1] == "bias0" and pieces[-1].split()[2] == "mid0_0__c")
+        for before, after in zip(pieces, pieces[1:]):
+            self.assertEqual(before.split()[2], after.split()[1])
+
+    def test_other_cell_and_length_untouched(self):
+        with self.assertRaises(SplitError):
+            split_holds(BANK, "lna", 50, 10)
+        with self.assertRaises(SplitError):
+            split_holds(BANK, "trimbank", 60, 10)
+
+    def test_figures(self):
+        log = "q_code0 = 2.290560e+01\ns11_db = -2.28e+01 at= 2.4e+09\nnoise\nbad = nan\n"
+        self.assertEqual(figures(log), {"q_code0": 22.9056, "s11_db": -22.8})
+
+
+if __name__ == "__main__":
+    unittest.main()
