@@ -20,9 +20,9 @@ BAND = (2.40e9, 2.48e9)
 CENTRE = 2.44e9
 
 # Drop of pad gain from the tester's 1.20 V and 27 C to the worst of 1.08 and 1.32 V and -20 and 85 C
-# with the codes kept. The largest over the 16 mismatch samples at tt is 1.49 dB (trim_pad_gain_db less
-# gain_db) in this bench's run of 2026-12-22 with both drawn blocks extracted.
-GAIN_DROP_DB = 1.5
+# with the codes kept (trim_pad_gain_db less gain_db). The largest over the corners and the 16 mismatch
+# samples at tt is 1.50 dB, at ss_hot. The allowance keeps 0.5 dB above it for what the corners miss.
+GAIN_DROP_DB = 2.0
 
 # DETUNING FIXTURES: name, element of the tester port, value while reading, value otherwise
 FIXTURES = (("inductive", "lfixture", trim.FIXTURE_INDUCTANCE_H, 1e-15),
@@ -194,6 +194,7 @@ def main():
         print(f"# at {label}: " + ", ".join(f"{k} {v:.4g}" for k, v in values.items()), flush=True)
     for name, sense in SENSES.items():
         show(name, figures.worst([r[name] for r in results], sense, trim.TARGET_CURRENT_MA))
+    show("gain_drop_db", result.pad_gain_db - min(r["gain_db"] for r in results))
 
     # UNTRIMMED, NOMINAL CODES AT THE CORNER
     tester.set(vdd, temp, trim.NOMINAL_CODE, trim.NOMINAL_CODE)
