@@ -36,12 +36,13 @@ set num_threads=1
 
 * DEVICE VOLTAGES DURING THE BURST
 * The first run stops 5 ns after tx_fall.
-* The kit's model cards stop at 1.6 V on every terminal pair and never warn. The bias DAC and the code
-* inverters are static and stay between the rails, so vdd bounds them.
+* The kit's model cards stop at 1.6 V on every terminal pair and never warn. The bias DAC and its code
+* inverters are static and stay between the rails, so vdd bounds them. The bank's inverters sit on the
+* filtered code lines and on hold.
 define mx(a, b) (a + b + abs(a - b))/2
 define pk(x, y) vecmax(abs(x - y))
 define stress(d, g, s, body) mx(mx(mx(pk(d, g), pk(d, s)), mx(pk(d, body), pk(g, s))), mx(pk(g, body), pk(s, body)))
-save rf xdut.g xdut.xbank.mid0_0 xdut.xbank.mid1_0 xdut.xbank.mid1_1 xdut.xbank.mid2_0 xdut.xbank.mid2_1 xdut.xbank.mid2_2 xdut.xbank.mid2_3 xdut.xbank.mid3_0 xdut.xbank.mid3_1 xdut.xbank.mid3_2 xdut.xbank.mid3_3 xdut.xbank.mid3_4 xdut.xbank.mid3_5 xdut.xbank.mid3_6 xdut.xbank.mid3_7 xdut.xbank.bias0 xdut.xbank.bias1 xdut.xbank.bias2 xdut.xbank.bias3 m0 m1 m2 m3 xdut.xbank.half vdd xdut.xlna.cascode xdut.xlna.source xdut.xlna.drain xdut.xlna.vb xdut.xlna.mid xdut.ibias xdut.xtrigger.gate
+save rf xdut.g xdut.xbank.mid0_0 xdut.xbank.mid1_0 xdut.xbank.mid1_1 xdut.xbank.mid2_0 xdut.xbank.mid2_1 xdut.xbank.mid2_2 xdut.xbank.mid2_3 xdut.xbank.mid3_0 xdut.xbank.mid3_1 xdut.xbank.mid3_2 xdut.xbank.mid3_3 xdut.xbank.mid3_4 xdut.xbank.mid3_5 xdut.xbank.mid3_6 xdut.xbank.mid3_7 xdut.xbank.bias0 xdut.xbank.bias1 xdut.xbank.bias2 xdut.xbank.bias3 xdut.bank_m0 xdut.bank_m1 xdut.bank_m2 xdut.bank_m3 xdut.xbank.half xdut.hold en xdut.xcontrol.tx_filtered xdut.xcontrol.nor_x xdut.xcontrol.hold_n vdd xdut.xlna.cascode xdut.xlna.source xdut.xlna.drain xdut.xlna.vb xdut.xlna.mid xdut.ibias xdut.xtrigger.gate
 tran 2p 35n 0 8p
 let zero = 0*time
 let worst = vecmax(v(vdd))
@@ -51,30 +52,36 @@ let worst = mx(worst, stress(v(xdut.xlna.vb), v(xdut.ibias), v(xdut.xlna.mid), z
 let worst = mx(worst, stress(v(xdut.xlna.mid), v(xdut.xlna.vb), zero, zero))
 let worst = mx(worst, stress(v(xdut.g), v(xdut.xtrigger.gate), zero, zero))
 let bank_worst = 0
-let bank_worst = mx(bank_worst, stress(v(xdut.xbank.mid0_0), v(m0), zero, zero))
-let bank_worst = mx(bank_worst, stress(v(xdut.xbank.mid1_0), v(m1), zero, zero))
-let bank_worst = mx(bank_worst, stress(v(xdut.xbank.mid1_1), v(m1), zero, zero))
-let bank_worst = mx(bank_worst, stress(v(xdut.xbank.mid2_0), v(m2), zero, zero))
-let bank_worst = mx(bank_worst, stress(v(xdut.xbank.mid2_1), v(m2), zero, zero))
-let bank_worst = mx(bank_worst, stress(v(xdut.xbank.mid2_2), v(m2), zero, zero))
-let bank_worst = mx(bank_worst, stress(v(xdut.xbank.mid2_3), v(m2), zero, zero))
-let bank_worst = mx(bank_worst, stress(v(xdut.xbank.mid3_0), v(m3), zero, zero))
-let bank_worst = mx(bank_worst, stress(v(xdut.xbank.mid3_1), v(m3), zero, zero))
-let bank_worst = mx(bank_worst, stress(v(xdut.xbank.mid3_2), v(m3), zero, zero))
-let bank_worst = mx(bank_worst, stress(v(xdut.xbank.mid3_3), v(m3), zero, zero))
-let bank_worst = mx(bank_worst, stress(v(xdut.xbank.mid3_4), v(m3), zero, zero))
-let bank_worst = mx(bank_worst, stress(v(xdut.xbank.mid3_5), v(m3), zero, zero))
-let bank_worst = mx(bank_worst, stress(v(xdut.xbank.mid3_6), v(m3), zero, zero))
-let bank_worst = mx(bank_worst, stress(v(xdut.xbank.mid3_7), v(m3), zero, zero))
+let bank_worst = mx(bank_worst, stress(v(xdut.xbank.mid0_0), v(xdut.bank_m0), zero, zero))
+let bank_worst = mx(bank_worst, stress(v(xdut.xbank.mid1_0), v(xdut.bank_m1), zero, zero))
+let bank_worst = mx(bank_worst, stress(v(xdut.xbank.mid1_1), v(xdut.bank_m1), zero, zero))
+let bank_worst = mx(bank_worst, stress(v(xdut.xbank.mid2_0), v(xdut.bank_m2), zero, zero))
+let bank_worst = mx(bank_worst, stress(v(xdut.xbank.mid2_1), v(xdut.bank_m2), zero, zero))
+let bank_worst = mx(bank_worst, stress(v(xdut.xbank.mid2_2), v(xdut.bank_m2), zero, zero))
+let bank_worst = mx(bank_worst, stress(v(xdut.xbank.mid2_3), v(xdut.bank_m2), zero, zero))
+let bank_worst = mx(bank_worst, stress(v(xdut.xbank.mid3_0), v(xdut.bank_m3), zero, zero))
+let bank_worst = mx(bank_worst, stress(v(xdut.xbank.mid3_1), v(xdut.bank_m3), zero, zero))
+let bank_worst = mx(bank_worst, stress(v(xdut.xbank.mid3_2), v(xdut.bank_m3), zero, zero))
+let bank_worst = mx(bank_worst, stress(v(xdut.xbank.mid3_3), v(xdut.bank_m3), zero, zero))
+let bank_worst = mx(bank_worst, stress(v(xdut.xbank.mid3_4), v(xdut.bank_m3), zero, zero))
+let bank_worst = mx(bank_worst, stress(v(xdut.xbank.mid3_5), v(xdut.bank_m3), zero, zero))
+let bank_worst = mx(bank_worst, stress(v(xdut.xbank.mid3_6), v(xdut.bank_m3), zero, zero))
+let bank_worst = mx(bank_worst, stress(v(xdut.xbank.mid3_7), v(xdut.bank_m3), zero, zero))
 let worst = mx(worst, bank_worst)
-let worst = mx(worst, stress(v(xdut.xbank.bias0), v(m0), v(xdut.xbank.half), v(vdd)))
-let worst = mx(worst, stress(v(xdut.xbank.bias0), v(m0), zero, zero))
-let worst = mx(worst, stress(v(xdut.xbank.bias1), v(m1), v(xdut.xbank.half), v(vdd)))
-let worst = mx(worst, stress(v(xdut.xbank.bias1), v(m1), zero, zero))
-let worst = mx(worst, stress(v(xdut.xbank.bias2), v(m2), v(xdut.xbank.half), v(vdd)))
-let worst = mx(worst, stress(v(xdut.xbank.bias2), v(m2), zero, zero))
-let worst = mx(worst, stress(v(xdut.xbank.bias3), v(m3), v(xdut.xbank.half), v(vdd)))
-let worst = mx(worst, stress(v(xdut.xbank.bias3), v(m3), zero, zero))
+let worst = mx(worst, stress(v(xdut.xbank.bias0), v(xdut.bank_m0), v(xdut.xbank.half), v(xdut.hold)))
+let worst = mx(worst, stress(v(xdut.xbank.bias0), v(xdut.bank_m0), zero, zero))
+let worst = mx(worst, stress(v(xdut.xbank.bias1), v(xdut.bank_m1), v(xdut.xbank.half), v(xdut.hold)))
+let worst = mx(worst, stress(v(xdut.xbank.bias1), v(xdut.bank_m1), zero, zero))
+let worst = mx(worst, stress(v(xdut.xbank.bias2), v(xdut.bank_m2), v(xdut.xbank.half), v(xdut.hold)))
+let worst = mx(worst, stress(v(xdut.xbank.bias2), v(xdut.bank_m2), zero, zero))
+let worst = mx(worst, stress(v(xdut.xbank.bias3), v(xdut.bank_m3), v(xdut.xbank.half), v(xdut.hold)))
+let worst = mx(worst, stress(v(xdut.xbank.bias3), v(xdut.bank_m3), zero, zero))
+let worst = mx(worst, stress(v(xdut.xcontrol.nor_x), v(en), v(vdd), v(vdd)))
+let worst = mx(worst, stress(v(xdut.xcontrol.hold_n), v(xdut.xcontrol.tx_filtered), v(xdut.xcontrol.nor_x), v(vdd)))
+let worst = mx(worst, stress(v(xdut.xcontrol.hold_n), v(en), zero, zero))
+let worst = mx(worst, stress(v(xdut.xcontrol.hold_n), v(xdut.xcontrol.tx_filtered), zero, zero))
+let worst = mx(worst, stress(v(xdut.hold), v(xdut.xcontrol.hold_n), v(vdd), v(vdd)))
+let worst = mx(worst, stress(v(xdut.hold), v(xdut.xcontrol.hold_n), zero, zero))
 let rf_peak_v = vecmax(abs(v(rf) - mean(v(rf))))
 let v_device_max_v = worst
 let v_bank_switch_max_v = bank_worst
