@@ -13,9 +13,9 @@ set top 2.0             ;# half side of the TopMetal1 top plate
 set split 1.45          ;# half the space between the two unit rows, room for three rows of Via4 a side
 set switch_y -1.0       ;# switch centre below its plate centre
 set resistor_x 1.2
-set resistor_foot 0.6   ;# lower contact of the bias resistor above the plate centre
+set resistor_foot 1.3   ;# lower contact of the bias resistor, clear of the outer rail
 set gate_pitch 0.6      ;# m0..m3 lines on Metal3, centred on y = 0
-set bus_start 56.15     ;# first bias line, north and south
+set bus_start 56.85     ;# first bias line, north and south
 set west_margin 5.5     ;# from the west dummy column to the first bias riser
 
 set row_y [expr {$split + $plate}]
@@ -188,8 +188,10 @@ foreach x [list $west $east_column] side {-1 1} {
 }
 
 # RF BUS
-# Each column's two top plates join on TopMetal1 across the middle, and TopVia2 lifts them to
-# one TopMetal2 bus on y = 0, the metal farthest from the substrate.
+# Each column's two top plates join on a 4 um TopMetal1 strap across the middle, and four cuts of
+# TopVia2 lift them to one 4 um TopMetal2 bus on y = 0, the metal farthest from the substrate. At
+# code 15 every unit's current shares this bus and the vss return, so their resistance counts
+# 22 times over in the bank's Q.
 set rf_columns {}
 for {set column 0} {$column < $columns} {incr column} {
     set x [column_x $column]
@@ -197,12 +199,12 @@ for {set column 0} {$column < $columns} {incr column} {
         rect m6 [column_x [expr {$column - 1}]] [expr {$row_y - 1.0}] $x [expr {$row_y + 1.0}]
         continue
     }
-    rect m6 [expr {$x - 1.0}] -$row_y [expr {$x + 1.0}] $row_y
-    square via6 $x 0 0.95
+    rect m6 [expr {$x - 2.0}] -$row_y [expr {$x + 2.0}] $row_y
+    square via6 $x 0 1.95
     lappend rf_columns $x
 }
 set rf_end [expr {$east_column + $plate + 4.0}]
-rect m7 [expr {[lindex $rf_columns 0] - 1.0}] -1.0 $rf_end 1.0
+rect m7 [expr {[lindex $rf_columns 0] - 2.0}] -2.0 $rf_end 2.0
 
 # GATE LINES
 set gate_west [expr {-$west_margin - 11.0}]
@@ -215,8 +217,8 @@ foreach y $line_y {
 set rail_west [expr {$gate_west - 2.0}]
 set rail_east [expr {$east_column + $plate + 3.0}]
 foreach turn {1 -1} {
-    foreach {low high} [list [expr {$switch_y - 1.22}] [expr {$switch_y - 0.72}] \
-            [expr {$switch_y + 0.72}] [expr {$switch_y + 1.22}]] {
+    foreach {low high} [list [expr {$switch_y - 1.6}] [expr {$switch_y - 1.1}] \
+            [expr {$switch_y + 1.1}] [expr {$switch_y + 1.6}]] {
         set y1 [expr {$turn * ($row_y + $low)}]
         set y2 [expr {$turn * ($row_y + $high)}]
         rect m1 $rail_west $y1 $rail_east $y2
@@ -227,7 +229,7 @@ foreach turn {1 -1} {
 # switch well within the latch-up distance of a tie.
 set array_west [expr {-$plate}]
 set array_east [expr {$east_column + $plate}]
-set inner_rail [expr {$row_y + $switch_y - 0.72}]
+set inner_rail [expr {$row_y + $switch_y - 1.1}]
 rect m1 $array_west -$inner_rail $array_east $inner_rail
 rect psd $array_west -0.3 $array_east 0.3
 rect psc [expr {$array_west + 0.2}] -0.1 [expr {$array_east - 0.2}] 0.1
@@ -236,29 +238,30 @@ rect psc [expr {$array_west + 0.2}] -0.1 [expr {$array_east - 0.2}] 0.1
 # The bottom plate reaches the drain through plates on Metal2 to Metal4 under it, and a Metal5 tab
 # carries it into the middle gap for its Via4, since Magic keeps Via4 0.81 from a MIM. At the
 # kit's typical 9 Ohm a cut for Via1 to Via4 and 17 Ohm a contact (Magic technology file of the
-# kit, extract section, style ngspice) the path counts 39 cuts of Via4 (0.23 Ohm), 33 of Via3
-# (0.27), 22 of Via2 (0.41) and well under a square of metal, about 1 Ohm. The generator's drain
-# adds its 10 cuts of Via1 and 14 contacts (2.1 Ohm), which only a longer drain strip would lower.
+# kit, extract section, style ngspice) a unit counts 39 cuts of Via4 (0.23 Ohm), 40 of Via3
+# (0.23), 33 of Via2 (0.27), 22 of Via1 (0.41) and 28 drain contacts (0.61). The R+C extraction
+# gives 1.90 Ohm from plate to drain.
 # Metal2 stays a strip over the drain, because a full plate on Metal2 over the vss rails put
 # about 1 fF more on every midpoint.
 proc plate_stack {} {
     set gap [expr {-$::row_y + 0.13}]
-    set low [expr {$::switch_y - 0.7}]
-    set high [expr {$::switch_y + 0.7}]
+    set low [expr {$::switch_y - 0.9}]
+    set high [expr {$::switch_y + 0.9}]
     tile_rect m5 -2.8 $gap 2.8 -$::plate
     tile_rect via4 -2.69 [expr {$gap + 0.06}] 2.69 [expr {-$::mim - 0.82}]
     tile_rect m4 -2.75 $gap 2.75 $high
     tile_rect via3 -2.3 [expr {$low + 0.06}] 2.3 [expr {$high - 0.06}]
     tile_rect m3 -2.36 $low 2.36 $high
-    tile_rect via2 -2.3 [expr {$::switch_y - 0.31}] 2.3 [expr {$::switch_y + 0.31}]
-    tile_rect m2 -2.36 [expr {$::switch_y - 0.36}] 2.36 [expr {$::switch_y + 0.36}]
+    tile_rect via2 -2.3 [expr {$::switch_y - 0.51}] 2.3 [expr {$::switch_y + 0.51}]
+    tile_rect m2 -2.36 [expr {$::switch_y - 0.56}] 2.36 [expr {$::switch_y + 0.56}]
 }
 
 # Where a row has no switch, its two rails join across the tile.
 proc grounded_plate {} {
     plate_stack
-    tile_rect m1 -2.9 [expr {$::switch_y - 1.22}] 2.9 [expr {$::switch_y + 1.22}]
-    tile_rect via1 -2.3 [expr {$::switch_y - 1.16}] 2.3 [expr {$::switch_y + 1.16}]
+    tile_rect m1 -2.9 [expr {$::switch_y - 1.6}] 2.9 [expr {$::switch_y + 1.6}]
+    tile_rect via1 -2.3 [expr {$::switch_y - 1.54}] 2.3 [expr {$::switch_y + 1.54}]
+    tile_rect m2 -2.36 [expr {$::switch_y - 1.6}] 2.36 [expr {$::switch_y + 1.6}]
 }
 
 foreach row {north south} turn {1 -1} {
@@ -278,14 +281,14 @@ foreach row {north south} turn {1 -1} {
         square m5 {*}[local 0 0] 0.5
         label_net mid$unit m5 {*}[local 0 0]
 
-        # switch: fingers along x, drain strip in the middle on Metal2
+        # switch: fingers along x, drain in the middle, two contact columns on every strip
         device XM$unit [expr {$turn > 0 ? 90 : 270}] {*}[local 0 $switch_y] sg13_lv_nmos \
-            w 5 l 0.13 nf 2 m 1 viasrc 100 viadrn 0 viagate 100 conn_gates 1 doports 0
+            w 5 l 0.13 nf 2 m 1 viasrc 0 viadrn 0 viagate 100 conn_gates 1 ccols 2 doports 0
 
-        # source tabs onto the rails
-        foreach {low high} {-0.72 -0.45 0.45 0.72} {
-            tile_rect m1 -2.43 [expr {$switch_y + $low}] 2.43 [expr {$switch_y + $high}]
-        }
+        # Via1 is drawn over the drain by hand, because the generator fits only one column of it
+        # on a two-column contact.
+        tile_rect m1 -2.43 [expr {$switch_y - 0.32}] 2.43 [expr {$switch_y + 0.32}]
+        tile_rect via1 -2.3 [expr {$switch_y - 0.305}] 2.3 [expr {$switch_y + 0.305}]
 
         # gate riser down to its line
         set line [lindex $line_y $group]
@@ -363,7 +366,7 @@ for {set bit 0} {$bit < 4} {incr bit} {
 }
 set last_y [expr {$inverter_y + 3 * $inverter_pitch}]
 rect m1 [expr {$pmos_x - 0.75}] [expr {$inverter_y - 1.0}] [expr {$pmos_x - 0.45}] [expr {$last_y + 0.18}]
-rect m1 [expr {$nmos_x + 0.45}] [expr {$row_y + $switch_y + 1.0}] [expr {$nmos_x + 0.75}] [expr {$last_y + 0.18}]
+rect m1 [expr {$nmos_x + 0.45}] [expr {$row_y + $switch_y + 1.35}] [expr {$nmos_x + 0.75}] [expr {$last_y + 0.18}]
 
 # one well for the four PMOS, tied to vdd at its north end
 set well_top [expr {$last_y + 2.6}]
