@@ -25,6 +25,10 @@ XMn3 bias3 m3 vss vss sg13_lv_nmos w=0.5u l=0.26u ng=1    ; as its PMOS
 * its midpoint held through 160 kOhm of rhigh. The switch drain is shared by its two fingers to halve the
 * junction. Every strip has two contact columns, which halves the drain's contact and Via1 resistance for
 * about 0.9 fF more off capacitance a unit. Bit k repeats the unit 2^k times.
+* The hold resistor loads the off midpoint as a lossy RC line at 2.44 GHz. A minimum NMOS and PMOS with
+* their gates on the bias line, in its place, kept the off unit's Q near that of no hold, but the midpoint
+* sat 0.23 V below half at tt against the switch's leakage and reached only 0.31 V (0.14 V at ss_cold) 1 us
+* after the hold supply rose, so the resistor stays.
 * BIT 0
 XC0_0 rf mid0_0 cap_cmim w=4.4u l=4.4u
 XM0_0 mid0_0 m0 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=3.6p pd=11.44u as=6.8p ps=22.72u
