@@ -17,9 +17,9 @@ PORT = Path(ROOT, "benches/review/package_tester.sp")
 FIRST_SPARE, LAST_SPARE = 1, trim.CODES - 2
 
 # SEARCH BRACKETS AND STEPS
-C_PIN_TOP_F = 200e-15
-L_PACKAGE_TOP_H = 2e-9
-HALVINGS = 5
+C_PIN_TOP_F = 100e-15
+L_PACKAGE_TOP_H = 1e-9
+HALVINGS = 4
 
 
 def start_package(folder, name):
