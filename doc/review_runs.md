@@ -1,0 +1,124 @@
+# Review runs: ESD pair, reference range and package
+
+These runs check three conditions that the sign-off benches do not cover: a standard ESD diode pair on
+the pin in transmit, a reference current away from 10 uA after trim, and a package between the tester
+and the pad. None of them is part of CI. Each has one make target, which runs every corner and writes a
+.csv and a .txt in `build/review/`, the first line of the .txt giving the command and the commit.
+
+| Target | Bench (benches/review/runs.toml) | Output |
+|---|---|---|
+| `make review-esd` | esd (deck `benches/review/esd.sp`) | `build/review/esd.csv`, `esd.txt` |
+| `make review-iref` | iref (`benches/review/iref.py`) | `build/review/iref.csv`, `iref.txt` |
+| `make review-package` | package_search, then package (`benches/review/package.py`) | `build/review/package_ends.txt`, `package.csv`, `package.txt` |
+
+The trim in the iref and package benches is the trimmed bench's own, at 1.20 V and 27 C, and the codes
+are then kept at the corner's own supply and temperature. Mismatch samples were not run.
+
+## ESD pair in transmit
+
+In transmit the trigger grounds g, and the pin rests at 0 V through the gate coil. The PA's swing
+therefore takes the pin below ground by its full amplitude. The bench's clamp part is linear and never
+conducts, so we placed the kit's pair for a 2 kV pad beside it: diodevdd_2kv from the pin to vdd and
+diodevss_2kv from vss to the pin. The deck is the transmit part of the function bench, a PA burst
+with the antenna's 50 Ohm as the load, read over the 12 cycles after 8 ns.
+
+We define turn-on as the PA power at which the conduction current of either diode reaches 1 % of the
+PA's peak current. The diode model's current holds its junction's displacement current, and the bench
+subtracts the time derivative of the junction charge from it. The power is interpolated between the
+runs (0, +4, +6, +7, +8, +9 and +10 dBm), linearly in dBm against the logarithm of the share. The loss
+is the antenna's power at 2.44 GHz against the PA's available power, from the fundamental of the
+antenna voltage in the transient.
+
+| Corner | Turn-on | Pin minimum at turn-on | Pin minimum at +4 dBm | Loss at +4 dBm, bare | Loss at +4 dBm, with pair |
+|---|---|---|---|---|---|
+| tt | +8.67 dBm | -0.791 V | -0.464 V | 0.675 dB | 0.718 dB |
+| ss_cold | +9.54 dBm | -0.866 V | -0.461 V | 0.717 dB | 0.760 dB |
+| ss_hot | +7.67 dBm | -0.696 V | -0.459 V | 0.753 dB | 0.796 dB |
+| ff_cold | +9.45 dBm | -0.866 V | -0.466 V | 0.647 dB | 0.690 dB |
+| ff_hot | +7.56 dBm | -0.696 V | -0.464 V | 0.684 dB | 0.727 dB |
+
+- At the rated +4 dBm the vss diode's current stays under 0.5 uA, the floor of the subtraction and
+  under 5e-5 of the PA's 10.9 mA peak. The pair stays off with at least 3.5 dB of margin at every
+  corner, and the hot corners set the margin.
+- The pair costs 0.043 dB of transmit loss at +4 dBm at every corner, all of it from the junction
+  capacitance. The worst loss with the pair is 0.796 dB at ss_hot, within the specification's 1.5 dB.
+- At +10 dBm the vss diode carries up to 4.3 mA at ff_hot, holds the pin minimum at -0.84 V at the hot
+  corners, and raises the loss to 1.01 dB at ss_hot.
+- The vdd diode carries at most 1 uA at every power, since the positive swing stays below vdd plus its
+  forward drop.
+
+The pair's junction capacitance also sits on the pin in receive. Its share of the match is covered by the
+pin capacitance range in the package section below, and the pair was not run in receive.
+
+## Reference range
+
+The trim was run once at 10 uA, and the kept codes were then held while iref was set to 8, 9, 10, 11 and
+12 uA and to 0 (the pin open). The range is interpolated linearly between the runs.
+
+| Corner | Codes kept | 8 uA | 9 uA | 10 uA | 11 uA | 12 uA | In 2.375 to 2.625 mA |
+|---|---|---|---|---|---|---|---|
+| tt | 8, 7 | 2.026 mA | 2.268 mA | 2.508 mA | 2.748 mA | 2.988 mA | 9.45 to 10.49 uA |
+| ss_cold | 8, 3 | 1.988 mA | 2.227 mA | 2.465 mA | 2.702 mA | 2.936 mA | 9.62 to 10.67 uA |
+| ss_hot | 8, 7 | 2.013 mA | 2.249 mA | 2.485 mA | 2.719 mA | 2.953 mA | 9.54 to 10.60 uA |
+| ff_cold | 8, 6 | 2.041 mA | 2.289 mA | 2.538 mA | 2.788 mA | 3.038 mA | 9.35 to 10.35 uA |
+| ff_hot | 8, 12 | 2.053 mA | 2.297 mA | 2.541 mA | 2.784 mA | 3.027 mA | 9.32 to 10.35 uA |
+
+The LNA current stays within 2.375 to 2.625 mA at every corner for iref from 9.62 to 10.35 uA, that
+is -3.8 % to +3.5 % of 10 uA. The low end is set by ss_cold and the high end by the fast corners. The
+current follows iref in proportion (0.24 to 0.25 mA per uA), so the reference must be held to about
++-3.5 % over supply and temperature once the die is trimmed. The trim at 1.20 V and 27 C takes up the
+reference's offset at that point, but not its drift.
+
+With iref open the DAC has no input and the LNA is off.
+
+| Corner | I(vdd_lna), iref open | I(vdd), iref open | Gain, pad to mixer gate | S11 |
+|---|---|---|---|---|
+| tt | 1.17 uA | 3.13 uA | -42.1 dB | -1.8 dB |
+| ss_cold | 0.05 nA | 3.32 uA | -46.6 dB | -1.6 dB |
+| ss_hot | 1.85 uA | 4.31 uA | -42.1 dB | -2.1 dB |
+| ff_cold | 3.03 uA | 2.56 uA | -32.2 dB | -1.8 dB |
+| ff_hot | 20.4 uA | 3.98 uA | -21.6 dB | -2.6 dB |
+
+The trim refuses such a die at every corner, because the current nearest 2.5 mA over the 16 bias codes
+is still far outside the window (0.4 uA at ss, 1.4 uA at tt and 4.9 uA at ff, all at bias code 15 and
+at the tester's 1.20 V and 27 C). The refusal comes from the current check, before any match reading.
+
+## Package
+
+The tester's port reaches the pad through the package: the port, its 10 pF block, the package pin with
+its capacitance to vss, a series inductance, then rf. The bench's own tester port
+(`benches/review/package_tester.sp`) adds the two parts to the plain one, and the detuning fixtures work
+through it unchanged. A package is acceptable here when the trim keeps both codes within 1 to 14 at
+every corner, which leaves one code spare each way.
+
+The ends were found by halving, with the other part at 0, at ss_cold and ff_hot, the corners with the
+lowest and the highest kept match code without a package (3 and 12). The search steps were 6.25 fF
+from 0 to 100 fF and 0.0625 nH from 0 to 1 nH. Both ends of each range, and the two ends together,
+were then trimmed at every corner.
+
+| Corner | No package | 56.25 fF | 0.125 nH | 56.25 fF and 0.125 nH |
+|---|---|---|---|---|
+| tt | 8, 7 / -22.77 dB | 8, 5 / -22.79 dB | 8, 9 / -22.29 dB | 8, 7 / -22.13 dB |
+| ss_cold | 8, 3 / -20.27 dB | 8, 1 / -20.46 dB | 8, 5 / -20.04 dB | 8, 3 / -20.02 dB |
+| ss_hot | 8, 7 / -19.29 dB | 8, 4 / -19.24 dB | 8, 10 / -19.35 dB | 8, 7 / -19.44 dB |
+| ff_cold | 8, 6 / -16.33 dB | 8, 4 / -16.37 dB | 8, 8 / -16.14 dB | 8, 5 / -15.92 dB |
+| ff_hot | 8, 12 / -21.14 dB | 8, 9 / -21.08 dB | 8, 14 / -21.81 dB | 8, 11 / -21.86 dB |
+
+Each cell gives the kept bias and match codes and the worst S11 from 2.40 to 2.48 GHz after trim, at
+the corner's own supply and temperature.
+
+- Pin capacitance from 0 to 56 fF keeps a spare code. At 62.5 fF ss_cold keeps match code 0.
+- Series inductance from 0 to 0.125 nH keeps a spare code. At 0.1875 nH ff_hot keeps match code 15.
+  The range does not reach a bond wire: with 0.5 nH ff_hot keeps code 15 and ss_cold code 11.
+- The kept match code falls by one code per 19 to 28 fF of pin capacitance and rises by one code per
+  0.04 to 0.06 nH of inductance. S11 after trim stays within 1 dB of its value without a package at
+  every point run.
+- The bias code does not move, as the package carries no DC.
+
+For a bonded package the bank's centre must move down. At 0.5 nH ss_cold moves by 8 codes, and if
+ff_hot moves as far (it was beyond the bank there, so this is an extrapolation) it needs code 20. A
+centre lower by 6 or 7 codes, for example with fewer fixed units, would then keep ss_cold at 4 or 5 and
+ff_hot at 13 or 14, since the corners already span 9 codes without a package. That change was not run.
+
+The ESD pair of the section above puts about 50 fF on the pin in receive (a hand estimate from the kit's
+junction parameters at 0.56 V, not a run), which uses up almost all of the capacitance range.
