@@ -12,7 +12,9 @@ and the pad. None of them is part of CI. Each has one make target, which runs ev
 | `make review-package` | package_search, then package (`benches/review/package.py`) | `build/review/package_ends.txt`, `package.csv`, `package.txt` |
 
 The trim in the iref and package benches is the trimmed bench's own, at 1.20 V and 27 C, and the codes
-are then kept at the corner's own supply and temperature. Mismatch samples were not run.
+are then kept at the corner's own supply and temperature. Mismatch samples were not run. The figures
+below come from the three targets at commit 7bb8bbc, with the package ends given from the search
+(`make review-package PACKAGE_C_PIN_FF=56.25 PACKAGE_L_NH=0.125` after the search at ss_cold and ff_hot).
 
 ## ESD pair in transmit
 
