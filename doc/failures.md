@@ -83,6 +83,64 @@ the figure.
   +4 dBm for every transistor of the macro, with the bank drawn. The old hold gave 1.70 V there, with the
   bank as a schematic.
 
+- **About 10 Ohm between each switch's drain and its capacitor's plate, bank Q 28.1 at code 0, ss_cold,
+  with wire resistance extracted.** The plate reached the drain through single cuts. Via arrays on every
+  level under the plate took the path to 3.2 Ohm, of which 2.2 Ohm was the device generator's own drain
+  contacts and Via1. The switches now have two contact columns and a drawn Via1 array on every drain, and
+  the path is 1.90 Ohm (`make review-rc`).
+- **half shorted to vss after the rows moved apart.** The divider's foot contacts landed on the units'
+  outer Metal1 rails. The divider foot moved up by 1 um.
+- **Metal2 notch and enclosure errors in DRC.** The plate path's Metal2 stopped 0.015 um short of the
+  bias resistor's pad, and the taller Via1 region left corner cuts with too little enclosure. Metal2 now
+  ends on a strip over the drain and extends 0.06 um past the Via1 region.
+- **Two Via2 rows drawn as one.** A 0.60 um Via2 area fits one row of cuts in Magic's output. The area is
+  0.62 um.
+- **A full Metal2 plate added 22 fF at code 0.** It lay over the vss rails. Metal2 is now a strip over
+  the drain, which leaves 13 fF.
+- **Distributed hold resistors take the code-0 Q from 36.4 to 23.2 at tt.** The kit's rhigh puts its
+  body capacitance at its ends, and the review run with each hold split into ten segments shows the RC
+  line. No rhigh length helps, and a pair of minimum MOS devices as the hold sagged 0.23 V below half at
+  tt and settled to only 0.31 V within 1 us. The hold stays (see the design review).
+
+## Control and power-down
+
+- **The DAC never woke.** The reference switch's terminals were written in the wrong order, with the
+  drain at the pin and the gate at the DAC side. The order is now drain, gate, source, bulk.
+- **0.49 uA in power-down at tt with only the switches opened.** About 1100 um2 of unit gates sat at the
+  floating pin's 1.19 V and tunnelled. A series PMOS now cuts the pin off and the gate line is pulled to
+  vss, which leaves 0.012 uA.
+- **Device voltage of 1.369 V at ff_cold after the code filters.** The tx_en buffer overshoots vdd by
+  49 mV as it falls, and the hold's NOR saw it. tx_en now reaches the NOR through 20 kOhm and 50 fF.
+- **Hold switch at 1.35 V at ff_cold.** The NOR's output dipped 29 mV below vss on tx_en's fall, through
+  the overlap of its PMOS. The NOR's NMOS is now 1 um and its PMOS 0.5 um, behind the tx_en filter.
+- **Bench reference of 9.87 uA at ss_cold.** A 20/2 um mirror's channel-length modulation, with the pin
+  0.37 V below the supply. The bench part's mirror is now 8 um long (9.92 uA).
+
+## Trim
+
+- **Match code one or two below the deepest S11.** The sum of the plain port's gains at 2.40 and 2.48
+  GHz moves by about 0.05 dB over the codes, since near the match a gain moves only in the second order
+  of the detuning. The tester now also reads both edges through a series inductor and a series capacitor
+  in its port.
+- **Detuning crossing two codes off at ss_hot.** The first rule took the zero of the inductive less the
+  capacitive gains. That zero is where the port's reactance vanishes, and at ss_hot the real part moves
+  with the code enough to put the deepest S11 two codes higher. The pick now recovers the port's
+  impedance from all three readings at each edge.
+- **Picks spread over four codes with 0.05 dB of noise.** Fitting the recovered impedance with quadratics
+  over the codes followed the noise. The fixtures went from 50 to 100 Ohm, and the fit is now a constant
+  conductance and a straight susceptance at the pad, as the bank adds one unit's susceptance a code. An
+  exact fit of that model to all 48 readings, with a sloped conductance, kept the same one-code offsets
+  (scripts run once on the stored sweeps, not kept).
+- **Two codes from the deepest at ff_hot in 11 of 200 draws.** The minimum there is flat within 0.5 dB
+  over four codes. It stays as a listed miss.
+
+## Review runs
+
+- **Transient stop time unread in the ESD deck.** A .param is not a control vector, so `$&t_stop` failed.
+  The deck has a fixed .tran line and reads its settings through sources.
+- **Diode currents at +4 dBm read 0.24 mA.** The kit's diode reports its junction's displacement current
+  with the conduction current. The bench subtracts the time derivative of the junction charge.
+
 ## Trigger
 
 - **On-resistance of 20.4 Ohm at ss_hot, against an aim of 16 Ohm.** The device is fixed at four 10 um
