@@ -28,9 +28,32 @@ XM1m cascode g source vss sg13_lv_nmos w=17.5u l=0.13u ng=10 rfmode=1 as=3.85p a
 XM1n cascode g source vss sg13_lv_nmos w=17.5u l=0.13u ng=10 rfmode=1 as=3.85p ad=3.325p ps=25.4u pd=21.3u    ; as XM1a
 XM1o cascode g source vss sg13_lv_nmos w=17.5u l=0.13u ng=10 rfmode=1 as=3.85p ad=3.325p ps=25.4u pd=21.3u    ; as XM1a
 
-* CASCODE
-XM2 drain ibias cascode vss sg13_lv_nmos w=262.5u l=0.13u ng=150 as=50.4p ad=49.875p ps=323.6u pd=319.5u    ; same fingers as M1, a narrower one costs noise through the cascode node
-XCcascode cascode vss cparasitic c=20f   ; M1 drains to M2 sources, estimate
+* CASCODE, SPLIT FOR THE GAIN STEP
+* In high gain XM2 and XM2h feed the tank, with M2's 150 fingers as before, and XM2d is off. In low gain
+* XM2h is off and XM2d dumps most of M1's signal current into vdd_lna. XM2d is wider than XM2h because
+* M1 compresses once its drain swings into triode, and a wide cascode holds that drain still. Equal
+* widths gave an input P1dB of only -10.1 dBm at tt.
+XM2 drain ibias cascode vss sg13_lv_nmos w=77u l=0.13u ng=44 as=15.25p ad=14.63p ps=97.93u pd=93.72u    ; feeds the tank in both modes, so 44 of 150 fingers set the step
+XM2h drain high cascode vss sg13_lv_nmos w=185.5u l=0.13u ng=106 as=35.81p ad=35.25p ps=229.9u pd=225.8u    ; feeds the tank in high gain only
+XM2d vdd_lna low cascode vss sg13_lv_nmos w=735u l=0.13u ng=420 as=139.9p ad=139.7p ps=898.4u pd=894.6u    ; low gain only, 2.8 times XM2h for a low impedance at M1's drain
+XCcascode cascode vss cparasitic c=40f   ; M1 drains to the three M2 parts, estimate
+
+* GAIN SWITCH
+* Each switched gate joins ibias through a transmission gate, or is grounded. It has its own MIM
+* capacitor because the transmission gate's resistance would leave it floating at RF. A gate that turns
+* on takes its charge from ibias, and the replica recovers from that dip within about 0.1 us.
+XMinvp lg_n lg vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1    ; lg comes through the 1 kOhm pin driver
+XMinvn lg_n lg vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMhn ibias lg_n high vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMhp ibias lg high vdd sg13_lv_pmos w=4u l=0.13u ng=2    ; passes ibias near 0.9 V at ss_cold, where the NMOS half is weak
+XMhoff high lg vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMdn ibias lg low vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMdp ibias lg_n low vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XMdoff low lg_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XChigh high vss cap_cmim w=44.72u l=44.72u  ; 3 pF, holds XM2h's gate at RF as Cvc holds XM2's
+XClow low vss cap_cmim w=44.72u l=44.72u   ; 3 pF, about twice XM2d's gate
+XChighwire high vss cparasitic c=10f    ; switch and strap wiring, estimate
+XClowwire low vss cparasitic c=10f
 
 * OUTPUT TANK
 XLd vdd_lna drain vss coil l=4n           ; 184 Ohm tank at Q 3 gives 20 dB

@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 
@@ -87,3 +88,184 @@ def worst(values, sense, target=None):
     if sense == "far" and target is None:
         raise FigureError("'far' needs a target")
     return float(WORSE[sense](list(data), target))
+
+
+# TONES IN TRANSIENT
+
+def available_power_dbm(emf_peak_v, source_ohm=50.0):
+    emf = numeric(emf_peak_v, "tone EMF")
+    if np.any(emf <= 0):
+        raise FigureError("tone EMF is not positive")
+    return 10 * np.log10(emf ** 2 / (8 * source_ohm) / 1e-3)
+
+
+def emf_peak_v(power_dbm, source_ohm=50.0):
+    return math.sqrt(8 * source_ohm * 1e-3 * 10 ** (power_dbm / 10))
+
+
+def _hermite(time, values, points):
+    # Cubic through the simulator's points with three-point slopes. Straight lines between points would
+    # read a tone 0.5 % low at 25 points a cycle, and by more where the simulator takes longer steps.
+    step = np.diff(time)
+    secant = np.diff(values) / step
+    slope = np.empty(values.size)
+    slope[1:-1] = (step[1:] * secant[:-1] + step[:-1] * secant[1:]) / (step[:-1] + step[1:])
+    slope[0], slope[-1] = secant[0], secant[-1]
+    k = np.clip(np.searchsorted(time, points, side="right") - 1, 0, time.size - 2)
+    s = (points - time[k]) / step[k]
+    return ((2 * s ** 3 - 3 * s ** 2 + 1) * values[k] + (s ** 3 - 2 * s ** 2 + s) * step[k] * slope[k]
+            + (3 * s ** 2 - 2 * s ** 3) * values[k + 1] + (s ** 3 - s ** 2) * step[k] * slope[k + 1])
+
+
+def cycle_amplitudes(time_s, values, freq_hz, start_s, stop_s, points=32):
+    """Peak amplitude of a tone over each whole cycle from start_s, and the time each cycle ends."""
+    time = numeric(time_s, "time")
+    signal = numeric(values, "signal")
+    if signal.size != time.size:
+        raise FigureError("signal and time differ in length")
+    if time.size < 3 or np.any(np.diff(time) <= 0):
+        raise FigureError("time does not increase")
+    if not (freq_hz > 0 and time[0] <= start_s < stop_s <= time[-1] * (1 + 1e-12)):
+        raise FigureError(f"{start_s:g} to {stop_s:g} s is not inside the record or the tone is not positive")
+    period = 1 / freq_hz
+    count = int(math.floor((stop_s - start_s) / period + 1e-6))
+    if count < 1:
+        raise FigureError("the window holds no whole cycle")
+
+    # one DFT bin a cycle, on a uniform grid
+    offsets = np.arange(points) / points
+    grid = start_s + period * (np.arange(count)[:, None] + offsets[None, :])
+    samples = _hermite(time, signal, grid)
+    bins = samples @ np.exp(-2j * np.pi * offsets)
+    ends = start_s + period * (np.arange(count) + 1)
+    return ends, 2 * np.abs(bins) / points
+
+
+def compression_point_dbm(levels_dbm, gains_db, small_signal_db, drop_db=1.0):
+    """Input level where the gain first falls drop_db under its small-signal value, interpolated."""
+    levels = numeric(levels_dbm, "levels")
+    gains = numeric(gains_db, "gains")
+    if levels.size != gains.size or levels.size < 2:
+        raise FigureError("levels and gains differ in length or are too short")
+    if np.any(np.diff(levels) <= 0):
+        raise FigureError("levels do not rise")
+    compression = small_signal_db - gains
+    beyond = np.nonzero(compression >= drop_db)[0]
+    if beyond.size == 0:
+        raise FigureError(f"no {drop_db:g} dB compression up to {levels[-1]:.2f} dBm")
+    k = int(beyond[0])
+    if k == 0:
+        raise FigureError("compressed already at the first level")
+    share = (drop_db - compression[k - 1]) / (compression[k] - compression[k - 1])
+    return float(levels[k - 1] + share * (levels[k] - levels[k - 1]))
+
+
+def group_delay_s(freq_hz, response, f_hz):
+    """Group delay of a complex response at f_hz, from the phase of the two points around it."""
+    freq = numeric(freq_hz, "frequency")
+    values = numeric(response, "response", complex_values=True)
+    if values.size != freq.size:
+        raise FigureError("response and frequency differ in length")
+    if np.any(np.diff(freq) <= 0):
+        raise FigureError("frequency does not increase")
+    upper = int(np.searchsorted(freq, f_hz, side="right"))
+    if upper == 0 or upper >= freq.size:
+        raise FigureError(f"{f_hz:g} Hz has no point on both sides")
+    lower = upper - 1
+    step = np.angle(values[upper] / values[lower])
+    return float(-step / (2 * np.pi * (freq[upper] - freq[lower])))
+
+
+def settling(ends_s, amplitudes, event_s, stop_s, tolerance_db, final_s):
+    """Time from event_s until every cycle stays within tolerance_db of the final amplitude.
+
+    The final amplitude is the mean in dB of the cycles ending within final_s of stop_s. The window must
+    show that it has settled: the final_s before that stays within a fifth of the tolerance of it, and the
+    last cycle outside the tolerance ends before both.
+    """
+    ends = numeric(ends_s, "cycle ends")
+    amplitude = numeric(amplitudes, "amplitudes")
+    if np.any(amplitude <= 0):
+        raise FigureError("an amplitude is not positive")
+    level = 20 * np.log10(amplitude)
+    if level.size != ends.size:
+        raise FigureError("amplitudes and cycle ends differ in length")
+    if not event_s < stop_s - 2 * final_s:
+        raise FigureError("the window is shorter than twice the final average")
+    final_cycles = (ends > stop_s - final_s) & (ends <= stop_s)
+    before_cycles = (ends > stop_s - 2 * final_s) & (ends <= stop_s - final_s)
+    if not final_cycles.any() or not before_cycles.any():
+        raise FigureError("no cycle in the final average")
+    final = float(np.mean(level[final_cycles]))
+    drift = float(np.mean(level[before_cycles]) - final)
+    if abs(drift) > tolerance_db / 5:
+        raise FigureError(f"still moving by {drift:.3f} dB at the end of the window")
+
+    after = (ends > event_s) & (ends <= stop_s)
+    outside = after & (np.abs(level - final) > tolerance_db)
+    if not outside.any():
+        return 0.0, final, drift
+    last = float(np.max(ends[outside]))
+    if last > stop_s - 2 * final_s:
+        raise FigureError("the window ends before the tone has settled")
+    return last - event_s, final, drift
+
+
+def crossing_s(time_s, values, threshold, rising, after_s=-math.inf):
+    """First time after after_s that values cross threshold in the given sense, interpolated."""
+    time = numeric(time_s, "time")
+    data = numeric(values, "signal")
+    if data.size != time.size:
+        raise FigureError("signal and time differ in length")
+    above = data > threshold
+    edges = np.nonzero((above[1:] & ~above[:-1]) if rising else (~above[1:] & above[:-1]))[0]
+    edges = edges[time[edges + 1] > after_s]
+    if edges.size == 0:
+        raise FigureError(f"no {'rising' if rising else 'falling'} crossing of {threshold:g}")
+    k = int(edges[0])
+    share = (threshold - data[k]) / (data[k + 1] - data[k])
+    return float(time[k] + share * (time[k + 1] - time[k]))
+
+
+# DEVICE VOLTAGES
+
+MOS_ELEMENT = re.compile(r"^\s*(?:\d+\s*:\s*)?(n\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)")
+
+
+def mos_devices(listing, prefix):
+    """Every MOS of an expanded ngspice listing whose name starts with prefix, with its four nodes."""
+    devices = {}
+    for line in listing:
+        match = MOS_ELEMENT.match(line)
+        if not match or not match.group(1).lower().startswith(prefix.lower()):
+            continue
+        model = match.group(6).lower().rsplit(":", 1)[-1]
+        if re.search(r"(nmos|pmos)", model):
+            devices[match.group(1).lower()] = tuple(node.lower() for node in match.group(2, 3, 4, 5))
+    if not devices:
+        raise FigureError(f"no MOS under {prefix} in the listing")
+    return devices
+
+
+def device_stress_v(devices, voltages, ground="0"):
+    """Largest voltage across any terminal pair of any device, and that device's name."""
+    if not devices:
+        raise FigureError("no devices")
+    worst, worst_name = -1.0, None
+    for name, nodes in devices.items():
+        if len(nodes) != 4:
+            raise FigureError(f"{name} has {len(nodes)} nodes, not 4")
+        waves = []
+        for node in nodes:
+            if node == ground:
+                waves.append(0.0)
+            elif node in voltages:
+                waves.append(numeric(voltages[node], node))
+            else:
+                raise FigureError(f"no voltage for node {node} of {name}")
+        for a in range(4):
+            for b in range(a + 1, 4):
+                peak = float(np.max(np.abs(np.asarray(waves[a]) - np.asarray(waves[b]))))
+                if peak > worst:
+                    worst, worst_name = peak, name
+    return worst, worst_name
