@@ -3,7 +3,7 @@ import unittest
 
 import numpy as np
 
-from benches.tester.figures import (FigureError, available_power_dbm, compression_point_dbm, crossing_s,
+from benches.tester.figures import (FigureError, NoCompression, available_power_dbm, compression_point_dbm, crossing_s,
                                     cycle_amplitudes, device_stress_v, emf_peak_v, group_delay_s,
                                     mos_devices, settling)
 
@@ -78,10 +78,11 @@ class CompressionTest(unittest.TestCase):
         gains = 10 + 0.5 * np.sin(np.pi * np.clip(levels + 30, 0, 10) / 10) - 0.2 * np.clip(levels + 20, 0, None)
         self.assertAlmostEqual(compression_point_dbm(levels, gains, 10.0), -15.0, places=6)
 
-    def test_no_compression_fails(self):
-        levels = np.linspace(-40, 0, 41)
-        with self.assertRaises(FigureError):
-            compression_point_dbm(levels, np.full(41, 20.0), 20.0)
+    def test_no_compression_gives_the_top_level(self):
+        levels = np.linspace(-40, -2, 39)
+        with self.assertRaises(NoCompression) as raised:
+            compression_point_dbm(levels, np.full(39, 20.0) - 0.02 * np.arange(39), 20.0)
+        self.assertAlmostEqual(raised.exception.top_dbm, -2.0, places=9)
 
     def test_garbled(self):
         with self.assertRaises(FigureError):

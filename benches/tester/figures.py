@@ -11,6 +11,12 @@ class FigureError(Exception):
     pass
 
 
+class NoCompression(FigureError):
+    def __init__(self, top_dbm, drop_db):
+        super().__init__(f"no {drop_db:g} dB compression up to {top_dbm:.2f} dBm")
+        self.top_dbm = top_dbm
+
+
 def numeric(values, name, complex_values=False):
     try:
         data = np.asarray(values, dtype=complex if complex_values else float)
@@ -152,7 +158,7 @@ def compression_point_dbm(levels_dbm, gains_db, small_signal_db, drop_db=1.0):
     compression = small_signal_db - gains
     beyond = np.nonzero(compression >= drop_db)[0]
     if beyond.size == 0:
-        raise FigureError(f"no {drop_db:g} dB compression up to {levels[-1]:.2f} dBm")
+        raise NoCompression(float(levels[-1]), drop_db)
     k = int(beyond[0])
     if k == 0:
         raise FigureError("compressed already at the first level")

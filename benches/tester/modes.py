@@ -102,7 +102,13 @@ class Modes:
             raise figures.FigureError("the ramp holds no cycle for the small-signal gain")
         small_signal = float(np.mean(gain[reference]))
         self.curves[low_gain] = (level[usable], gain[usable])
-        p1db = figures.compression_point_dbm(level[usable], gain[usable], small_signal)
+        # A tone that never compresses within the ramp gives the ramp's last level, a bound below the
+        # true figure, since ngspice stalls on the input coil a few dB higher.
+        try:
+            p1db = figures.compression_point_dbm(level[usable], gain[usable], small_signal)
+        except figures.NoCompression as bound:
+            print(f"# {bound}: the figure below is that bound", flush=True)
+            p1db = bound.top_dbm
 
         # device voltages until the stated level reaches the macro
         reached = np.nonzero(level >= stress_level)[0]
