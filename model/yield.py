@@ -22,7 +22,7 @@ BAND = [round(f) for f in extract.BAND_HZ]
 CENTRE = round(extract.CENTRE_HZ)
 
 # Entries of each name, as the model's parameter loader expects them
-BIT_NAMES = ("g_bit", "c_bit", "i_dac_step")
+BIT_NAMES = extract.BIT_NAMES
 ENTRIES = {**{name: extract.BITS if name in BIT_NAMES else 1 for name in extract.ORDER},
            **{name: extract.CODES for name in extract.PER_CODE}}
 
@@ -132,7 +132,8 @@ class Model:
     def run(self, flat):
         (self.folder / PARAMETER_FILE).write_text(parameter_text(flat))
         try:
-            return extract.read_model(self.call(["vvp", "-n", str(self.binary)]))
+            # the trim runs in high gain
+            return extract.read_model(self.call(["vvp", "-n", str(self.binary)]))[(1, 0)]
         except extract.ExtractionError as error:
             raise YieldError(str(error)) from None
 

@@ -94,21 +94,47 @@ class InputDeviceTest(unittest.TestCase):
 # DRAIN SIDE
 
 class DrainTest(unittest.TestCase):
+    @staticmethod
+    def output_drive(y_load, y_couple, y_mixer):
+        # pad drive: drain current into the load, the divider and the mixer gate
+        r = (y_couple + y_mixer) / y_couple
+        y_through = y_couple * y_mixer / (y_couple + y_mixer)
+
+        # output drive at 1 V: the drain's own load, without the divider, behind Cc
+        y_own = y_load - y_through
+        v_drain = y_couple / (y_couple + y_own)
+        i_out = y_mixer + y_couple * (1 - v_drain)
+        return i_out, np.ones(FREQ.size, dtype=complex), v_drain, r, np.ones(FREQ.size, dtype=complex)
+
     def test_tank(self):
-        y_tank = 1 / (1j * W * 4e-9) + 1j * W * 550e-15 + 1 / 290
-        y_rest = 0.5e-3 + 1j * W * 350e-15
-        current = 1 / (1 / y_tank + 1 / y_rest)
-        fit = extract.tank(FREQ, current, current / y_rest)
+        y_load = 1 / (1j * W * 4e-9) + 1j * W * 900e-15 + 1 / 290 + 0.5e-3
+        y_couple, y_mixer = 1j * W * 1e-12 + 1e-5, 2.5e-5 + 1j * W * 38e-15
+        fit = extract.tank(FREQ, *self.output_drive(y_load, y_couple, y_mixer))
         self.assertAlmostEqual(fit["l_tank"], 4e-9, delta=1e-14)
         self.assertAlmostEqual(fit["c_tank"], 900e-15, delta=1e-19)
         self.assertAlmostEqual(fit["g_tank"], 1 / 290 + 0.5e-3, delta=1e-9)
 
+    def test_coupling_capacitor_drops_out(self):
+        # Cc is taken from the readings, so halving it leaves the same tank
+        y_load = 1 / (1j * W * 4e-9) + 1j * W * 900e-15 + 1 / 290
+        y_mixer = 1j * W * 38e-15
+        one = extract.tank(FREQ, *self.output_drive(y_load, 1j * W * 1e-12, y_mixer))
+        half = extract.tank(FREQ, *self.output_drive(y_load, 1j * W * 0.5e-12, y_mixer))
+        self.assertAlmostEqual(half["c_tank"], one["c_tank"], delta=1e-19)
+        self.assertAlmostEqual(half["l_tank"], one["l_tank"], delta=1e-14)
+
     def test_tank_without_inductance_fails(self):
-        y_tank = 1 / 290 + 1j * W * 550e-15
-        y_rest = 0.5e-3 + 1j * W * 350e-15
-        current = 1 / (1 / y_tank + 1 / y_rest)
+        y_load = 1 / 290 + 1j * W * 900e-15
         with self.assertRaises(ExtractionError):
-            extract.tank(FREQ, current, current / y_rest)
+            extract.tank(FREQ, *self.output_drive(y_load, 1j * W * 1e-12, 1j * W * 38e-15))
+
+    def test_garbled_tank_readings_fail(self):
+        readings = list(self.output_drive(1 / (1j * W * 4e-9) + 1 / 290, 1j * W * 1e-12, 1j * W * 38e-15))
+        for k, bad in ((0, readings[0][:-1]), (2, np.zeros(FREQ.size)), (3, ["x"] * FREQ.size)):
+            broken = list(readings)
+            broken[k] = bad
+            with self.assertRaises(ExtractionError, msg=str(k)):
+                extract.tank(FREQ, *broken)
 
     def test_cascode(self):
         gm, y_load = 32e-3, 5e-3 + 1j * W * 1e-13
@@ -159,6 +185,16 @@ class PadTest(unittest.TestCase):
         del readings[4]
         with self.assertRaises(ExtractionError):
             extract.bank_bits(FREQ, readings)
+
+    def test_feedthrough(self):
+        self.assertAlmostEqual(extract.feedthrough(FREQ, 1j * W * 3.5e-14 * (0.8 - 0.1j), np.full(FREQ.size, 0.8 - 0.1j)), 3.5e-14,
+                               delta=1e-20)
+        self.assertAlmostEqual(extract.feedthrough(FREQ, -1j * W * 3.5e-14, np.ones(FREQ.size)), -3.5e-14,
+                               delta=1e-20)
+        with self.assertRaises(ExtractionError):
+            extract.feedthrough(FREQ, np.ones(FREQ.size - 1), np.ones(FREQ.size))
+        with self.assertRaises(ExtractionError):
+            extract.feedthrough(FREQ, [None] * FREQ.size, np.ones(FREQ.size))
 
     def test_shunt_sign(self):
         g, c = extract.shunt(FREQ, -1j * W * 40e-15, "trigger")
@@ -222,7 +258,7 @@ class NetlistTest(unittest.TestCase):
 
 def scalars():
     values = {name: 1.0 for name in extract.ORDER}
-    for name in ("g_bit", "c_bit", "i_dac_step"):
+    for name in extract.BIT_NAMES:
         values[name] = [1.0, 2.0, 3.0, 4.0]
     return values
 
@@ -233,26 +269,38 @@ def per_code():
 
 def model_text(skip=None, extra=""):
     lines = []
-    for bias in range(16):
-        for match in range(16):
-            for f in extract.BAND_HZ:
-                if (bias, match, f) != skip:
-                    lines.append(f"model {bias} {match} {f:.6e} 20.{bias:02d} 14.{match:02d} -0.1 0.05 2.5e-03")
+    for en, lg in extract.MODES:
+        for bias in range(16):
+            for match in range(16):
+                for f in extract.BAND_HZ:
+                    if (en, lg, bias, match, f) != skip:
+                        lines.append(f"model {en} {lg} {bias} {match} {f:.6e} {20 * en - 15 * lg}.{bias:02d} "
+                                     f"14.{match:02d} -0.1 0.05 {en * (1 + lg)}.5e-03 4.2e-07")
     return "\n".join(lines) + "\n" + extra
 
 
 class ParameterTextTest(unittest.TestCase):
     def test_every_entry_once(self):
         lines = extract.parameter_text(scalars(), per_code()).splitlines()
-        self.assertEqual(len(lines), 11 + 3 * 4 + 13 * 16)
+        self.assertEqual(len(lines), 22 + 5 * 4 + 21 * 16)
         self.assertEqual(len(set(tuple(line.split()[:2]) for line in lines)), len(lines))
         self.assertIn("gm 15 1.500000000000e+01", lines)
+        self.assertIn("alpha_low 15 1.500000000000e+01", lines)
+        self.assertIn("c_bit_off 3 4.000000000000e+00", lines)
 
     def test_missing_fails(self):
         values = scalars()
         del values["c_trigger"]
         with self.assertRaises(ExtractionError):
             extract.parameter_text(values, per_code())
+        values = scalars()
+        del values["i_power_down"]
+        with self.assertRaises(ExtractionError):
+            extract.parameter_text(values, per_code())
+        codes = per_code()
+        del codes[7]["tau_low"]
+        with self.assertRaises(ExtractionError):
+            extract.parameter_text(scalars(), codes)
         codes = per_code()
         del codes[7]["tau"]
         with self.assertRaises(ExtractionError):
@@ -265,21 +313,31 @@ class ParameterTextTest(unittest.TestCase):
 
 class ReadModelTest(unittest.TestCase):
     def test_known_text(self):
-        points = extract.read_model("VCD info: dumpfile\n" + model_text())
-        point = points[(9, 4, round(2.44e9))]
+        modes = extract.read_model("VCD info: dumpfile\n" + model_text())
+        point = modes[(1, 0)][(9, 4, round(2.44e9))]
         self.assertAlmostEqual(point["pad_gain_db"], 20.09)
         self.assertAlmostEqual(point["emf_gain_db"], 14.04)
         self.assertEqual(point["reflection"], complex(-0.1, 0.05))
-        self.assertAlmostEqual(point["i_lna_a"], 2.5e-3)
+        self.assertAlmostEqual(point["i_lna_a"], 1.5e-3)
+        self.assertAlmostEqual(point["i_power_down_a"], 4.2e-7)
+        self.assertAlmostEqual(modes[(1, 1)][(9, 4, round(2.44e9))]["pad_gain_db"], 5.09)
+        self.assertAlmostEqual(modes[(1, 1)][(9, 4, round(2.44e9))]["i_lna_a"], 2.5e-3)
+        self.assertAlmostEqual(modes[(0, 1)][(9, 4, round(2.44e9))]["pad_gain_db"], -15.09)
+        self.assertAlmostEqual(modes[(0, 0)][(9, 4, round(2.44e9))]["i_lna_a"], 0.5e-3)
 
     def test_missing_point_fails(self):
-        with self.assertRaises(ExtractionError):
-            extract.read_model(model_text(skip=(3, 5, 2.48e9)))
+        for skip in ((1, 0, 3, 5, 2.48e9), (1, 1, 0, 0, 2.40e9), (0, 1, 15, 15, 2.44e9)):
+            with self.assertRaises(ExtractionError, msg=str(skip)):
+                extract.read_model(model_text(skip=skip))
 
     def test_garbled_lines_fail(self):
-        for extra in ("model 1 2 2.44e9 20.0 14.0 -0.1 0.05\n", "model 1 2 2.44e9 20.0 x 14.0 -0.1 0.05\n",
-                      "model 16 2 2.44e9 20.0 14.0 -0.1 0.05 1e-3\n", "model 1 2 2.44e9 nan 14.0 -0.1 0.05 1e-3\n",
-                      "model 1 2 2.44e9 20.0 14.0 -0.1 0.05 1e-3\n"):
+        for extra in ("model 1 0 1 2 2.44e9 20.0 14.0 -0.1 0.05 1e-3\n",
+                      "model 1 0 1 2 2.44e9 20.0 x 14.0 -0.1 0.05 1e-3\n",
+                      "model 1 0 16 2 2.44e9 20.0 14.0 -0.1 0.05 1e-3 4e-7\n",
+                      "model 2 0 1 2 2.44e9 20.0 14.0 -0.1 0.05 1e-3 4e-7\n",
+                      "model 1 x 1 2 2.44e9 20.0 14.0 -0.1 0.05 1e-3 4e-7\n",
+                      "model 1 0 1 2 2.44e9 nan 14.0 -0.1 0.05 1e-3 4e-7\n",
+                      "model 0 1 1 2 2.44e9 20.0 14.0 -0.1 0.05 1e-3 4e-7\n"):
             with self.assertRaises(ExtractionError, msg=extra):
                 extract.read_model(model_text() + extra)
 

@@ -43,14 +43,16 @@ class ParameterFileTest(Folder):
     def test_round_trip(self):
         text = extract.parameter_text(*parameters())
         flat = yield_model.read_parameters(self.write("p.txt", text))
-        self.assertEqual(len(flat), 11 + 3 * 4 + 13 * 16)
+        self.assertEqual(len(flat), 22 + 5 * 4 + 21 * 16)
         self.assertEqual(yield_model.parameter_text(flat), text)
 
     def test_entry_counts_match_the_model(self):
         source = (yield_model.ROOT / "model/wheat.sv").read_text()
-        self.assertIn("id == 8 || id == 9 || id == 11) return 4", source)
-        self.assertEqual([yield_model.ENTRIES[n] for n in ("g_bit", "c_bit", "i_dac_step", "mirror_gain")],
-                         [4, 4, 4, 1])
+        ids = " || ".join(f"id == {extract.ORDER.index(name)}" for name in extract.BIT_NAMES)
+        self.assertIn(f"if ({ids}) return 4", source)
+        self.assertIn(f"if (id >= {len(extract.ORDER)}) return 16", source)
+        self.assertEqual([yield_model.ENTRIES[n] for n in ("g_bit", "c_bit", "i_dac_step", "c_bit_off", "mirror_gain",
+                                                           "tau_low")], [4, 4, 4, 4, 1, 16])
 
     def test_bad_files_fail_with_a_message(self):
         good = extract.parameter_text(*parameters())

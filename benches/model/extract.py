@@ -116,16 +116,26 @@ def input_device(freq_hz, y_gate, source_ratio, gm):
             "l_source": l_source, "vgs_ratio": v_gs}
 
 
-def tank(freq_hz, i_c, v_drain_c):
-    """Drain node load from the tank's supply drive: tank (vdd to drain) and the rest (drain to ground)
-    in parallel, fitted as G + jwC + 1/(jwL)."""
+def tank(freq_hz, i_out_c, v_out_c, v_drain_c, v_drain_a, v_out_a):
+    """Drain node load from a drive at out (copy c), fitted as G + jwC + 1/(jwL).
+
+    The supply end can't be driven, because the low-gain cascode's drain sits on vdd_lna too. With the
+    divider ratio r = v_drain/v_out of the pad drive (copy a), the coupling capacitor's admittance is
+    Ycc = i_out/(r v_out - v_drain), the drain's own load is Ycc (v_out - v_drain)/v_drain, and the
+    coupling capacitor in series with the mixer gate adds Ycc (r - 1)/r.
+    """
     freq = _frequency(freq_hz)
-    i_c = _vector(i_c, "supply current")
+    i_out = _vector(i_out_c, "output drive current")
+    v_out = _vector(v_out_c, "output voltage")
     v_drain = _vector(v_drain_c, "drain voltage")
-    _same_length(freq, ("supply current", i_c), ("drain voltage", v_drain))
-    if np.any(v_drain == 0) or np.any(v_drain == 1):
+    ratio_a = _vector(v_drain_a, "drain voltage of the pad drive") / _vector(v_out_a, "output voltage of the pad drive")
+    _same_length(freq, ("output drive current", i_out), ("output voltage", v_out), ("drain voltage", v_drain),
+                 ("divider ratio", ratio_a))
+    across = ratio_a * v_out - v_drain
+    if np.any(v_drain == 0) or np.any(across == 0) or np.any(ratio_a == 0):
         raise ExtractionError("drain reading leaves no tank")
-    y_load = i_c / (1 - v_drain) + i_c / v_drain
+    y_couple = i_out / across
+    y_load = y_couple * ((v_out - v_drain) / v_drain + (ratio_a - 1) / ratio_a)
     w = 2 * np.pi * freq
     (g, c, inverse_l), _ = fit_complex([np.ones_like(w), 1j * w, 1 / (1j * w)], y_load)
     if inverse_l <= 1e6:
@@ -167,6 +177,18 @@ def shunt(freq_hz, admittance, name):
     w = 2 * np.pi * freq
     (g, c), _ = fit_complex([np.ones_like(w), 1j * w], y)
     return g, c
+
+
+def feedthrough(freq_hz, v_out, v_gate):
+    """Output over gate voltage of the unbiased LNA, fitted as j w K."""
+    freq = _frequency(freq_hz)
+    v_out = _vector(v_out, "output voltage")
+    v_gate = _vector(v_gate, "gate voltage")
+    _same_length(freq, ("output voltage", v_out), ("gate voltage", v_gate))
+    if np.any(v_gate == 0):
+        raise ExtractionError("a gate reading is zero")
+    (k,), _ = fit_complex([1j * 2 * np.pi * freq], v_out / v_gate)
+    return k
 
 
 def bank_bits(freq_hz, pad_by_code):
@@ -239,9 +261,17 @@ def input_device_names(netlist_text, subckt="lna", nets=("cascode", "g", "source
 # PARAMETER FILE
 
 ORDER = ["r_gate_coil", "l_gate_coil", "g_pad_lna", "c_pad_lna", "g_trigger", "c_trigger", "g_pad", "c_pad",
-         "g_bit", "c_bit", "i_dac_zero", "i_dac_step", "mirror_gain", "mirror_offset"]
+         "g_bit", "c_bit", "i_dac_zero", "i_dac_step", "mirror_gain", "mirror_offset",
+         "mirror_gain_low", "mirror_offset_low",
+         "g_gate_off", "c_gate_off", "g_trigger_off", "c_trigger_off", "g_pad_off", "c_pad_off",
+         "g_bit_off", "c_bit_off", "feed_off", "i_lna_off", "i_power_down"]
+BIT_NAMES = ("g_bit", "c_bit", "i_dac_step", "g_bit_off", "c_bit_off")
 PER_CODE = ["gm", "c_gs", "r_g", "c_gate", "r_source", "l_source", "alpha", "tau", "g_tank", "c_tank",
-            "l_tank", "load_c_ratio", "load_g_ratio"]
+            "l_tank", "load_c_ratio", "load_g_ratio",
+            "gm_low", "c_gs_low", "r_g_low", "c_gate_low", "r_source_low", "l_source_low", "alpha_low", "tau_low"]
+
+# Low gain moves M1's operating point and the cascode, not the tank or the output divider
+LOW_GAIN = ["gm", "c_gs", "r_g", "c_gate", "r_source", "l_source", "alpha", "tau"]
 
 
 def parameter_text(scalars, per_code):
@@ -260,31 +290,39 @@ def parameter_text(scalars, per_code):
 
 
 # MODEL OUTPUT
-# One line a point: "model BIAS MATCH FREQUENCY PAD_GAIN EMF_GAIN S11_RE S11_IM I_LNA".
+# One line a point: "model EN LG BIAS MATCH FREQUENCY PAD_GAIN EMF_GAIN S11_RE S11_IM I_LNA I_POWER_DOWN".
+# Points are returned by mode, (en, lg), and then by (bias, match, frequency).
+
+MODES = ((1, 0), (1, 1), (0, 0), (0, 1))
+
 
 def read_model(text):
-    points = {}
+    points = {mode: {} for mode in MODES}
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
         if not words or words[0] != "model":
             continue
-        if len(words) != 9:
+        if len(words) != 12:
             raise ExtractionError(f"model line {number} has {len(words)} fields: {line!r}")
         try:
-            bias, match = int(words[1]), int(words[2])
-            values = [float(w) for w in words[3:]]
+            en, lg, bias, match = (int(w) for w in words[1:5])
+            values = [float(w) for w in words[5:]]
         except ValueError:
             raise ExtractionError(f"model line {number} is garbled: {line!r}") from None
-        if not (0 <= bias < CODES and 0 <= match < CODES) or not all(map(math.isfinite, values)):
+        if ((en, lg) not in points or not (0 <= bias < CODES and 0 <= match < CODES)
+                or not all(map(math.isfinite, values))):
             raise ExtractionError(f"model line {number} is out of range: {line!r}")
         key = (bias, match, round(values[0]))
-        if key in points:
+        if key in points[(en, lg)]:
             raise ExtractionError(f"model line {number} repeats a point: {line!r}")
-        points[key] = {"pad_gain_db": values[1], "emf_gain_db": values[2],
-                       "reflection": complex(values[3], values[4]), "i_lna_a": values[5]}
+        points[(en, lg)][key] = {"pad_gain_db": values[1], "emf_gain_db": values[2],
+                                 "reflection": complex(values[3], values[4]), "i_lna_a": values[5],
+                                 "i_power_down_a": values[6]}
     expected = {(b, m, round(f)) for b in range(CODES) for m in range(CODES) for f in BAND_HZ}
-    if set(points) != expected:
-        raise ExtractionError(f"model output has {len(points)} of {len(expected)} points")
+    for mode, mode_points in points.items():
+        if set(mode_points) != expected:
+            raise ExtractionError(f"model output has {len(mode_points)} of {len(expected)} points "
+                                  f"with en {mode[0]} and lg {mode[1]}")
     return points
 
 
