@@ -199,7 +199,8 @@ def transistor_point(tester, vdd, temp, bias, match, low_gain, current=True):
 
 
 def transistor_power_down(blocks, bias, match):
-    """Currents of the whole macro with en low, in uA: vdd_lna alone, and vdd_lna, vdd and iref together."""
+    """The whole macro with en low: currents in uA from vdd_lna alone and from vdd_lna, vdd and iref
+    together, then the pad gain and the reflection at the 50 Ohm port at 2.44 GHz."""
     blocks.load("macro_power_down", ["clamp", "pa_port", "mixer_load", "txen_driver", "code_pins", "reference"],
                 top=True)
     blocks.set(bias_code=bias, match_code=match)
@@ -208,8 +209,12 @@ def transistor_power_down(blocks, bias, match):
     lna, vdd = (1e3 * trim.supply_current_ma(time, blocks.vector(f"{name}#branch").real, *WINDOW)
                 for name in ("vlna", "vdd"))
     iref = -1e3 * trim.supply_current_ma(time, blocks.vector("viref#branch").real, *WINDOW)
+
+    blocks.run("ac lin 3 2.40g 2.48g")
+    out, rf, ant = (blocks.vector(name) for name in ("out", "rf", "ant"))
     blocks.close()
-    return lna, lna + vdd + iref
+    return {"lna_ua": lna, "total_ua": lna + vdd + iref, "pad_gain_db": float(20 * np.log10(abs(out[1] / rf[1]))),
+            "reflection": complex(figures.reflection(ant)[1])}
 
 
 def agreement(rows):
@@ -269,7 +274,7 @@ def main():
                 transistor = transistor_point(tester, vdd, temp, *point, low_gain, current=sweep == "bias")
                 rows.append((low_gain, sweep, code, modes[(1, low_gain)][(*point, centre)], transistor))
     session.command("remcirc")
-    pd_lna_ua, pd_total_ua = transistor_power_down(blocks, bias, match)
+    power_down = transistor_power_down(blocks, bias, match)
 
     # AGREEMENT AT 2.44 GHZ
     errors = {}
@@ -293,12 +298,15 @@ def main():
     show("model_low_gain_db", low["pad_gain_db"])
     show("model_gain_step_db", high["pad_gain_db"] - low["pad_gain_db"])
     show("model_low_gain_s11_db", 20 * np.log10(abs(low["reflection"])))
-    show("model_power_down_s11_db", 20 * np.log10(abs(off["reflection"])))
     show("model_power_down_ua", 1e6 * off["i_power_down_a"])
-    show("transistor_power_down_ua", pd_total_ua)
+    show("transistor_power_down_ua", power_down["total_ua"])
     show("model_power_down_lna_ua", 1e6 * off["i_lna_a"])
-    show("transistor_power_down_lna_ua", pd_lna_ua)
-    show("power_down_error_ua", abs(1e6 * off["i_power_down_a"] - pd_total_ua))
+    show("transistor_power_down_lna_ua", power_down["lna_ua"])
+    show("power_down_error_ua", abs(1e6 * off["i_power_down_a"] - power_down["total_ua"]))
+    show("model_power_down_s11_db", 20 * np.log10(abs(off["reflection"])))
+    show("transistor_power_down_s11_db", 20 * np.log10(abs(power_down["reflection"])))
+    show("model_power_down_pad_gain_db", off["pad_gain_db"])
+    show("transistor_power_down_pad_gain_db", power_down["pad_gain_db"])
     show("model_c_gs_ff", 1e15 * per_code[bias]["c_gs"])
     show("model_gm_ms", 1e3 * per_code[bias]["gm"])
     show("model_alpha", per_code[bias]["alpha"])

@@ -28,5 +28,6 @@ Rlg lg_drive lg 1k
 Vtx tx_drive 0 0
 Vpa_emf pa_emf 0 0
 Vpa_on pa_on 0 0
-Rant ant 0 50
+Vant ant_emf 0 dc 0 ac 1
+Rant ant_emf ant 50
 Cant ant rf 10p
