@@ -28,16 +28,15 @@ RAMPS = {  # gain mode: first level, last level, level for the device voltages (
 }
 
 # GAIN SWITCH
-# ngspice's reltol is loosened to 1e-3 for this run alone, which halves its steps. The settling is a
-# ratio within one run, and at tt it moved by under 0.01 us against reltol=1e-4.
+# Each direction gets 160 ns. The final amplitude is the mean of the last 32 ns, and the 32 ns before
+# must lie within 0.1 dB of it, so a window too short to show the settling fails.
 SWITCH_TONE_DBM = -40.0
 SWITCH_LEAD = 20e-9
-SWITCH_WINDOW = 300e-9
+SWITCH_WINDOW = 160e-9
 SWITCH_EDGE = 500e-12
 SWITCH_STEP = 40e-12
-SWITCH_RELTOL = 1e-3
 TOLERANCE_DB = 0.5
-FINAL_WINDOW = 60e-9
+FINAL_WINDOW = 32e-9
 
 
 class Modes:
@@ -132,11 +131,7 @@ class Modes:
         self.session.command(f"alter @vlg[pwl] = [ 0 0 {rise:.6g} 0 {rise + SWITCH_EDGE:.6g} {self.vdd:.6g} "
                              f"{fall:.6g} {self.vdd:.6g} {fall + SWITCH_EDGE:.6g} 0 ]")
         self.save(["out", "lg"])
-        self.session.command(f"option reltol={SWITCH_RELTOL:g}")
-        try:
-            self.tester.analyse(f"tran {SWITCH_STEP:.4g} {stop:.4g} 0 {SWITCH_STEP:.4g}")
-        finally:
-            self.session.command("option reltol=1e-4")
+        self.tester.analyse(f"tran {SWITCH_STEP:.4g} {stop:.4g} 0 {SWITCH_STEP:.4g}")
         time = self.session.vector("time")
         lg = self.session.vector("lg")
         ends, out = figures.cycle_amplitudes(time, self.session.vector("out"), CENTRE, 0, time[-1])
