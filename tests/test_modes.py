@@ -127,6 +127,27 @@ class SettlingTest(unittest.TestCase):
             settle = settling(ends, amplitude, 20e-9, 300e-9, 0.5, 60e-9)[0]
             self.assertAlmostEqual(settle * 1e9, 20 * math.log(32), delta=PERIOD * 1e9)
 
+    def test_known_final(self):
+        # back to -30 dB with 40 ns: the window's own end would still drift, the known final does not
+        ends, amplitude = self.cycles(-46, -30, 40e-9)
+        settle, final, drift = settling(ends, amplitude, 20e-9, 300e-9, 0.5, 30e-9, final_db=-30)
+        self.assertAlmostEqual(settle * 1e9, 40 * math.log(32), delta=PERIOD * 1e9)
+        self.assertAlmostEqual(final, -30, places=9)
+        with self.assertRaises(FigureError):
+            settling(ends, amplitude, 20e-9, 300e-9, 0.5, 30e-9, final_db=-29)
+        with self.assertRaises(FigureError):
+            settling(ends, amplitude[::-1], 20e-9, 300e-9, 0.5, 30e-9, final_db=-30)
+        with self.assertRaises(FigureError):
+            settling(ends, amplitude, 20e-9, 150e-9, 0.5, 30e-9, final_db=-30)
+
+    def test_moving_away_fails(self):
+        # inside 0.5 dB of the final at the end, but drifting away from it
+        ends = np.arange(1, int(300e-9 / PERIOD) + 1) * PERIOD
+        level = -30 - 0.4 * ends / 300e-9
+        with self.assertRaises(FigureError):
+            settling(ends, 10 ** (level / 20), 20e-9, 300e-9, 0.5, 30e-9, final_db=-30)
+        self.assertEqual(settling(ends, 10 ** (level[::-1] / 20), 20e-9, 300e-9, 0.5, 30e-9, final_db=-30)[0], 0)
+
     def test_a_window_too_short_fails(self):
         ends, amplitude = self.cycles(-30, -46, 80e-9)
         with self.assertRaises(FigureError):

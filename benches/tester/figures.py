@@ -182,12 +182,13 @@ def group_delay_s(freq_hz, response, f_hz):
     return float(-step / (2 * np.pi * (freq[upper] - freq[lower])))
 
 
-def settling(ends_s, amplitudes, event_s, stop_s, tolerance_db, final_s):
+def settling(ends_s, amplitudes, event_s, stop_s, tolerance_db, final_s, final_db=None):
     """Time from event_s until every cycle stays within tolerance_db of the final amplitude.
 
-    The final amplitude is the mean in dB of the cycles ending within final_s of stop_s. The window must
-    show that it has settled: the final_s before that stays within a fifth of the tolerance of it, and the
-    last cycle outside the tolerance ends before both.
+    Without final_db, the final amplitude is the mean in dB of the cycles ending within final_s of stop_s,
+    and the final_s before that must lie within a fifth of the tolerance of it. With final_db, that mean
+    must lie within the tolerance of final_db and closer to it than the final_s before. Either way the
+    last cycle outside the tolerance must end at least 2 final_s before stop_s.
     """
     ends = numeric(ends_s, "cycle ends")
     amplitude = numeric(amplitudes, "amplitudes")
@@ -198,14 +199,23 @@ def settling(ends_s, amplitudes, event_s, stop_s, tolerance_db, final_s):
         raise FigureError("amplitudes and cycle ends differ in length")
     if not event_s < stop_s - 2 * final_s:
         raise FigureError("the window is shorter than twice the final average")
-    final_cycles = (ends > stop_s - final_s) & (ends <= stop_s)
+    last_cycles = (ends > stop_s - final_s) & (ends <= stop_s)
     before_cycles = (ends > stop_s - 2 * final_s) & (ends <= stop_s - final_s)
-    if not final_cycles.any() or not before_cycles.any():
+    if not last_cycles.any() or not before_cycles.any():
         raise FigureError("no cycle in the final average")
-    final = float(np.mean(level[final_cycles]))
-    drift = float(np.mean(level[before_cycles]) - final)
-    if abs(drift) > tolerance_db / 5:
-        raise FigureError(f"still moving by {drift:.3f} dB at the end of the window")
+    last_mean = float(np.mean(level[last_cycles]))
+    if final_db is None:
+        final = last_mean
+        drift = float(np.mean(level[before_cycles]) - final)
+        if abs(drift) > tolerance_db / 5:
+            raise FigureError(f"still moving by {drift:.3f} dB at the end of the window")
+    else:
+        final = float(final_db)
+        drift = last_mean - final
+        approach = abs(float(np.mean(level[before_cycles])) - final) - abs(drift)
+        if abs(drift) >= tolerance_db or approach < 0:
+            raise FigureError(f"{drift:.3f} dB from the final amplitude at the end of the window, and "
+                              f"{approach:.3f} dB closer than before")
 
     after = (ends > event_s) & (ends <= stop_s)
     outside = after & (np.abs(level - final) > tolerance_db)

@@ -18,7 +18,7 @@ MACRO = "n.xdut."
 # COMPRESSION RAMPS
 # The tone grows at a fixed rate in dB, so the level reached is linear in time. The first dB after the
 # tone starts are skipped while the match and the tank ring up, and the next ones give the small-signal gain.
-RAMP_DB_PER_CYCLE = 0.2
+RAMP_DB_PER_CYCLE = 0.25
 RAMP_STEP = CYCLE / 16
 SKIP_DB = 3.0
 REFERENCE_DB = 3.0
@@ -28,11 +28,15 @@ RAMPS = {  # gain mode: first level, last level, level for the device voltages (
 }
 
 # GAIN SWITCH
-# Each direction gets 160 ns. The final amplitude is the mean of the last 32 ns, and the 32 ns before
-# must lie within 0.1 dB of it, so a window too short to show the settling fails.
+# Low gain gets 160 ns. Its final amplitude is the mean of the last 32 ns, and the 32 ns before must lie
+# within 0.1 dB of it. The return to high gain ends in a slow tail of the bias DAC, 0.13 dB in 32 ns at
+# ss_cold, so its final amplitude is the high-gain one from the lead. The last 32 ns must lie within
+# 0.5 dB of it and closer than the 32 ns before. A window too short to show the settling fails.
 SWITCH_TONE_DBM = -40.0
 SWITCH_LEAD = 20e-9
+LEAD_SETTLE = 10e-9
 SWITCH_WINDOW = 160e-9
+RETURN_WINDOW = 260e-9
 SWITCH_EDGE = 500e-12
 SWITCH_STEP = 40e-12
 TOLERANCE_DB = 0.5
@@ -124,7 +128,7 @@ class Modes:
     def switch(self):
         rise = SWITCH_LEAD
         fall = rise + SWITCH_WINDOW
-        stop = fall + SWITCH_WINDOW
+        stop = fall + RETURN_WINDOW
 
         self.set(False)
         self.session.command(f"alter @vtest[sin] = [ 0 {figures.emf_peak_v(SWITCH_TONE_DBM):.6g} {CENTRE:.6g} ]")
@@ -138,8 +142,10 @@ class Modes:
 
         to_low = figures.crossing_s(time, lg, self.vdd / 2, rising=True)
         to_high = figures.crossing_s(time, lg, self.vdd / 2, rising=False, after_s=to_low)
+        lead = (ends > LEAD_SETTLE) & (ends <= rise)
+        high = float(np.mean(20 * np.log10(out[lead])))
         down = figures.settling(ends, out, to_low, fall, TOLERANCE_DB, FINAL_WINDOW)
-        up = figures.settling(ends, out, to_high, stop, TOLERANCE_DB, FINAL_WINDOW)
+        up = figures.settling(ends, out, to_high, stop, TOLERANCE_DB, FINAL_WINDOW, final_db=high)
         return down, up
 
 
@@ -200,7 +206,7 @@ def main():
     down, up = modes.switch()
     for label, (settle, final, drift) in (("to_lg", down), ("to_hg", up)):
         print(f"# switch {label}: settled in {settle * 1e6:.4f} us to {final:.3f} dB, "
-              f"last {FINAL_WINDOW * 1e9:.0f} ns before the final average {drift:+.3f} dB", flush=True)
+              f"window check {drift:+.3f} dB", flush=True)
     show("gain_switch_us", max(down[0], up[0]) * 1e6)
     return 0
 
