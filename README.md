@@ -117,15 +117,28 @@ example). The trimmed bench uses the same functions on a simulated die, with a d
 
 | Port | Direction | Function |
 |---|---|---|
-| rf | inout | RF pin. Rests at the LNA gate bias (about 0.56 V) in receive |
+| rf | inout | RF pin. Rests at the LNA gate bias (about 0.56 V) in receive, and at 0 V in transmit and power-down |
 | out | out | LNA output, AC coupled, to the mixer gate |
-| tx_en | in | High in transmit, when the trigger grounds the LNA gate |
+| tx_en | in | High in transmit, when the trigger grounds the LNA gate. Works whatever en is |
+| en | in | High for on. Low is power-down, with the codes kept |
+| lg | in | High for low gain, with the same match and codes |
 | b0..b3 | in | Bias code, b0 the LSB, nominal 8 |
 | m0..m3 | in | Match code, m0 the LSB, nominal 8 |
-| iref | in | 10 uA reference current, flowing into the pin |
+| iref | in | 10 uA reference current, flowing into the pin. Takes no current in power-down |
 | vdd_lna | supply | LNA stack, 1.08 to 1.32 V |
-| vdd | supply | Bias DAC and bank biasing, 1.08 to 1.32 V |
+| vdd | supply | Bias DAC, bank biasing and the mode logic, 1.08 to 1.32 V |
 | vss | ground | Ground and p-substrate |
+
+en, lg and tx_en are driven at vdd level, like the code pins.
+
+## Modes
+
+| Mode | en | lg | tx_en | What runs |
+|---|---|---|---|---|
+| Power-down | 0 | x | 0 | Nothing. The DAC cuts iref off and grounds the LNA's bias, and the bank's hold is off |
+| Receive, high gain | 1 | 0 | 0 | The LNA as trimmed, for inputs up to -30 dBm at the antenna |
+| Receive, low gain | 1 | 1 | 0 | Most of the signal current is steered into vdd_lna at the cascode, for inputs up to -10 dBm |
+| Transmit | x | x | 1 | The trigger grounds g, and the bank's hold is on whatever en is |
 
 ## Requirements on the neighbours
 
@@ -138,16 +151,25 @@ example). The trimmed bench uses the same functions on a simulated die, with a d
   The bank's centre allows for that capacitance. A PA left at 50 Ohm in receive would halve the signal
   and take NF beyond the specification.
 - tx_en must fall only after the PA has turned off.
+- After trim the reference must stay within 9.62 to 10.35 uA over supply and temperature, since the LNA
+  current follows it in proportion (`make review-iref`, see `doc/review_runs.md`).
+- The trim keeps a code spare at every corner only for up to 56 fF of added pin capacitance and up to
+  0.125 nH of series inductance between the package pin and the pad (`make review-package`). A bond wire
+  of 0.5 nH is beyond that.
+- From power-down, the PA must wait 1 us after tx_en rises before it starts a burst, so that the bank's
+  hold has settled. The hold's divider and capacitor set a time constant of about 0.1 us, an estimate that
+  no transmit-from-power-down run has checked.
 
 ## Blocks
 
 | Block | File | Content |
 |---|---|---|
-| lna | cells/lna.sp | Gate coil, M1 with source coil, cascode M2, tank with an rppd for Q of about 3, 1 pF coupling capacitor, replica bias |
+| lna | cells/lna.sp | Gate coil, M1 with source coil, cascode M2 split for the gain step, tank with an rppd for Q of about 3, 1 pF coupling capacitor, replica bias |
 | trigger | cells/trigger.sp | Four 10 um NMOS fingers around the clamp site, gates through rhigh from tx_en |
 | trimbank | cells/trimbank.sp | 15 switched unit cap_cmim of 30 fF, each with its own NMOS switch, off midpoints held at half the supply, and 7 fixed units |
-| biasdac | cells/biasdac.sp | Cascoded NMOS unit cells, a fixed part of 24 units plus 1, 2, 4 and 8, into a PMOS self-cascode mirror of 5 |
-| wheat | cells/wheat.sp | The macro, instances of the four blocks |
+| biasdac | cells/biasdac.sp | Cascoded NMOS unit cells, a fixed part of 24 units plus 1, 2, 4 and 8, into a PMOS self-cascode mirror of 5, with the power-down switches on en |
+| control | cells/control.sp | The bank's hold supply, on while en or tx_en is high, and an RC filter on each match code line |
+| wheat | cells/wheat.sp | The macro, instances of the five blocks |
 | coil | models/coil.sp | Coil model with Q of 8 at 2.44 GHz and 27 C, TopMetal2's resistance tempco and substrate capacitance |
 | model | model/wheat.sv | Real-number model of gain, match and current for each code, with its parameters from the model bench |
 
