@@ -2,7 +2,7 @@ CONFIG := signoff/wheat.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all function bench test lint model check ron crossings sweeps curves plots yield clean
+.PHONY: all function bench test lint model check ron crossings sweeps curves plots compression yield clean
 
 all: function
 
@@ -59,16 +59,25 @@ curves: layout
 # The datasheet's PNGs in doc/. Without matplotlib in python3, a venv in build/venv brings it.
 # The model figure is drawn only when MODEL_CSV exists, with MODEL_RUN as its footnote.
 MATPLOTLIB := matplotlib==3.11.2
+ENSURE_MATPLOTLIB = python3 -c 'import matplotlib' 2>/dev/null || build/venv/bin/python3 -c 'import matplotlib' \
+  2>/dev/null || { python3 -m venv build/venv && build/venv/bin/pip install $(MATPLOTLIB); }
 PLOT_PYTHON = $(shell python3 -c 'import matplotlib' 2>/dev/null && echo python3 || echo build/venv/bin/python3)
 MODEL_CSV ?= build/model/spec/model/tt/model_vs_transistors.csv
 MODEL_RUN ?= $(MODEL_CSV) at commit $(shell git describe --always --dirty)
 plots: curves
-	python3 -c 'import matplotlib' 2>/dev/null || build/venv/bin/python3 -c 'import matplotlib' 2>/dev/null || \
-	  { python3 -m venv build/venv && build/venv/bin/pip install $(MATPLOTLIB); }
+	$(ENSURE_MATPLOTLIB)
 	$(PLOT_PYTHON) doc/plots.py --run "$(CURVES_RUN)" \
 	  --currents $(CURVE_CORNERS:%=$(CURVES)/%/currents.csv) \
 	  --response $(CURVES)/tt/response.csv --noise $(CURVES)/tt/noise.csv
 	if [ -f "$(MODEL_CSV)" ]; then $(PLOT_PYTHON) doc/plots.py --run "$(MODEL_RUN)" --model $(MODEL_CSV); fi
+
+# Gain against input power in both gain modes at every corner, outside CI; CI runs the same bench
+MODES_SIM := signoff sim $(CONFIG) modes --samples 0 -j 2 --out build/modes
+compression: layout
+	$(MODES_SIM)
+	$(ENSURE_MATPLOTLIB)
+	$(PLOT_PYTHON) doc/plots.py --run "$(MODES_SIM) at commit $$(git describe --always --dirty)" \
+	  --compression $(CURVE_CORNERS:%=build/modes/spec/modes/%/compression.csv)
 
 # Trim yield on the real-number model, outside CI. The model bench gives the parameter sets at the tester's
 # 1.20 V and 27 C: tt with its 16 mismatch samples, and the process of every other corner. They are made

@@ -4,7 +4,7 @@ import unittest
 import numpy as np
 
 from benches.tester.figures import (FigureError, NoCompression, available_power_dbm, compression_point_dbm, crossing_s,
-                                    cycle_amplitudes, device_stress_v, emf_peak_v, group_delay_s,
+                                    cycle_amplitudes, device_stress_v, emf_peak_v, group_delay_s, stress_envelope,
                                     mos_devices, settling)
 
 TONE = 2.44e9
@@ -210,6 +210,17 @@ class DeviceTest(unittest.TestCase):
             stress, name = device_stress_v(order, voltages)
             self.assertAlmostEqual(stress, 1.7, places=3)
             self.assertEqual(name, "two")
+
+    def test_envelope(self):
+        voltages = {"d": np.array([1.0, 0.2, 0.5]), "g": np.array([0.0, 0.0, 0.4]), "x": np.array([0.3, 1.4, 0.1])}
+        first = {"one": ("d", "g", "0", "0")}
+        second = {"two": ("x", "0", "0", "0")}
+        for order in ({**first, **second}, {**second, **first}):
+            np.testing.assert_allclose(stress_envelope(order, voltages), [1.0, 1.4, 0.5])
+        with self.assertRaises(FigureError):
+            stress_envelope({"one": ("d", "g", "s", "0")}, voltages)
+        with self.assertRaises(FigureError):
+            stress_envelope({}, voltages)
 
     def test_missing_node_fails(self):
         with self.assertRaises(FigureError):

@@ -263,11 +263,10 @@ def mos_devices(listing, prefix):
     return devices
 
 
-def device_stress_v(devices, voltages, ground="0"):
-    """Largest voltage across any terminal pair of any device, and that device's name."""
+def _terminal_pairs(devices, voltages, ground):
+    """Each device's name with the voltage across one of its six terminal pairs, pair by pair."""
     if not devices:
         raise FigureError("no devices")
-    worst, worst_name = -1.0, None
     for name, nodes in devices.items():
         if len(nodes) != 4:
             raise FigureError(f"{name} has {len(nodes)} nodes, not 4")
@@ -276,12 +275,27 @@ def device_stress_v(devices, voltages, ground="0"):
             if node == ground:
                 waves.append(0.0)
             elif node in voltages:
-                waves.append(numeric(voltages[node], node))
+                waves.append(np.asarray(numeric(voltages[node], node)))
             else:
                 raise FigureError(f"no voltage for node {node} of {name}")
         for a in range(4):
             for b in range(a + 1, 4):
-                peak = float(np.max(np.abs(np.asarray(waves[a]) - np.asarray(waves[b]))))
-                if peak > worst:
-                    worst, worst_name = peak, name
+                yield name, np.abs(np.asarray(waves[a]) - np.asarray(waves[b]))
+
+
+def stress_envelope(devices, voltages, ground="0"):
+    """Largest voltage across any terminal pair of any device, at each time point."""
+    envelope = None
+    for _, across in _terminal_pairs(devices, voltages, ground):
+        envelope = across if envelope is None else np.maximum(envelope, across)
+    return np.asarray(envelope, dtype=float)
+
+
+def device_stress_v(devices, voltages, ground="0"):
+    """Largest voltage across any terminal pair of any device, and that device's name."""
+    worst, worst_name = -1.0, None
+    for name, across in _terminal_pairs(devices, voltages, ground):
+        peak = float(np.max(across))
+        if peak > worst:
+            worst, worst_name = peak, name
     return worst, worst_name

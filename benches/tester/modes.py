@@ -27,6 +27,13 @@ RAMPS = {  # gain mode: first level, last level, level for the device voltages (
     "low": (-30.0, -2.0, -10.0),
 }
 
+DEVICE_LIMIT_V = 1.6
+
+
+def label_mode(low_gain):
+    return "low" if low_gain else "high"
+
+
 # GAIN SWITCH
 # Low gain gets 160 ns. Its final amplitude is the mean of the last 32 ns, and the 32 ns before must lie
 # within 0.1 dB of it. The return to high gain ends in a slow tail of the bias DAC, 0.13 dB in 32 ns at
@@ -81,7 +88,7 @@ class Modes:
     # RAMP
 
     def ramp(self, low_gain, delay, devices):
-        first, last, stress_level = RAMPS["low" if low_gain else "high"]
+        first, last, stress_level = RAMPS[label_mode(low_gain)]
         growth = RAMP_DB_PER_CYCLE * CENTRE * math.log(10) / 20
         stop = (last - first) / RAMP_DB_PER_CYCLE * CYCLE
         nodes = sorted({node for terminals in devices.values() for node in terminals} - {"0"})
@@ -121,7 +128,13 @@ class Modes:
         inside = time <= until
         voltages = {node: self.session.vector(node)[inside] for node in nodes}
         stress, device = figures.device_stress_v(devices, voltages)
-        return small_signal, p1db, stress, device
+
+        # lowest level at which some device reaches the kit's limit, over the whole ramp
+        envelope = np.maximum.accumulate(figures.stress_envelope(
+            devices, {node: self.session.vector(node) for node in nodes}))
+        over = np.nonzero(envelope >= DEVICE_LIMIT_V)[0]
+        limit = float(np.interp(time[over[0]], ends, level)) if over.size else None
+        return small_signal, p1db, stress, device, limit
 
     # GAIN SWITCH
 
@@ -190,11 +203,16 @@ def main():
     stresses = []
     for low_gain, small in ((False, high), (True, low)):
         label = "lg" if low_gain else "hg"
-        small_signal, p1db, stress, device = modes.ramp(low_gain, small["delay_s"], devices)
+        small_signal, p1db, stress, device, limit = modes.ramp(low_gain, small["delay_s"], devices)
         print(f"# {label}: ramp small-signal gain {small_signal:.3f} dB from the EMF, worst device {device}",
               flush=True)
         show(f"p1db_{label}_dbm", p1db)
         show(f"v_device_{label}_max_v", stress)
+        if limit is None:
+            print(f"# {label}: no device reaches {DEVICE_LIMIT_V:g} V up to {RAMPS[label_mode(low_gain)][1]:g} dBm; "
+                  "the figure below is that bound", flush=True)
+            limit = RAMPS[label_mode(low_gain)][1]
+        show(f"device_limit_{label}_dbm", limit)
         stresses.append(stress)
     show("v_device_rx_max_v", max(stresses))
     with open(Path(folder, "compression.csv"), "w") as file:
