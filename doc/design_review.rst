@@ -192,3 +192,129 @@ schematics.
      - Comments corrected. The failure note gives the DAC's shortfall. The stability bench prints the
        least mu from 1 to 5 GHz beside the least overall, and the README says why.
      - Bench stability.
+
+Review of the landed macro
+--------------------------
+
+The macro signed off with one receive state, always on. This review worked strong signals, standby and
+the drawn bank through it, and it added the modes that a product needs: power-down on en and a low-gain
+receive state on lg. Every locked row stays met in the default mode (en high, lg low). Figures are from
+the runs named in the last column, at the codes that the trim keeps unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - At -10 dBm at the antenna, the Bluetooth Low Energy receiver's maximum usable input, the tank
+       swings M2's drain to 2.09 V at tt and 2.56 V at ff_cold, beyond the kit's 1.6 V. Input 1 dB
+       compression is about -13 dBm at tt.
+     - serious
+     - Low gain on lg steers most of M1's signal current into vdd_lna at the cascode. M2 is split into
+       XM2 (44 fingers, always to the tank), XM2h (106 fingers, to the tank in high gain) and XM2d (420
+       fingers, to vdd_lna in low gain), so M1 and its bias stay as they are and the match holds. XM2d is
+       wider than XM2h because low gain compresses where M1's drain swings into triode. With equal widths
+       the low-gain P1dB was -12.9 dBm at ss_hot.
+     - Bench modes at every corner, rows gain_step, s11_lg, p1db_lg, device_voltage_rx and gain_switch.
+   * - 2
+     - The macro drew 3.18 mW whenever it was supplied, and with iref open it drew 1.2 uA and received
+       nothing.
+     - serious
+     - en low cuts iref off at the pin with a series PMOS, pulls the DAC's unit gate line to vss, its PMOS
+       mirror to vdd and ibias to vss, and turns the bank's hold supply off unless tx_en is high. The unit
+       gates left at the floating pin's voltage first leaked 0.49 uA at tt by gate tunnelling. A trim with
+       iref open is refused by the current check at every corner.
+     - Benches powerdown and wakeup at every corner, rows powerdown_current_tt, powerdown_current and
+       wakeup. Fault iref_switch_on. ``make review-iref`` for iref open.
+   * - 3
+     - Transmit must work with en low, but the bank's off midpoints need their hold to stay within 1.6 V
+       at +4 dBm.
+     - serious
+     - The hold supply is on while en or tx_en is high (control leaf). The trimmed bench measures transmit
+       isolation and loss with en high and with en low and keeps the worse.
+     - Bench trimmed, rows tx_isolation and tx_loss.
+   * - 4
+     - Bank resistance. With wire resistance extracted, about 10 Ohm lay between each switch's drain and
+       its plate, and the worst bank Q fell to 28.1 (code 0, ss_cold) against 34 or more with capacitance
+       only.
+     - serious
+     - Via arrays on every level under each plate, the drain under its plate with two contact columns and
+       a drawn Via1 array, four TopVia2 cuts a column on a 4 um strap and a 4 um rf bus. The path is
+       1.90 Ohm, and Q with resistance at ss_cold is 34.95 at code 0 and 35.51 at code 15. The cut and
+       square counts are beside the drawing code. Extraction in CI stays capacitance only.
+     - ``make review-rc`` (outside CI), ``signoff run signoff/trimbank.toml``.
+   * - 5
+     - Hold resistors at RF. The kit's rhigh puts its body capacitance at its ends, while in silicon the
+       160 kOhm hold is a distributed RC line.
+     - minor for the macro
+     - The loss is real in the bank. With every hold split into ten segments, the bank's Q at code 0 falls
+       from 36.4 to 23.2 at tt and from 35.0 to 22.8 at ss_cold. At match code 8 the macro's NF moves from
+       3.045 to 3.049 dB and S11 from -22.83 to -22.96 dB, because an off unit passes little current.
+       No rhigh length helps (the line's impedance does not depend on its length), and a minimum MOS pair
+       as the hold sagged 0.23 V below half the supply at tt and took more than 1 us to settle. The hold
+       stays.
+     - ``make review-holds`` (outside CI).
+   * - 6
+     - The match pick's signal was flat. The sum of the plain port's gains at 2.40 and 2.48 GHz varied by
+       about 0.05 dB over the codes, and the kept code sat one or two below the deepest S11 at 2.44 GHz.
+     - serious
+     - The tester also reads both band edges through a 6.52 nH series inductor and a 0.652 pF series
+       capacitor in its port (100 Ohm each at 2.44 GHz). From the three gains at each edge the trim
+       recovers the impedance past the port, fits a constant conductance and a straight susceptance at the
+       pad over the 16 codes, and keeps the code with the least reflection at the mean of the two edges. On
+       the stored sweeps the kept code is within one code of the deepest S11 in every one of 200 seeded
+       draws at tt, ss_cold, ss_hot and ff_cold. At ff_hot, where S11 lies within 0.5 dB from code 11 to
+       14, 11 of 200 draws keep code 11, two from the deepest code 13, which stays a listed miss. The
+       earlier steep synthetic case passes with the new pick.
+     - tests/test_match_noise.py on the sweeps of ``make sweeps``, tests/test_trim.py.
+   * - 7
+     - Code pins took the RF. At +4 dBm the off bank switches pushed about 70 mV into m2 through the
+       bench's 1 kOhm pin driver, and that bounce on the bit-2 inverter was the 1.39 V that the
+       device-voltage row read.
+     - minor
+     - Each match code line passes through 20 kOhm and 2 pF in the control leaf, and tx_en through 20 kOhm
+       and 50 fF before the hold's gate. The lines now carry 1.8 to 6.1 mV peak to peak, and the row reads
+       the trigger, an RF device.
+     - Bench function at every corner, row device_voltage.
+   * - 8
+     - The pin swings below ground in transmit, -0.47 V at +4 dBm and -0.94 V at +10 dBm, and the clamp
+       part is linear.
+     - to state
+     - With the kit's 2 kV pad pair (diodevdd_2kv and diodevss_2kv) beside the clamp part, the vss diode
+       conducts 1 % of the PA's peak current from +7.56 dBm at the hot corners and +8.67 dBm at tt. At
+       +4 dBm the pair adds 0.043 dB of transmit loss (0.796 dB worst, ss_hot). The specification's clamp
+       part stays the benches' default.
+     - ``make review-esd`` (outside CI).
+   * - 9
+     - The reference range was not stated.
+     - to state
+     - After a trim at 10 uA, the LNA current stays within 2.375 to 2.625 mA at every corner for iref from
+       9.62 to 10.35 uA (runs at 8, 9, 10, 11 and 12 uA, interpolated). The README states it as a
+       requirement on the reference.
+     - ``make review-iref`` (outside CI).
+   * - 10
+     - The package was not stated.
+     - serious for a bonded package
+     - The trim keeps a code spare at every corner for 0 to 56 fF of added pin capacitance and 0 to
+       0.125 nH of series inductance between the package pin and the pad. A 0.5 nH bond wire moves ff_hot
+       past code 15. The README states the limits. A bonded package would need the bank recentred for it,
+       which was not done.
+     - ``make review-package`` (outside CI).
+   * - 11
+     - The trim allowed 1.5 dB for the gain drop to the worst supply and temperature, 0.01 dB above the
+       largest simulated drop.
+     - minor
+     - The allowance is 2.0 dB, 0.5 dB above the largest drop over the corners and samples (1.50 dB at
+       ss_hot). The trimmed bench prints the drop of every run as gain_drop_db.
+     - Bench trimmed at every corner and sample.
+   * - 12
+     - The split cascode's off XM2d loads M1's drain and moved the input match, so the trim kept code 0 at
+       four corners.
+     - serious
+     - Recentred in the bank (see failures).
+     - Bench trimmed (match_code) at every corner, ``make sweeps``.

@@ -60,6 +60,13 @@ at 2.44 GHz and 27 C, TopMetal2 spirals), so the macro has no complete layout ye
   switch's midpoint is held at half the supply through rhigh, which keeps its terminals within the kit's
   1.6 V at the rated PA power. The fixed units and the PA's off-state capacitance put the best match near
   code 8.
+- **Modes.** en low powers the macro down with its codes kept. The DAC cuts iref off at the pin with a
+  series PMOS, pulls its unit gates to vss, its mirror to vdd and ibias to vss, so the replica, vb, g
+  and the pin fall to 0 V. The control leaf switches the bank's hold supply off unless tx_en is high,
+  so transmit works whatever en is. lg high is low gain: M2 is split into XM2 (44 fingers, always to
+  the tank), XM2h (106 fingers, to the tank in high gain) and XM2d (420 fingers, to vdd_lna in low
+  gain), each switched gate joined to ibias through a transmission gate and held at RF by its own 3 pF.
+  M1 and its bias do not change, so the match and the codes stay as in high gain.
 
 ## Ports
 
@@ -68,15 +75,17 @@ at 2.44 GHz and 27 C, TopMetal2 spirals), so the macro has no complete layout ye
 | rf | inout | RF pad with the chip's SCR clamp at the trigger's centre, the antenna and the PA through coupling capacitors | Rests at the LNA gate bias in receive, 0.56 V at tt. Pulled to 0 V DC in transmit |
 | out | out | Gate of the mixer's input transistor | AC coupled through 1 pF, DC set by the mixer's bias |
 | tx_en | in | CMOS logic of the radio controller, vdd domain | High (vdd) in transmit, low (0 V) in receive |
+| en | in | CMOS logic of the radio controller, vdd domain | High (vdd) for on, low (0 V) for power-down |
+| lg | in | CMOS logic of the radio controller, vdd domain | High (vdd) for low gain |
 | b0..b3 | in | Bias code, static after trim, b0 the LSB | 0 V or vdd, nominal code 8 |
 | m0..m3 | in | Match code, static after trim, m0 the LSB | 0 V or vdd, nominal code 8 |
-| iref | in | 10 uA reference current source | Current flows into the pin |
+| iref | in | 10 uA reference current source | Current flows into the pin. None is taken in power-down, so the source must tolerate an open load |
 | vdd_lna | supply | LNA stack | 1.08 to 1.32 V, 2.5 mA after trim |
-| vdd | supply | Bias DAC, bank midpoint hold, code inverters | 1.08 to 1.32 V |
+| vdd | supply | Bias DAC, bank midpoint hold, code inverters, mode logic | 1.08 to 1.32 V |
 | vss | ground | Ground and p-substrate | 0 V |
 
 The rf rest level is g_final of bench function at tt (run sim, below). The port order of the subcircuit
-is rf out tx_en b0 b1 b2 b3 m0 m1 m2 m3 iref vdd_lna vdd vss.
+is rf out tx_en en lg b0 b1 b2 b3 m0 m1 m2 m3 iref vdd_lna vdd vss.
 
 ## Operating conditions
 
@@ -86,7 +95,9 @@ The figures in these notes were simulated under the conditions below, which are 
 |---|---|
 | Supplies vdd and vdd_lna | 1.08 to 1.32 V, both at the same value in the benches |
 | Temperature | -20 to 85 C |
-| Reference | 10 uA into iref, fed from vdd in the benches |
+| Reference | 10 uA into iref, fed from vdd in the benches. The power-down and wake-up benches feed it from a PMOS mirror, so that the pin can float up when the macro takes nothing |
+| Reference after trim | 9.62 to 10.35 uA over supply and temperature (below) |
+| Package | At most 56 fF of added pin capacitance and 0.125 nH between the package pin and the pad (below) |
 | PA in transmit | 50 Ohm source, rated at +4 dBm available at the PA port (1.0 V of EMF), through its 10 pF coupling capacitor |
 | PA in receive | Must present 5 kOhm in parallel with 100 fF, behind its 10 pF coupling capacitor |
 | Coupling capacitance on rf | 20 pF at most in all (10 pF from the PA and 10 pF from the antenna in the benches) |
@@ -94,7 +105,7 @@ The figures in these notes were simulated under the conditions below, which are 
 | Clamp on rf | The chip's SCR, modelled as 80 fF with 1 nA of leakage at 1.32 V |
 | Load on out | Mixer input transistor, sg13_lv_nmos 20 um by 0.13 um in 4 fingers, gate biased at 0.5 V through about 39 kOhm of rhigh |
 | tx_en driver | Two-stage CMOS buffer on vdd (PMOS 4 um, NMOS 2 um at the output) |
-| Code pin drivers | 0 V or vdd through 1 kOhm |
+| Code and mode pin drivers | 0 V or vdd through 1 kOhm |
 | Wire loads assumed in the schematic | 20 fF pad to gate coil, 25 fF on g, 15 fF on the route from out to the mixer gate |
 
 A few rules follow from these conditions.
@@ -106,8 +117,22 @@ A few rules follow from these conditions.
 - The PA must turn off before tx_en falls. The function bench turns it off 1 ns ahead.
 - A PA that stays at 50 Ohm in receive halves the signal at the pin and takes the noise figure beyond the
   specification's limit. The bank's centre also allows for the PA's 100 fF.
-- At +4 dBm the pin swings about 0.47 V peak at tt (run sim, bench function, rf_peak_v), and the largest
-  voltage across any two terminals of a macro transistor is 1.39 V at the fast corners (run CI).
+- At +4 dBm the pin swings about 0.47 V peak at tt (run sim, bench function, rf_peak_v).
+- The LNA current follows iref in proportion, about 0.25 mA per uA. The trim takes up the reference's
+  value at 1.20 V and 27 C, but not its drift. After a trim at 10 uA the current stays within 2.375 to
+  2.625 mA at every corner for iref from 9.62 to 10.35 uA, which the reference must hold over supply
+  and temperature (`make review-iref`, runs at 8, 9, 10, 11 and 12 uA interpolated, mismatch not run).
+  With iref open the LNA draws at most 20 uA, receives nothing (gain -21.6 dB at best, ff_hot), and the
+  trim refuses the die at every corner.
+- Added pin capacitance and package inductance move the match. The trim keeps a code spare at every
+  corner for 0 to 56 fF of added capacitance from the package pin to vss, and for 0 to 0.125 nH between
+  the package pin and the pad (`make review-package`, both ends run at every corner). A 0.5 nH bond wire
+  takes the kept match code at ff_hot past 15, so the macro needs a bump or a similar short path.
+- From power-down, transmit starts with tx_en, which turns the bank's hold on. The hold's divider and
+  1 pF set a time constant of about 0.1 us, so the PA should wait 1 us after tx_en rises before its
+  burst. This is an estimate, not a simulated transmit from power-down.
+
+The review runs behind these figures, and the ESD pair in transmit, are described in `doc/review_runs.md`.
 
 ## Trim
 
@@ -118,15 +143,18 @@ the trimmed bench runs the same functions on each simulated die.
 1. **Bias code.** With the match code at 8, I(vdd_lna) is read at each of the 16 bias codes. The code
    whose current is nearest 2.5 mA is kept. A tie goes to the code nearer 8.
 2. **Match code.** At the kept bias code, the gain from a 50 Ohm source's EMF to the mixer gate is read
-   at 2.40, 2.44 and 2.48 GHz for each of the 16 match codes, with the reflection at 2.44 GHz. A
-   least-squares quadratic is fitted to the sum of the gains at 2.40 and 2.48 GHz over all 16 codes, and
-   the code nearest its peak is kept. If the fit has no peak inside the range, the end with the larger
-   fitted value is kept. Near its top the sum steps by only 0.002 to 0.03 dB a code, below a tester's
-   0.05 dB repeatability, so the fit places the peak where the largest single reading could not.
+   at 2.40, 2.44 and 2.48 GHz for each of the 16 match codes, with the reflection at 2.44 GHz. Both band
+   edges are read twice more with a detuning fixture in the tester's port, once through a 6.52 nH series
+   inductor and once through a 0.652 pF series capacitor (100 Ohm each at 2.44 GHz). Near the match the
+   plain port's gain moves only in the second order of the pad's detuning, about 0.05 dB over the whole
+   bank, but the three readings at an edge give the impedance past the port. The procedure recovers it
+   at both edges for every code, fits a constant conductance and a straight susceptance at the pad over
+   the 16 codes (the bank adds one unit's susceptance a code), and keeps the code with the least
+   reflection at the mean of the two edges. A reading that gives no passive impedance refuses the die.
 3. **Pad-gain check.** The EMF gain at 2.44 GHz and the kept codes is converted to pad gain by
    subtracting 20 log10(abs(1 + S11)/2). It must be at least 15 dB plus the drop to the worst supply
-   and temperature, taken as 1.5 dB, so 16.5 dB in all. The largest drop over the 16 mismatch samples
-   at tt was 1.49 dB, in the trimmed bench's run of 2026-12-22 with both drawn blocks extracted.
+   and temperature, taken as 2.0 dB, so 17.0 dB in all. The allowance is 0.5 dB above the largest drop
+   that the trimmed bench gives over the corners and the 16 mismatch samples (gain_drop_db).
 
 A die is refused with exit code 1 when the kept current lies outside 2.375 to 2.625 mA, when any reading
 failed or cannot be read, when the match readings were taken at another bias code than the one kept, or
@@ -134,13 +162,14 @@ when the pad gain is short. A record or option that cannot be read gives exit co
 15 is flagged in the output but not refused.
 
 ```
-python3 -m trim RECORD.json --gain-drop-db 1.5
+python3 -m trim RECORD.json --gain-drop-db 2.0
 ```
 
 The record holds i_lna_ma (16 currents in mA) and a match object with bias_code and 16 values each of
-gain_240_db, gain_244_db, gain_248_db, reflection_244_re and reflection_244_im. For the example record
+gain_240_db, gain_244_db, gain_248_db, inductive_240_db, inductive_248_db, capacitive_240_db,
+capacitive_248_db, reflection_244_re and reflection_244_im. For the example record
 `tests/cases/record_typical.json` the command prints bias code 8, match code 9, 2.5075 mA and a pad gain
-of 19.996 dB, and exits 0.
+of 20.508 dB, and exits 0 with a drop of 2.0 dB.
 
 The trimmed bench reads the gain as the voltage at out. On silicon that node is the mixer gate, with no
 test access from the macro, so the gain readings must come through the receive chain that follows or
