@@ -58,9 +58,7 @@ class Modes:
         self.curves = {}
 
     def set(self, low_gain):
-        # alterparam holds through the reset that Tester.set makes
-        self.session.command(f"alterparam low_gain={int(low_gain)}")
-        self.tester.set(self.vdd, self.temp, self.bias, self.match)
+        self.tester.set(self.vdd, self.temp, self.bias, self.match, low_gain=int(low_gain))
 
     def save(self, nodes):
         # ngspice cuts a long command line, so the list goes in short pieces
