@@ -82,14 +82,9 @@ XC3_7 rf mid3_7 cap_cmim w=4.4u l=4.4u
 XM3_7 mid3_7 m3 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=3.6p pd=11.44u as=6.8p ps=22.72u
 XR3_7 bias3 mid3_7 vss rhigh w=0.5u l=50u b=0
 
-* FIXED UNITS
-* Seven units tied straight to vss put the best match near code 8 with the PA's off-state capacitance on
-* the pin. They sit in the same array as the switched units, so the range tracks the centre.
+* FIXED UNIT
+* One unit tied straight to vss puts the best match at code 7 at tt, with the PA's off-state capacitance
+* on the pin and the low-gain cascode's drain capacitance at M1. It sits in the same array as the switched
+* units, so the range tracks the centre.
 XCfix0 rf vss cap_cmim w=4.4u l=4.4u    ; the switched unit's capacitor, so both track
-XCfix1 rf vss cap_cmim w=4.4u l=4.4u
-XCfix2 rf vss cap_cmim w=4.4u l=4.4u
-XCfix3 rf vss cap_cmim w=4.4u l=4.4u
-XCfix4 rf vss cap_cmim w=4.4u l=4.4u
-XCfix5 rf vss cap_cmim w=4.4u l=4.4u
-XCfix6 rf vss cap_cmim w=4.4u l=4.4u
 .ends trimbank

@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] draw.tcl]
 # PLAN (um)
 # Unit columns sit at x = pitch * (column + 1), with the west dummy column on x = 0. The two
 # unit rows meet on y = 0, where the gate lines and the rf bus run.
-set fixed_units 7       ;# units tied straight to vss
+set fixed_units 1       ;# units tied straight to vss
 set pitch 6.2           ;# Metal5 plate of 5.6 and the 0.6 space of the generator's arrays
 set plate 2.8           ;# half side of a bottom plate
 set mim 2.2             ;# half side of the MIM
@@ -63,8 +63,9 @@ proc tile_rect {layer x1 y1 x2 y2} {
 # ARRANGEMENT
 # Pairs sit on opposite corners of the array (north row at column c, south row at the mirrored
 # column), so every bit and the fixed part share the array's centroid. Bit 0 has one unit,
-# which takes the centre with a fixed unit as its partner. An even fixed count leaves a spare
-# slot, which becomes a dummy at the east end of the south row.
+# which takes the middle column (the west one of two) with a fixed unit as its partner on the
+# mirrored column. An even fixed count leaves a spare slot, which becomes a dummy at the east
+# end of the south row.
 set units [expr {15 + $fixed_units}]
 set columns [expr {($units + 1) / 2}]
 set centre [expr {($columns - 1) / 2}]
@@ -191,7 +192,7 @@ foreach x [list $west $east_column] side {-1 1} {
 # Each column's two top plates join on a 4 um TopMetal1 strap across the middle, and four cuts of
 # TopVia2 lift them to one 4 um TopMetal2 bus on y = 0, the metal farthest from the substrate. At
 # code 15 every unit's current shares this bus and the vss return, so their resistance counts
-# 22 times over in the bank's Q.
+# 16 times over in the bank's Q.
 set rf_columns {}
 for {set column 0} {$column < $columns} {incr column} {
     set x [column_x $column]
