@@ -267,10 +267,8 @@ the runs named in the last column, at the codes that the trim keeps unless a row
        capacitor in its port (100 Ohm each at 2.44 GHz). From the three gains at each edge the trim
        recovers the impedance past the port, fits a constant conductance and a straight susceptance at the
        pad over the 16 codes, and keeps the code with the least reflection at the mean of the two edges. On
-       the stored sweeps the kept code is within one code of the deepest S11 in every one of 200 seeded
-       draws at tt, ss_cold, ss_hot and ff_cold. At ff_hot, where S11 lies within 0.5 dB from code 11 to
-       14, 11 of 200 draws keep code 11, two from the deepest code 13, which stays a listed miss. The
-       earlier steep synthetic case passes with the new pick.
+       the stored sweeps of the recentred bank the kept code is within one code of the deepest S11 in every
+       one of 200 seeded draws at every corner, and the earlier steep synthetic case passes too.
      - tests/test_match_noise.py on the sweeps of ``make sweeps``, tests/test_trim.py.
    * - 7
      - Code pins took the RF. At +4 dBm the off bank switches pushed about 70 mV into m2 through the
@@ -316,5 +314,6 @@ the runs named in the last column, at the codes that the trim keeps unless a row
      - The split cascode's off XM2d loads M1's drain and moved the input match, so the trim kept code 0 at
        four corners.
      - serious
-     - Recentred in the bank (see failures).
-     - Bench trimmed (match_code) at every corner, ``make sweeps``.
+     - The bank's fixed part went from seven units to one, and its array is redrawn with eight columns.
+       The deepest S11 at 2.44 GHz at tt is at code 7 again.
+     - Bench trimmed (match_code) at every corner, ``make sweeps``, ``signoff run signoff/trimbank.toml``.

@@ -16,12 +16,10 @@ DRAWS = 200
 S11_LIMIT_DB = -10.0
 
 # LISTED MISSES
-# At ff_hot's process S11 at 2.44 GHz lies within 0.5 dB from code 11 to 14, and codes 12 and 13 differ
-# by 0.05 dB. The pick keeps code 12 without noise, and code 11, two from the deepest code 13, in 11 of
-# the 200 draws (S11 -29.9 dB against -30.3 dB).
-MISSES = {
-    "match_sweep_ff_hot.csv",
-}
+# None at present. The synthetic sweep was one while the pick fitted a parabola to the plain port's gains,
+# and the ff_hot sweep was one before the bank was recentred, when its S11 lay within 0.5 dB over four
+# codes. Both now pass.
+MISSES = set()
 
 
 def read_sweep(path):

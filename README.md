@@ -15,7 +15,7 @@ production.
    |                    |                         |
  trimbank            lna: Lg 8.3 nH            clamp (the chip's SCR)
  15 x 30 fF switched    |
- + 7 x 30 fF fixed      g ---- trigger: 4 x NMOS 10u/0.13u to vss,
+ + 1 x 30 fF fixed      g ---- trigger: 4 x NMOS 10u/0.13u to vss,
  m0..m3                 |      gates through rhigh from tx_en
                        M1 (Ls to vss), M2 cascode, Ld tank -> Cc -> out -> mixer gate
                         |
@@ -70,7 +70,7 @@ The trimmed bench at the four crossings of the ranges is recorded in `doc/crossi
 The trigger and the trim bank are drawn by the Magic scripts in `layout/` from the kit's device
 generators. Both pass the kit's DRC and match their schematics (`signoff run signoff/trigger.toml` and
 `signoff/trimbank.toml`). The trigger's four fingers surround the empty 6 um clamp site with their sources
-inward. The bank places its 22 units in one array inside a ring of dummies.
+inward. The bank places its 16 units in one array inside a ring of dummies.
 
 | Trigger | Trim bank |
 |---|---|
@@ -166,7 +166,7 @@ en, lg and tx_en are driven at vdd level, like the code pins.
 |---|---|---|
 | lna | cells/lna.sp | Gate coil, M1 with source coil, cascode M2 split for the gain step, tank with an rppd for Q of about 3, 1 pF coupling capacitor, replica bias |
 | trigger | cells/trigger.sp | Four 10 um NMOS fingers around the clamp site, gates through rhigh from tx_en |
-| trimbank | cells/trimbank.sp | 15 switched unit cap_cmim of 30 fF, each with its own NMOS switch, off midpoints held at half the supply, and 7 fixed units |
+| trimbank | cells/trimbank.sp | 15 switched unit cap_cmim of 30 fF, each with its own NMOS switch, off midpoints held at half the supply, and 1 fixed unit |
 | biasdac | cells/biasdac.sp | Cascoded NMOS unit cells, a fixed part of 24 units plus 1, 2, 4 and 8, into a PMOS self-cascode mirror of 5, with the power-down switches on en |
 | control | cells/control.sp | The bank's hold supply, on while en or tx_en is high, and an RC filter on each match code line |
 | wheat | cells/wheat.sp | The macro, instances of the five blocks |

@@ -22,7 +22,7 @@ at 2.44 GHz and 27 C, TopMetal2 spirals), so the macro has no complete layout ye
        +---------------------------+----------------------------+
        |                           |                            |
    trimbank                    Lg 8.3 nH                   SCR clamp (the chip's),
-   7 fixed + 15 switched           |                       placed in the empty site
+   1 fixed + 15 switched           |                       placed in the empty site
    units of about 30 fF,           |                       at the trigger's centre
    m0..m3                     g ---+--- trigger: 4 NMOS 10/0.13 um to vss,
                                    |    gates through 33 kOhm rhigh from tx_en
@@ -56,10 +56,10 @@ at 2.44 GHz and 27 C, TopMetal2 spirals), so the macro has no complete layout ye
   of the M1 and M2 stack below it sets vb, which reaches g through RB. The replica holds M1's
   drain voltage, so the LNA current follows ibias and not vdd_lna.
 - **Bank at the pad.** The trim bank hangs 15 switched cap_cmim units of 29.7 fF (bit k has 2^k units)
-  and 7 fixed units directly on rf. Each switched unit has its own 10 um NMOS switch to vss, and an off
+  and 1 fixed unit directly on rf. Each switched unit has its own 10 um NMOS switch to vss, and an off
   switch's midpoint is held at half the supply through rhigh, which keeps its terminals within the kit's
-  1.6 V at the rated PA power. The fixed units and the PA's off-state capacitance put the best match near
-  code 8.
+  1.6 V at the rated PA power. The fixed unit and the PA's off-state capacitance put the best match near
+  code 7 at tt.
 - **Modes.** en low powers the macro down with its codes kept. The DAC cuts iref off at the pin with a
   series PMOS, pulls its unit gates to vss, its mirror to vdd and ibias to vss, so the replica, vb, g
   and the pin fall to 0 V. The control leaf switches the bank's hold supply off unless tx_en is high,
@@ -300,7 +300,8 @@ four codes at each corner.
 ## Real-number model
 
 `model/wheat.sv` gives the pad gain, the gain from the tester's EMF and the reflection at the tester's
-port at 2.40, 2.44 and 2.48 GHz, and I(vdd_lna), for every bias and match code. It is a small-signal
+port at 2.40, 2.44 and 2.48 GHz, and I(vdd_lna), for every bias and match code, in every mode (inputs en
+and lg), and the power-down current. It is a small-signal
 model, written as the equations of the network, with one parameter set for each corner. It compiles in
 Icarus Verilog and lints clean in Verilator (`make lint`).
 
@@ -317,14 +318,22 @@ Icarus Verilog and lints clean in Verilator (`make lint`).
   10 pF.
 - **Current.** I(vdd_lna) = k (I_0 + sum of the set bits' steps) + I_offset, from the DAC's steps and the
   replica mirror.
+- **Low gain.** The cascode's share into the tank (alpha) and its time constant, the input device and the
+  mirror line have their own parameters from low-gain block simulations, since the wider XM2d raises M1's
+  drain voltage (2.68 against 2.51 mA at tt and code 8 before the own line was added). The tank and the
+  output divider are shared with high gain.
+- **Power-down.** The LNA has no g_m. The pad sees the unbiased gate node, the trigger at 0 V and the bank
+  without its hold supply, and the output follows the gate through one fitted feedthrough term. The
+  power-down current is a parameter from a transient of the macro at the same corner.
 
 Every parameter comes from block simulations that the model bench runs at the same corner.
 
 | Block simulation | Parameters |
 |---|---|
-| The lna, fed from its own bias DAC at each bias code, with the mixer load. One copy is driven at the pad, one at the gate and one at the tank's supply end | Gate coil and the LNA's pad side (from the pad and gate drives together), C_gs, R_g, C_gate, R_s and L_s (gate fit with v_source/v_gate), g_m (operating point, summed over M1's cells), drain load, alpha and tau, output divider, all at each bias code. DAC steps and the mirror line from the same operating points |
+| The lna, fed from its own bias DAC at each bias code in each gain mode, and once with en low, with the mixer load. One copy is driven at the pad, one at the gate and one at out, since XM2d's drain shares vdd_lna | Gate coil and the LNA's pad side (from the pad and gate drives together), C_gs, R_g, C_gate, R_s and L_s (gate fit with v_source/v_gate), g_m (operating point, summed over M1's cells), drain load, alpha and tau, output divider, all at each bias code. DAC steps and the mirror line from the same operating points |
 | The trim bank (extracted), clamp and PA in receive, at match codes 0, 1, 2, 4 and 8 | Pad admittance at code 0, and each bit's step of conductance and capacitance |
-| The trigger (extracted) off, its drain held at the LNA's gate bias | G_trigger and C_trigger |
+| The trigger (extracted) off, its drain held at the LNA's gate bias, and at 0 V for power-down | G_trigger and C_trigger |
+| The macro with en low, a transient with the bench's reference part | Power-down current |
 
 At tt and bias code 8 the bench gives C_gs = 611 fF, g_m = 32.7 mS, L_g = 8.30 nH, a bank step of 21.1 fF
 for bit 0, C_trigger = 38.3 fF and alpha = 1.09 (run model; run CI prints the same C_gs, g_m and bank step). Alpha lies between 1.05 and 1.11 at the
@@ -394,7 +403,7 @@ The trigger and the trim bank are drawn from the kit's device generators by the 
 `layout/`. Both pass the kit's DRC and match their schematics in run CI (`signoff run` on
 signoff/trigger.toml and signoff/trimbank.toml), and every figure marked extracted comes from their
 netlists with capacitance only. The trigger's four fingers surround the empty 6 um clamp site with their
-sources inward. The bank places its 22 units in one array inside a ring of dummies. The pictures are drawn
+sources inward. The bank places its 16 units in one array inside a ring of dummies. The pictures are drawn
 by `make pictures` from the GDS that `make layout` builds.
 
 | Trigger | Trim bank |

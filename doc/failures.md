@@ -102,6 +102,11 @@ the figure.
   line. No rhigh length helps, and a pair of minimum MOS devices as the hold sagged 0.23 V below half at
   tt and settled to only 0.31 V within 1 us. The hold stays (see the design review).
 
+- **Best match below code 0 after the low-gain cascode was added.** The off XM2d loads M1's drain, and the
+  trim kept code 0 at four corners. The bank's fixed part went from seven units to one, and the array is
+  redrawn with eight columns. The deepest S11 at 2.44 GHz at tt is at code 7 again (two fixed units left
+  it at code 5).
+
 ## Control and power-down
 
 - **The DAC never woke.** The reference switch's terminals were written in the wrong order, with the
@@ -131,8 +136,9 @@ the figure.
   conductance and a straight susceptance at the pad, as the bank adds one unit's susceptance a code. An
   exact fit of that model to all 48 readings, with a sloped conductance, kept the same one-code offsets
   (scripts run once on the stored sweeps, not kept).
-- **Two codes from the deepest at ff_hot in 11 of 200 draws.** The minimum there is flat within 0.5 dB
-  over four codes. It stays as a listed miss.
+- **Two codes from the deepest at ff_hot in 11 of 200 draws.** The minimum there was flat within 0.5 dB
+  over four codes, and it was a listed miss until the bank was recentred (below), after which every
+  stored sweep passes.
 
 ## Review runs
 
