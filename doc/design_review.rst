@@ -307,8 +307,9 @@ the runs named in the last column, at the codes that the trim keeps unless a row
      - The trim allowed 1.5 dB for the gain drop to the worst supply and temperature, 0.01 dB above the
        largest simulated drop.
      - minor
-     - The allowance is 2.0 dB, 0.5 dB above the largest drop over the corners and samples (1.50 dB at
-       ss_hot). The trimmed bench prints the drop of every run as gain_drop_db.
+     - The allowance is 2.0 dB. In the CI run of commit 00855d7 the largest drop over the corners and
+       samples is 1.59 dB at ss_hot (1.55 dB over the samples), which leaves 0.4 dB. The trimmed bench
+       prints the drop of every run as gain_drop_db.
      - Bench trimmed at every corner and sample.
    * - 12
      - The split cascode's off XM2d loads M1's drain and moved the input match, so the trim kept code 0 at

@@ -300,7 +300,7 @@ def draw_compression(corners, run, path):
         ax.axvline(level, color="0.5", linewidth=0.8, linestyle=":")
         ax.text(level, ax.get_ylim()[1], f" {text}", fontsize=6, va="top", color="0.3")
     ax.set_xlabel("Available power at the antenna port (dBm)")
-    ax.set_ylabel("Voltage gain, pad to out (dB)")
+    ax.set_ylabel("Voltage gain, source EMF to out (dB)")
     ax.set_title("Gain against input power, codes kept by the trim", fontsize=10)
     ax.legend(fontsize=7, ncol=2, loc="center left")
     finish(fig, [ax], path)

@@ -21,7 +21,7 @@ CENTRE = 2.44e9
 
 # Drop of pad gain from the tester's 1.20 V and 27 C to the worst of 1.08 and 1.32 V and -20 and 85 C
 # with the codes kept (trim_pad_gain_db less gain_db). The largest over the corners and the 16 mismatch
-# samples at tt is 1.50 dB, at ss_hot. The allowance keeps 0.5 dB above it for what the corners miss.
+# samples at tt is 1.59 dB, at ss_hot. The allowance keeps 0.4 dB above it for what the corners miss.
 GAIN_DROP_DB = 2.0
 
 # DETUNING FIXTURES: name, element of the tester port, value while reading, value otherwise

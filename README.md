@@ -31,39 +31,66 @@ trim, every result with its run, the curves, the real-number model and the prote
 
 Every die is trimmed once at the tester's 1.20 V and 27 C, and the codes are then kept over the whole
 supply and temperature range. The figures below come from the last CI run, `.ci/run` in a clean clone
-of commit 9d53e62 on 2026-12-23 (signoff run signoff/wheat.toml, SIGNOFF PASS, 9.5 minutes on 8
-cores). The trigger and the trim bank are extracted layouts (capacitance only), and the LNA and the bias
-DAC are schematics with estimated wire loads. Each of the 16 mismatch samples at tt is also measured at 1.08
-and 1.32 V and at -20 and 85 C with its codes kept, and the worst of those is its figure.
+of commit 00855d7 on 2026-12-23 (SIGNOFF PASS on all three configurations, 24.9 minutes on 8 cores). The
+trigger and the trim bank are extracted layouts (capacitance only), and the LNA, the bias DAC and the
+control leaf are schematics with estimated wire loads. Each of the 16 mismatch samples at tt is also
+measured at 1.08 and 1.32 V and at -20 and 85 C with its codes kept, and the worst of those is its
+figure. Every figure is in the default mode (en high, lg low) unless its row says otherwise.
 
 | Figure | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | Worst sample | Limit |
 |---|---|---|---|---|---|---|---|---|
-| Codes kept (bias, match) | trimmed | 8, 7 | 8, 3 | 8, 7 | 8, 5 | 8, 11 | 5 to 11, 6 to 7 | |
-| Gain at 2.44 GHz, pad to mixer gate | trimmed | 20.2 dB | 21.5 dB | 18.3 dB | 21.6 dB | 18.7 dB | 18.8 dB | 15 dB or more |
-| Noise figure at 2.44 GHz, estimated from .noise | trimmed | 3.01 dB | 2.32 dB | 3.88 dB | 2.32 dB | 3.85 dB | 3.87 dB | 5.5 dB or less |
-| S11, worst from 2.40 to 2.48 GHz | trimmed | -22.7 dB | -20.0 dB | -19.5 dB | -16.1 dB | -22.0 dB | -18.2 dB | -10 dB or less |
-| S11 untrimmed, nominal codes | s11 | -22.8 dB | -22.0 dB | -19.0 dB | -16.5 dB | -23.8 dB | | |
-| LNA supply current | trimmed | 2.508 mA | 2.465 mA | 2.485 mA | 2.538 mA | 2.541 mA | 2.436, 2.578 mA | 2.375 to 2.625 mA |
-| LNA current untrimmed, nominal codes | current | 2.508 mA | 2.465 mA | 2.485 mA | 2.538 mA | 2.541 mA | | |
-| Transmit isolation, pad to LNA gate | trimmed | 18.7 dB | 17.5 dB | 16.1 dB | 20.1 dB | 18.4 dB | 16.5 dB | 10 dB or more |
-| Transmit loss, PA port to pin | trimmed | 0.65 dB | 0.61 dB | 0.73 dB | 0.58 dB | 0.72 dB | 0.75 dB | 1.5 dB or less |
+| Codes kept (bias, match) | trimmed | 8, 7 | 8, 3 | 8, 6 | 8, 7 | 8, 11 | 5 to 11, 6 to 7 | |
+| Gain at 2.44 GHz, pad to mixer gate | trimmed | 19.4 dB | 20.8 dB | 17.4 dB | 21.0 dB | 17.9 dB | 17.9 dB | 15 dB or more |
+| Noise figure at 2.44 GHz, estimated from .noise | trimmed | 2.97 dB | 2.28 dB | 3.85 dB | 2.31 dB | 3.82 dB | | 5.5 dB or less |
+| S11, worst from 2.40 to 2.48 GHz | trimmed | -23.4 dB | -20.6 dB | -21.0 dB | -17.7 dB | -22.3 dB | -19.2 dB | -10 dB or less |
+| S11 untrimmed, nominal codes | trimmed | -23.6 dB | -23.4 dB | -19.9 dB | -17.9 dB | -24.0 dB | | |
+| LNA supply current | trimmed | 2.508 mA | 2.465 mA | 2.485 mA | 2.538 mA | 2.538 mA | 2.443, 2.578 mA | 2.375 to 2.625 mA |
+| LNA current untrimmed, nominal codes | current | 2.508 mA | 2.465 mA | 2.485 mA | 2.538 mA | 2.538 mA | | |
+| Transmit isolation, pad to LNA gate, en high or low | trimmed | 18.7 dB | 17.5 dB | 16.1 dB | 20.1 dB | 18.4 dB | | 10 dB or more |
+| Transmit loss, PA port to pin, en high or low | trimmed | 0.55 dB | 0.50 dB | 0.63 dB | 0.49 dB | 0.62 dB | | 1.5 dB or less |
 | Off trigger capacitance at its drain, extracted | trigger_cap | 41.4 fF | | | | | | 60 fF or less |
-| Power in receive | trimmed | 3.18 mW | 2.81 mW | 2.83 mW | 3.53 mW | 3.54 mW | 3.60 mW | 6.5 mW or less at tt |
-| Whole macro, receive gain after a +4 dBm burst | function | 20.2 dB | 21.5 dB | 18.3 dB | 21.6 dB | 18.7 dB | | 15 dB or more |
-| Receive settling, 20 pF on rf | function | 1.32 us | 1.18 us | 0.97 us | 1.73 us | 1.37 us | | 10 us or less |
-| Largest transistor terminal voltage, +4 dBm burst | function | 1.27 V | 1.15 V | 1.14 V | 1.39 V | 1.39 V | | 1.6 V or less |
+| Power in receive | trimmed | 3.18 mW | | | | | | 6.5 mW or less at tt |
+| Whole macro, receive gain after a +4 dBm burst | function | 19.4 dB | 20.8 dB | 17.4 dB | 21.0 dB | 17.9 dB | | 15 dB or more |
+| Receive settling, 20 pF on rf | function | 1.32 us | 1.17 us | 0.96 us | 1.72 us | 1.36 us | | 10 us or less |
+| Largest transistor terminal voltage, +4 dBm burst | function | 1.23 V | 1.11 V | 1.12 V | 1.34 V | 1.35 V | | 1.6 V or less |
 | Least stability factor mu, 0.1 to 20 GHz | stability | 1.0023 | 1.0027 | 1.0035 | 1.0017 | 1.0022 | | 1 or more |
-| IIP3, two tones at 2.42 and 2.46 GHz | iip3 | -2.5 dBm | | | | | | -10 dBm or more (stretch) |
-| Real-number model against the transistors, largest gain error | model | 0.012 dB | 0.010 dB | 0.009 dB | 0.014 dB | 0.045 dB | | 0.5 dB or less |
+| IIP3, two tones at 2.42 and 2.46 GHz | iip3 | -3.3 dBm | | | | | | -10 dBm or more (stretch) |
+| Real-number model against the transistors, largest gain error over both gain modes | model | 0.035 dB | 0.038 dB | 0.031 dB | 0.042 dB | 0.058 dB | | 0.5 dB or less |
 
 The worst sample is the worst of the 16 mismatch samples at tt, each at its own worst supply and
-temperature. Untrimmed, the current runs from 2.32 to 2.71 mA over the samples, which is why the bias is
-trimmed.
+temperature. Over the samples only gain, S11 and current are judged.
 
-The least mu lies at 0.1 GHz, where the LNA has no gain and mu tends to 1/abs(S22). The stability bench
-therefore also prints the least mu from 1 to 5 GHz (mu_band_min), 1.056 at 1.02 GHz at tt.
+The least mu lies at 0.1 GHz, where the LNA has no gain and mu tends to 1/abs(S22).
 
-The trimmed bench at the four crossings of the ranges is recorded in `doc/crossings.md`.
+### Modes
+
+Project rows beyond the specification, from the same CI run. The receive figures are at the codes that
+the trim keeps (bench modes trims each corner's die first). Power-down and wake-up run at the nominal
+codes 8 and 8.
+
+| Figure | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
+|---|---|---|---|---|---|---|---|
+| Power-down current, vdd_lna, vdd and iref together | powerdown | 0.013 uA | 0.001 uA | 0.032 uA | 0.028 uA | 0.45 uA | 1 uA at tt, 10 uA |
+| Wake-up from en rising, 20 pF on rf | wakeup | 2.37 us | 2.26 us | 1.99 us | 2.82 us | 2.35 us | 5 us or less |
+| Gain step, high less low gain at 2.44 GHz | modes | 16.9 dB | 16.9 dB | 17.0 dB | 16.6 dB | 17.2 dB | 10 to 20 dB |
+| S11 in low gain, worst from 2.40 to 2.48 GHz | modes | -14.5 dB | -15.2 dB | -13.5 dB | -16.3 dB | -13.9 dB | -10 dB or less |
+| Input 1 dB compression in low gain | modes | -3.1 dBm | -5.5 dBm | -8.7 dBm | -2.7 dBm or more | -2.6 dBm or more | -10 dBm or more |
+| Largest transistor voltage in receive, -10 dBm low gain, -30 dBm high gain | modes | 1.34 V | 1.23 V | 1.18 V | 1.51 V | 1.44 V | 1.6 V or less |
+| Gain switch, lg toggled during a tone, worse direction | modes | 0.12 us | 0.16 us | 0.09 us | 0.14 us | 0.08 us | 2 us or less |
+| Noise figure in low gain | modes | 10.7 dB | 9.6 dB | 12.4 dB | 9.4 dB | 12.1 dB | printed |
+| Input 1 dB compression in high gain | modes | -11.5 dBm | -14.3 dBm | -15.6 dBm | -9.4 dBm | -10.3 dBm | printed |
+| Lowest input at which a transistor reaches 1.6 V in high gain | modes | -17.7 dBm | -16.2 dBm | -10.9 dBm | -22.7 dBm | -19.1 dBm | printed |
+
+The radio must switch to low gain above -22.7 dBm at the antenna port, where a transistor of the macro
+first reaches the kit's 1.6 V in high gain (XM2 at ff_cold). The high-gain compression sets no lower
+level, since it lies at -15.6 dBm or above. At ff_cold and ff_hot the low-gain tone did not compress
+before the ramp's last level, so the bench prints that level as a bound. All powers are available power
+at the antenna port (50 Ohm through 10 pF).
+
+![Gain against input power](doc/gain_vs_input_power.png)
+
+The trimmed bench at the four crossings of the ranges is recorded in `doc/crossings.md`, for an earlier
+macro without the modes.
 
 ## Layout
 
@@ -92,26 +119,30 @@ make check    # the tests: unit tests, the model's lint, the layouts, signoff ru
 `make bench BENCH=s11 CORNER=ss_hot` runs one bench at one corner. `make ron` gives the trigger's
 on-resistance at tt and ss_hot, `make crossings` runs the trimmed bench at the crossings, and `make
 sweeps` writes the match sweeps in `tests/cases/` that the match pick's noise test reads. `make model`
-runs the model bench at every corner, `make plots` draws the datasheet's curves (it installs matplotlib
-in `build/venv` if it is missing), and `make yield` trims many seeded dies on the model. None of these
-is part of CI.
+runs the model bench at every corner, `make plots` draws the datasheet's curves and `make compression`
+the gain against input power (both install matplotlib in `build/venv` if it is missing), and `make
+yield` trims many seeded dies on the model. `make review-rc`, `review-holds`, `review-esd`,
+`review-iref` and `review-package` are the review runs of the design review. None of these is part of
+CI.
 
 ## Trim
 
 `trim/` is the production procedure. The bias code is the one whose I(vdd_lna) is nearest 2.5 mA over
-all 16 codes at the nominal match code. The match code is the peak of a least-squares quadratic fit to
-the sum of the gains at 2.40 and 2.48 GHz over all 16 codes, so a tester's 0.05 dB repeatability does not
-decide it. A die is refused, with a non-zero exit, when the kept current is outside 2.375 to 2.625 mA, a
-reading failed, or the pad gain at 2.44 GHz is under 15 dB plus the drop to the worst supply and
-temperature. The pad gain is the gain from the source's EMF less 20 log10(abs(1 + S11)/2). A kept code of
-0 or 15 is flagged.
+all 16 codes at the nominal match code. For the match code the tester reads the gains at 2.40 and 2.48
+GHz through its plain port and through a 6.52 nH and a 0.652 pF series fixture, recovers from them the
+impedance past the port at every code, and keeps the code with the least fitted reflection, so a tester's
+0.05 dB repeatability does not decide it. A die is refused, with a non-zero exit, when the kept current
+is outside 2.375 to 2.625 mA, a reading failed, or the pad gain at 2.44 GHz is under 15 dB plus the drop
+to the worst supply and temperature. The pad gain is the gain from the source's EMF less
+20 log10(abs(1 + S11)/2). A kept code of 0 or 15 is flagged.
 
 ```
-python3 -m trim RECORD.json --gain-drop-db 1.5
+python3 -m trim RECORD.json --gain-drop-db 2.0
 ```
 
 The record holds the 16 currents and the match readings (`tests/cases/record_typical.json` is an
-example). The trimmed bench uses the same functions on a simulated die, with a drop of 1.5 dB.
+example). The trimmed bench uses the same functions on a simulated die, with a drop of 2.0 dB. The
+largest drop in the last CI run was 1.59 dB, at ss_hot.
 
 ## Ports
 

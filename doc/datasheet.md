@@ -153,8 +153,9 @@ the trimmed bench runs the same functions on each simulated die.
    reflection at the mean of the two edges. A reading that gives no passive impedance refuses the die.
 3. **Pad-gain check.** The EMF gain at 2.44 GHz and the kept codes is converted to pad gain by
    subtracting 20 log10(abs(1 + S11)/2). It must be at least 15 dB plus the drop to the worst supply
-   and temperature, taken as 2.0 dB, so 17.0 dB in all. The allowance is 0.5 dB above the largest drop
-   that the trimmed bench gives over the corners and the 16 mismatch samples (gain_drop_db).
+   and temperature, taken as 2.0 dB, so 17.0 dB in all. The allowance is 0.4 dB above the largest drop
+   that the trimmed bench gives over the corners and the 16 mismatch samples (gain_drop_db, 1.59 dB at
+   ss_hot in run CI).
 
 A die is refused with exit code 1 when the kept current lies outside 2.375 to 2.625 mA, when any reading
 failed or cannot be read, when the match readings were taken at another bias code than the one kept, or
@@ -181,21 +182,21 @@ through a test access that the chip provides.
 
 Each figure below names one of these runs.
 
-- **CI.** `.ci/run` in a clean clone of commit 9d53e62 on 2026-12-23 (`signoff run` on every
-  configuration, each ending SIGNOFF PASS). These are the figures of the README.
+- **CI.** `.ci/run` in a clean clone of commit 00855d7 on 2026-12-23 (`signoff run` on every
+  configuration, each ending SIGNOFF PASS, 24.9 minutes on 8 cores). These are the figures of the README.
 - **sim.** `signoff sim signoff/wheat.toml BENCH --corner CORNER`, one run for each bench and corner, on
-  commit cc1e75f on 2026-12-23. Its circuits and benches are those of 3427c4f.
-- **bank.** `signoff run signoff/trimbank.toml --only spec` on commit cc1e75f on 2026-12-23.
-- **crossings.** `make crossings` on commit a229b83 on 2026-12-22, recorded in the Crossings notes.
+  commit cc1e75f on 2026-12-23, before the modes. Its circuits and benches are those of 3427c4f.
+- **crossings.** `make crossings` on commit a229b83 on 2026-12-22, recorded in the Crossings notes,
+  before the modes.
 - **curves.** `make plots` on commit fad91a3 on 2026-12-23 (bench curves at every corner, then
-  `doc/plots.py`). Its circuits are those of 3427c4f.
-- **model.** `make model` (bench model at every corner) on commit b861860 on 2026-12-23.
+  `doc/plots.py`), before the modes. Its circuits are those of 3427c4f.
+- **review.** The review runs of the design review, named in each row (`make review-*`).
 - **yield.** `make yield` as described in the model's section.
 
 The netlist column says what was simulated.
 
-- **mixed.** The LNA and the bias DAC as schematics with junction areas and estimated wire loads, the
-  trigger and the trim bank extracted from their layouts with capacitance only.
+- **mixed.** The LNA, the bias DAC and the control leaf as schematics with junction areas and estimated
+  wire loads, the trigger and the trim bank extracted from their layouts with capacitance only.
 - **extracted.** The block alone, extracted from its layout with capacitance only.
 - **model.** The real-number model.
 
@@ -212,21 +213,20 @@ The netlist column says what was simulated.
 Bench trimmed trims each corner's die at 1.20 V and 27 C and then measures it at the corner's own
 supply and temperature. Each of the 16 fixed-seed mismatch samples at tt is trimmed the same way and
 then measured at 1.08 and 1.32 V and at -20 and 85 C with its codes kept, and the worst of those is its
-figure. All rows are run CI with the mixed netlist. Limits are the specification's.
+figure. Transmit is measured with en high and with en low, and the worse counts. All rows are run CI
+with the mixed netlist, in the default mode. Limits are the specification's.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Worst sample | Limit |
 |---|---|---|---|---|---|---|---|
-| Codes kept (bias, match) | 8, 7 | 8, 3 | 8, 7 | 8, 5 | 8, 11 | 5 to 11, 6 to 7 | |
-| Gain at 2.44 GHz, pad to mixer gate | 20.2 dB | 21.5 dB | 18.3 dB | 21.6 dB | 18.7 dB | 18.8 dB | 15 dB or more |
-| Noise figure at 2.44 GHz, from .noise | 3.01 dB | 2.32 dB | 3.88 dB | 2.32 dB | 3.85 dB | 3.87 dB | 5.5 dB or less |
-| S11, worst from 2.40 to 2.48 GHz | -22.7 dB | -20.0 dB | -19.5 dB | -16.1 dB | -22.0 dB | -18.2 dB | -10 dB or less |
-| LNA supply current | 2.508 mA | 2.465 mA | 2.485 mA | 2.538 mA | 2.541 mA | 2.436, 2.578 mA | 2.375 to 2.625 mA |
-| Transmit isolation, pad to LNA gate | 18.7 dB | 17.5 dB | 16.1 dB | 20.1 dB | 18.4 dB | 16.5 dB | 10 dB or more |
-| Transmit loss, PA port to pin | 0.65 dB | 0.61 dB | 0.73 dB | 0.58 dB | 0.72 dB | 0.75 dB | 1.5 dB or less |
-| Power in receive, both supplies and iref | 3.18 mW | 2.81 mW | 2.83 mW | 3.53 mW | 3.54 mW | 3.60 mW | 6.5 mW or less, tt |
-
-Over the samples, only gain, S11 and current are judged, and power is judged at tt alone. The other
-cells are the bench's printed figures in run CI, given for reference.
+| Codes kept (bias, match) | 8, 7 | 8, 3 | 8, 6 | 8, 7 | 8, 11 | 5 to 11, 6 to 7 | |
+| Gain at 2.44 GHz, pad to mixer gate | 19.4 dB | 20.8 dB | 17.4 dB | 21.0 dB | 17.9 dB | 17.9 dB | 15 dB or more |
+| Noise figure at 2.44 GHz, from .noise | 2.97 dB | 2.28 dB | 3.85 dB | 2.31 dB | 3.82 dB | | 5.5 dB or less |
+| S11, worst from 2.40 to 2.48 GHz | -23.4 dB | -20.6 dB | -21.0 dB | -17.7 dB | -22.3 dB | -19.2 dB | -10 dB or less |
+| LNA supply current | 2.508 mA | 2.465 mA | 2.485 mA | 2.538 mA | 2.538 mA | 2.443, 2.578 mA | 2.375 to 2.625 mA |
+| Transmit isolation, pad to LNA gate | 18.7 dB | 17.5 dB | 16.1 dB | 20.1 dB | 18.4 dB | | 10 dB or more |
+| Transmit loss, PA port to pin | 0.55 dB | 0.50 dB | 0.63 dB | 0.49 dB | 0.62 dB | | 1.5 dB or less |
+| Power in receive, both supplies and iref | 3.18 mW | | | | | | 6.5 mW or less, tt |
+| Gain drop from the tester's conditions (gain_drop_db) | 0.08 dB | -0.97 dB | 1.59 dB | -0.90 dB | 1.25 dB | 1.55 dB | 2.0 dB allowed in the trim |
 
 ### Other rows
 
@@ -234,47 +234,82 @@ These benches run the macro at the nominal codes (bias 8, match 8), not at the t
 
 | Figure | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit | Run, netlist |
 |---|---|---|---|---|---|---|---|---|
-| Receive gain after a +4 dBm burst, whole macro in transient | function | 20.2 dB | 21.5 dB | 18.3 dB | 21.6 dB | 18.7 dB | 15 dB or more | CI, mixed |
-| Receive settling, 20 pF on rf, g within 3 mV | function | 1.32 us | 1.18 us | 0.97 us | 1.73 us | 1.37 us | 10 us or less (project) | CI, mixed |
-| Largest terminal voltage of a transistor, +4 dBm burst | function | 1.27 V | 1.15 V | 1.14 V | 1.39 V | 1.39 V | 1.6 V or less (project) | CI, mixed |
+| Receive gain after a +4 dBm burst, whole macro in transient | function | 19.4 dB | 20.8 dB | 17.4 dB | 21.0 dB | 17.9 dB | 15 dB or more | CI, mixed |
+| Receive settling, 20 pF on rf, g within 3 mV | function | 1.32 us | 1.17 us | 0.96 us | 1.72 us | 1.36 us | 10 us or less (project) | CI, mixed |
+| Largest terminal voltage of a transistor, +4 dBm burst | function | 1.23 V | 1.11 V | 1.12 V | 1.34 V | 1.35 V | 1.6 V or less (project) | CI, mixed |
 | Least stability factor mu, 0.1 to 20 GHz | stability | 1.0023 | 1.0027 | 1.0035 | 1.0017 | 1.0022 | 1 or more | CI, mixed |
 | Off trigger capacitance at its drain, 2.44 GHz | trigger_cap | 41.4 fF | | | | | 60 fF or less, tt | CI, extracted |
-| Trim bank Q at code 15, 2.44 GHz | trimbank | 51.9 | 40.5 | 41.8 | 56.7 | 56.0 | 20 or more (project) | bank, extracted |
-| Model gain error at 2.44 GHz, largest over 32 code settings | model | 0.012 dB | 0.010 dB | 0.009 dB | 0.014 dB | 0.045 dB | 0.5 dB or less | CI, model against mixed |
+| Trim bank Q at code 15, 2.44 GHz | trimbank | | 29.3 | | | | 20 or more (project), worst corner | CI, extracted |
+| Model gain error at 2.44 GHz, largest over both gain modes | model | 0.035 dB | 0.038 dB | 0.031 dB | 0.042 dB | 0.058 dB | 0.5 dB or less | CI, model against mixed |
 
 The model row compares the real-number model with the transistors (see the model's section below). A
 limit marked (project) belongs to a row of the project, not of the specification.
 
-- The least mu lies at 0.1 GHz, where the LNA has no gain and mu tends to 1/abs(S22). From 1 to 5 GHz
-  the least mu is 1.056, at 1.02 GHz at tt (run CI, mu_band_min).
-- Run sim repeated bench function at tt and gave 20.22 dB, 1.32 us and 1.268 V, the same as run CI.
-- The bank alone presents 359 fF at code 0 and 681 fF at code 15 at tt, a step of 21.4 fF a code
-  (run bank, extracted, including the fixed units). Over the corners the step runs from 18.7 fF
-  (ss_hot) to 24.2 fF (ff_cold).
-- At the four crossings of the ranges (run crossings), all binding rows hold. The least gain is
-  18.6 dB, the largest noise figure 3.86 dB and the worst S11 -17.4 dB, and the kept match codes stay
-  within 3 to 11.
+- The least mu lies at 0.1 GHz, where the LNA has no gain and mu tends to 1/abs(S22).
+- With one fixed unit the bank presents 192.5 fF at code 0 at tt, with a step of 20.5 fF a code (the
+  recentring run of the bank's own bench, extracted).
+- The crossings (run crossings) were recorded before the modes and the recentred bank, and were not run
+  again.
+
+### Modes
+
+Bench modes trims each corner's die as production does and then, with the codes kept, measures both gain
+modes at the corner's own supply and temperature: an .ac and a .noise in each mode, one transient a mode
+whose tone level grows by 0.25 dB a cycle (compression and device voltages, read cycle by cycle), and a
+-40 dBm tone during which lg toggles through its 1 kOhm pin driver. The device voltages cover every
+transistor of the macro as the expanded netlist lists it (336 devices). Benches powerdown and wakeup run at
+the nominal codes with a PMOS mirror as the reference. All rows are run CI with the mixed netlist, and
+their limits are the project's.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
+|---|---|---|---|---|---|---|
+| Power-down current, vdd_lna, vdd and iref together | 0.013 uA | 0.001 uA | 0.032 uA | 0.028 uA | 0.450 uA | 1 uA at tt, 10 uA |
+| Wake-up from en rising to current within 1 % and g within 3 mV, 20 pF on rf | 2.37 us | 2.26 us | 1.99 us | 2.82 us | 2.35 us | 5 us or less |
+| Gain in high gain, pad to mixer gate | 19.4 dB | 20.8 dB | 17.4 dB | 21.0 dB | 17.9 dB | |
+| Gain in low gain, pad to mixer gate | 2.5 dB | 3.9 dB | 0.3 dB | 4.3 dB | 0.8 dB | |
+| Gain step | 16.9 dB | 16.9 dB | 17.0 dB | 16.6 dB | 17.2 dB | 10 to 20 dB |
+| S11 in low gain, worst from 2.40 to 2.48 GHz | -14.5 dB | -15.2 dB | -13.5 dB | -16.3 dB | -13.9 dB | -10 dB or less |
+| Noise figure in low gain, from .noise | 10.7 dB | 9.6 dB | 12.4 dB | 9.4 dB | 12.1 dB | printed |
+| Input 1 dB compression in low gain | -3.1 dBm | -5.5 dBm | -8.7 dBm | -2.7 dBm or more | -2.6 dBm or more | -10 dBm or more |
+| Input 1 dB compression in high gain | -11.5 dBm | -14.3 dBm | -15.6 dBm | -9.4 dBm | -10.3 dBm | printed |
+| Largest transistor voltage in receive, -10 dBm low gain and -30 dBm high gain | 1.34 V | 1.23 V | 1.18 V | 1.51 V | 1.44 V | 1.6 V or less |
+| Lowest input at which a transistor reaches 1.6 V in high gain | -17.7 dBm | -16.2 dBm | -10.9 dBm | -22.7 dBm | -19.1 dBm | printed |
+| Gain switch, to within 0.5 dB of the final amplitude, worse direction | 0.12 us | 0.16 us | 0.09 us | 0.14 us | 0.08 us | 2 us or less |
+
+- **Change to low gain.** The radio must switch to low gain above -22.7 dBm available at the antenna
+  port, where XM2 first reaches the kit's 1.6 V in high gain at ff_cold. Below that level high gain keeps
+  every transistor within 1.6 V and the high-gain compression lies 7 dB or more higher.
+- In low gain at ff_cold and ff_hot the tone did not compress before the ramp's last level (-2 dBm,
+  where ngspice stalls on the input coil), so the bench prints that level, a bound below the true figure.
+- The worst device in every ramp is XM2, the cascode part that feeds the tank in both modes.
+- Power-down leaves g and ibias within 0.14 mV of vss and the iref pin at the reference's compliance,
+  and the codes are kept. The largest part is at ff_hot, 0.27 uA from vdd and 0.11 uA from vdd_lna
+  (power-down bench on the powerdown branch, before the merge).
+- The return to high gain ends in a slow tail of the bias DAC after the switched gate's charge dips
+  ibias, 0.13 dB in 32 ns at ss_cold, which the bench judges against the high-gain amplitude before
+  the switch.
+
+![Gain against input power in both modes](gain_vs_input_power.png)
+
+The plot is drawn by `doc/plots.py` from the compression.csv files of bench modes in run CI. Its gain is
+from the source EMF to out, which lies 6 dB under the pad gain at the match.
 
 ### Stretch rows and untrimmed figures
 
 These rows are printed and gate nothing. All are at the nominal codes except the noise-figure stretch
-row, which takes the trimmed figure.
+row, which takes the trimmed figure. All are run CI with the mixed netlist.
 
-| Figure | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | Aim | Run, netlist |
-|---|---|---|---|---|---|---|---|---|
-| Gain at 2.44 GHz, untrimmed | gain | 20.23 dB | 21.54 dB | 18.31 dB | 21.61 dB | 18.75 dB | 15 dB or more | sim, mixed |
-| Noise figure at 2.44 GHz, untrimmed, from .noise | noise | 3.03 dB | 2.44 dB | 3.91 dB | 2.39 dB | 3.78 dB | 5.5 dB or less | sim, mixed |
-| S11 from 2.40 to 2.48 GHz, untrimmed | s11 | -22.8 dB | -22.0 dB | -19.0 dB | -16.5 dB | -23.8 dB | -10 dB or less | CI, mixed |
-| LNA supply current, untrimmed | current | 2.508 mA | 2.465 mA | 2.485 mA | 2.538 mA | 2.541 mA | 2.375 to 2.625 mA | CI, mixed |
-| Transmit isolation, untrimmed | tx | 18.70 dB | 17.50 dB | 16.11 dB | 20.14 dB | 18.41 dB | 10 dB or more | sim, mixed |
-| Transmit loss, untrimmed | tx | 0.67 dB | 0.71 dB | 0.75 dB | 0.64 dB | 0.68 dB | 1.5 dB or less | sim, mixed |
-| Power in receive, untrimmed | power | 3.18 mW | 2.81 mW | 2.83 mW | 3.53 mW | 3.54 mW | 6.5 mW or less, tt | sim, mixed |
-| Noise figure at the worst corner, after trim | trimmed | | | 3.88 dB | | | 4.5 dB or less | CI, mixed |
-| IIP3, two tones at 2.42 and 2.46 GHz | iip3 | -2.5 dBm | | | | | -10 dBm or more, tt | CI, mixed |
-
-Untrimmed, the LNA current of the 16 mismatch samples runs from 2.32 to 2.71 mA (run CI), which is why
-the bias is trimmed. Of the power at tt, 3.01 mW is the LNA stack and 0.165 mW the DAC, the bank hold and
-the reference (run sim).
+| Figure | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | Aim |
+|---|---|---|---|---|---|---|---|
+| Gain at 2.44 GHz, untrimmed | gain | 19.42 dB | 20.78 dB | 17.39 dB | 20.95 dB | 17.91 dB | 15 dB or more |
+| Noise figure at 2.44 GHz, untrimmed, from .noise | noise | 2.99 dB | 2.38 dB | 3.90 dB | 2.33 dB | 3.75 dB | 5.5 dB or less |
+| S11 from 2.40 to 2.48 GHz, untrimmed | s11 | -23.6 dB | -23.4 dB | -20.0 dB | -17.9 dB | -24.0 dB | -10 dB or less |
+| LNA supply current, untrimmed | current | 2.508 mA | 2.465 mA | 2.485 mA | 2.538 mA | 2.538 mA | 2.375 to 2.625 mA |
+| Transmit isolation, untrimmed | tx | 18.70 dB | 17.50 dB | 16.11 dB | 20.14 dB | 18.41 dB | 10 dB or more |
+| Transmit loss, untrimmed | tx | 0.56 dB | 0.58 dB | 0.65 dB | 0.51 dB | 0.59 dB | 1.5 dB or less |
+| Power in receive, untrimmed | power | 3.18 mW | | | | | 6.5 mW or less, tt |
+| Noise figure at the worst corner, after trim | trimmed | | | 3.85 dB | | | 4.5 dB or less |
+| IIP3, two tones at 2.42 and 2.46 GHz | iip3 | -3.3 dBm | | | | | -10 dBm or more, tt |
 
 ### Curves at tt
 
