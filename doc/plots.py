@@ -47,6 +47,10 @@ def number(text):
     return value
 
 
+def optional_number(text):
+    return number(text) if text.strip() else None
+
+
 def code(text):
     value = int(text)
     if not 0 <= value < trim.CODES:
@@ -146,10 +150,11 @@ def read_model(path):
             raise ValueError(f"sweep '{text}' is neither bias nor match")
         return text
 
+    # the model bench reads the transistors' current on the bias sweep only
     columns = {"sweep": sweep, "code": code}
     for figure in ("pad_gain_db", "emf_gain_db", "i_lna_ma"):
         columns[f"model_{figure}"] = number
-        columns[f"transistor_{figure}"] = number
+        columns[f"transistor_{figure}"] = optional_number if figure == "i_lna_ma" else number
     rows = read_table(path, columns)
 
     sweeps = {}

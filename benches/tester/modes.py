@@ -8,8 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from benches.tester import figures                                         # noqa: E402
-from benches.tester.trimmed import (BAND, CENTRE, GAIN_DROP_DB, TEST_TEMP, TEST_VDD,  # noqa: E402
-                                    run_bench, show, start)
+from benches.tester.trimmed import BAND, CENTRE, run_bench, show, start  # noqa: E402
 from trim import procedure as trim                                         # noqa: E402
 
 CYCLE = 1 / CENTRE
@@ -167,23 +166,9 @@ def main():
     tester = start(folder, "modes")
 
     # PRODUCTION TRIM, HIGH GAIN
-    def measure_current(code):
-        tester.set(TEST_VDD, TEST_TEMP, code, trim.NOMINAL_CODE)
-        return tester.currents()[0]
-
-    def measure_match(bias, match):
-        tester.set(TEST_VDD, TEST_TEMP, bias, match)
-        return tester.match_reading()
-
-    try:
-        result = trim.trim_die(measure_current, measure_match, GAIN_DROP_DB)
-    except trim.DieRefused as refusal:
-        print(f"refused: {refusal}", flush=True)
+    result = tester.production_trim()
+    if result is None:
         return 0
-    for flag in result.flags:
-        print(f"flag: {flag}", flush=True)
-    show("bias_code", result.bias_code)
-    show("match_code", result.match_code)
     modes = Modes(tester, vdd, temp, result.bias_code, result.match_code)
 
     # SMALL SIGNAL IN BOTH MODES

@@ -119,6 +119,27 @@ class Tester:
         rf, gate, ant = (self.session.vector(name) for name in ("rf", "xdut.g", "ant"))
         return (figures.tx_isolation_db(freq, rf, gate, *BAND), figures.tx_loss_db(freq, ant, *BAND))
 
+    def production_trim(self):
+        """The trim as trim/ runs it on the tester, at 1.20 V and 27 C. A refused die is printed and gives None."""
+        def measure_current(code):
+            self.set(TEST_VDD, TEST_TEMP, code, trim.NOMINAL_CODE)
+            return self.currents()[0]
+
+        def measure_match(bias, match):
+            self.set(TEST_VDD, TEST_TEMP, bias, match)
+            return self.match_reading()
+
+        try:
+            result = trim.trim_die(measure_current, measure_match, GAIN_DROP_DB)
+        except trim.DieRefused as refusal:
+            print(f"refused: {refusal}", flush=True)
+            return None
+        for flag in result.flags:
+            print(f"flag: {flag}", flush=True)
+        show("bias_code", result.bias_code)
+        show("match_code", result.match_code)
+        return result
+
     def figures_at(self, vdd, temp, bias, match):
         self.set(vdd, temp, bias, match)
         i_lna, i_vdd = self.currents()
@@ -164,23 +185,9 @@ def main():
     tester = start(folder, "trimmed")
 
     # PRODUCTION TRIM AT THE TESTER'S CONDITIONS
-    def measure_current(code):
-        tester.set(TEST_VDD, TEST_TEMP, code, trim.NOMINAL_CODE)
-        return tester.currents()[0]
-
-    def measure_match(bias, match):
-        tester.set(TEST_VDD, TEST_TEMP, bias, match)
-        return tester.match_reading()
-
-    try:
-        result = trim.trim_die(measure_current, measure_match, GAIN_DROP_DB)
-    except trim.DieRefused as refusal:
-        print(f"refused: {refusal}", flush=True)
+    result = tester.production_trim()
+    if result is None:
         return 0
-    for flag in result.flags:
-        print(f"flag: {flag}", flush=True)
-    show("bias_code", result.bias_code)
-    show("match_code", result.match_code)
     show("trim_current_ma", result.current_ma)
     show("trim_pad_gain_db", result.pad_gain_db)
 

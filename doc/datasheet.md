@@ -122,7 +122,7 @@ A few rules follow from these conditions.
   value at 1.20 V and 27 C, but not its drift. After a trim at 10 uA the current stays within 2.375 to
   2.625 mA at every corner for iref from 9.62 to 10.35 uA, which the reference must hold over supply
   and temperature (`make review-iref`, runs at 8, 9, 10, 11 and 12 uA interpolated, mismatch not run).
-  With iref open the LNA draws at most 20 uA, receives nothing (gain -21.6 dB at best, ff_hot), and the
+  With iref open the LNA draws at most 20 uA, receives nothing (gain -27.3 dB at best, ff_hot), and the
   trim refuses the die at every corner.
 - Added pin capacitance and package inductance move the match. The trim keeps a code spare at every
   corner for 0 to 56 fF of added capacitance from the package pin to vss, and for 0 to 0.125 nH between
@@ -188,8 +188,8 @@ Each figure below names one of these runs.
   commit cc1e75f on 2026-12-23, before the modes. Its circuits and benches are those of 3427c4f.
 - **crossings.** `make crossings` on commit a229b83 on 2026-12-22, recorded in the Crossings notes,
   before the modes.
-- **curves.** `make plots` on commit fad91a3 on 2026-12-23 (bench curves at every corner, then
-  `doc/plots.py`), before the modes. Its circuits are those of 3427c4f.
+- **curves.** `make plots` on commit 6e44b81 on 2026-12-23 (bench curves at every corner, then
+  `doc/plots.py`). Its circuits are those of run CI.
 - **review.** The review runs of the design review, named in each row (`make review-*`).
 - **yield.** `make yield` as described in the model's section.
 
@@ -313,7 +313,9 @@ row, which takes the trimmed figure. All are run CI with the mixed netlist.
 
 ### Curves at tt
 
-These plots come from run curves, with the trimmed bias code at tt (8) and the mixed netlist. The
+These plots come from run curves (`make plots` on commit 6e44b81, whose circuits and benches are those of
+run CI; the working tree differed only in documents), with the trimmed bias code at tt (8) and the mixed
+netlist. The
 pad gain does not depend on the match code, since the bank is a shunt at the pad, so its five curves lie
 on one line. The gain from the source EMF and S11 show what the bank moves.
 
@@ -323,9 +325,9 @@ on one line. The gain from the source EMF and S11 show what the bank moves.
 
 ![Noise figure against frequency](nf_vs_frequency.png)
 
-At match code 8 the noise figure is 3.02, 3.03 and 3.05 dB at 2.40, 2.44 and 2.48 GHz. The S11 minimum
-stays at 2.42 to 2.43 GHz for every match code, and the bank sets its depth, from -24.0 dB at code 0 to
--49.6 dB at code 8.
+At match code 8 the noise figure is 2.98, 2.99 and 3.01 dB at 2.40, 2.44 and 2.48 GHz. The S11 minimum
+lies at 2.40 to 2.44 GHz over the match codes, and the bank sets its depth, from -27.4 dB at code 0 to
+-37.2 dB at code 8.
 
 ![LNA current against bias code at the corners](current_vs_bias_code.png)
 
@@ -370,33 +372,37 @@ Every parameter comes from block simulations that the model bench runs at the sa
 | The trigger (extracted) off, its drain held at the LNA's gate bias, and at 0 V for power-down | G_trigger and C_trigger |
 | The macro with en low, a transient with the bench's reference part | Power-down current |
 
-At tt and bias code 8 the bench gives C_gs = 611 fF, g_m = 32.7 mS, L_g = 8.30 nH, a bank step of 21.1 fF
-for bit 0, C_trigger = 38.3 fF and alpha = 1.09 (run model; run CI prints the same C_gs, g_m and bank step). Alpha lies between 1.05 and 1.11 at the
-corners. It is not the cascode's loss alone, since it also takes up M1's gate-drain and body currents,
-which the input equations leave out. The DAC's steps are 3.11 to 3.14 uA for bit 0 and the mirror's slope
-24.1 at tt.
+At tt and bias code 8 the bench gives C_gs = 595 fF and g_m = 32.7 mS, and alpha is 1.01 in high gain
+and 0.10 in low gain (run CI). Alpha lies
+between 0.98 and 1.04 in high gain at the corners. It is not the cascode's loss alone, since it also
+takes up M1's gate-drain and body currents, which the input equations leave out.
 
 ### Model bench
 
-Bench model runs the block simulations, writes the parameter file, runs the model in Icarus at every code,
-and applies the trim's bias pick and match pick to the model at the corner's own supply and temperature.
-The transistors of the whole macro then run .ac at the same codes: all 16 bias codes at the kept match
-code, and all 16 match codes at the kept bias code. The bench prints gain_error_db, the largest
-difference at 2.44 GHz over those 32 settings of the pad gain and of the gain from the tester's EMF. Any
-failed simulation or unread figure stops it with a non-zero exit. The table is run CI, the model against
-the mixed netlist, and run model gave the same figures.
+Bench model runs the block simulations, writes the parameter file, runs the model in Icarus at every code
+and mode, and applies the trim's bias pick and match pick to the model in high gain at the corner's own
+supply and temperature (the match pick takes the fixture readings from the model's plain-port gain and
+reflection). The transistors of the whole macro then run .ac at the same codes in each gain mode: all 16
+bias codes at the kept match code, and all 16 match codes at the kept bias code. The bench prints
+gain_error_db, the largest difference at 2.44 GHz over those 64 settings of the pad gain and of the gain
+from the tester's EMF, and the same for each mode. It also compares the power-down current and match.
+Any failed simulation or unread figure stops it with a non-zero exit. The table is run CI, the model
+against the mixed netlist.
 
-| Corner | Kept codes on the model (bias, match) | Gain error | Current error | Model pad gain at the kept codes |
-|---|---|---|---|---|
-| tt | 8, 7 | 0.012 dB | 0.004 mA | 20.22 dB |
-| ss_cold | 8, 7 | 0.010 dB | 0.008 mA | 21.53 dB |
-| ss_hot | 8, 0 | 0.009 dB | 0.004 mA | 18.31 dB |
-| ff_cold | 8, 10 | 0.014 dB | 0.003 mA | 21.60 dB |
-| ff_hot | 7, 4 | 0.045 dB | 0.030 mA | 18.63 dB |
+| Corner | Kept codes on the model (bias, match) | Gain error, both modes | High gain | Low gain | Current error | Model gain step |
+|---|---|---|---|---|---|---|
+| tt | 8, 7 | 0.035 dB | 0.035 dB | 0.019 dB | 0.005 mA | 16.87 dB |
+| ss_cold | 8, 9 | 0.038 dB | 0.038 dB | 0.021 dB | 0.009 mA | 16.85 dB |
+| ss_hot | 8, 0 | 0.031 dB | 0.031 dB | 0.019 dB | 0.006 mA | 17.03 dB |
+| ff_cold | 8, 11 | 0.042 dB | 0.042 dB | 0.021 dB | 0.004 mA | 16.61 dB |
+| ff_hot | 7, 3 | 0.058 dB | 0.049 dB | 0.058 dB | 0.033 mA | 17.15 dB |
 
 The codes differ from those of the trimmed bench, because the model bench trims at the corner's own
-supply and temperature and the tester at 1.20 V and 27 C. The model's S11 at 2.44 GHz lies within 2.0 dB
-of the transistors', where S11 is -20 to -50 dB and its decibels move fast.
+supply and temperature and the tester at 1.20 V and 27 C. In power-down the model's current agrees with
+the transistors within 0.004 uA and its S11 within 0.05 dB at every corner (run CI), while its
+feedthrough gain is a one-term fit 2.1 to 2.8 dB off (-55.7 against -53.3 dB at tt).
+
+The figure below was drawn before the modes and the recentred bank and was not redrawn.
 
 ![Model against transistors at tt](model_vs_transistors.png)
 
@@ -474,6 +480,14 @@ In WHEAT the trigger is the LNA's transmit shunt, and the design does the follow
 The clamp itself belongs to the chip, and the chip's SCR must be placed in the empty site with its
 cathode next to the trigger's sources. The benches model it as 80 fF with 1 nA of leakage.
 
+In transmit the pin rests at 0 V, so the PA's swing takes it below ground by its full amplitude
+(-0.47 V at +4 dBm). The benches' clamp part is linear. With the kit's pair for a 2 kV pad beside it
+(diodevdd_2kv from the pin to vdd and diodevss_2kv from vss to the pin), the vss diode's conduction
+current reaches 1 % of the PA's peak current from +7.6 dBm at the hot corners and +8.7 dBm at tt, and at
+the rated +4 dBm the pair adds 0.043 dB of transmit loss (0.80 dB worst, ss_hot). The pin therefore stays
+above the diodes' turn-on for PA powers up to +7.5 dBm at every corner (`make review-esd`, see
+`doc/review_runs.md`).
+
 No ESD event was simulated, because the kit gives no snapback model for its devices or for an SCR.
 Whether the trigger turns the clamp on, and turns off after it, is therefore not shown. Note also that
 the trigger's drains sit on g, behind the 8.3 nH gate coil, while the paper's output transistor has its
@@ -483,29 +497,34 @@ drain on the pad. The effect of the coil on triggering was not analysed.
 
 These were not run, or were run only in part.
 
-- No ESD simulation, as above.
+- No ESD event was simulated, as above. The kit's ESD diode pair was run in transmit only.
 - The model bench runs at the five corners only, and compares gain at 2.44 GHz. Its S11 and current are
   printed and not judged. Over mismatch the model's blocks do not carry the macro's draws (see the yield
   study).
-- Mismatch was run at tt alone. Over the samples, only gain, S11 and current are judged.
+- Mismatch was run at tt alone and in the default mode. Over the samples, only gain, S11 and current are
+  judged. The modes, power-down and wake-up benches were not run over mismatch.
 - The function, stability and IIP3 benches run at the nominal codes only, not at each die's trimmed
-  codes. The function, settling and device-voltage rows were not run at the crossings.
+  codes. The crossings were not run again after the modes were added.
 - IIP3 and the trigger capacitance were run at tt only.
 - Noise is a small-signal estimate from .noise. No noise is simulated in transient.
-- tx_en falling before the PA turns off was not simulated.
-- The LNA, its coils and the bias DAC are not drawn, so nothing of them is extracted.
+- tx_en falling before the PA turns off was not simulated, and neither was a transmit burst that starts
+  from power-down.
+- The LNA, its coils, the bias DAC and the control leaf are not drawn, so nothing of them is extracted.
+- The bank's plate-to-drain resistance (1.90 Ohm) was extracted before the bank was recentred. The
+  switched units' drawing did not change, and the extraction was not run again.
+- The model figure was drawn before the modes and the recentred bank. The other curves are from run
+  curves and run CI.
 - The bias DAC's output falls 0.42 to 0.60 % short of its ideal steps at codes 12 to 15 at ss_cold. That
   figure comes from the review of the first cut and was not run again. The dies of run CI kept bias
   codes from 5 to 11.
 
 Two design aims that are not rows of the specification are missed. The trigger's on-resistance is
 20.4 Ohm at ss_hot against an aim of 16 Ohm (14.9 Ohm at tt, run sim, bench trigger_ron), and the gate
-coil was raised instead. The least mu from 1 to 5 GHz is 1.056 against an aim of 1.2.
+coil was raised instead. The least mu from 1 to 5 GHz is 1.056 against an aim of 1.2 (run sim).
 
 The open rows of signoff/pending, with their best figures:
 
 | Row | State | Best figure |
 |---|---|---|
-| match_pick_steep_sweep | Listed miss of the match pick's noise test | On a synthetic sweep whose S11 rises 1.5 dB a code, 1 bad pick (code 14 or 15) in 200 draws with 0.05 dB of reading noise. No bad pick on the simulated sweeps, where every code gives -16.7 dB or better |
-| model_over_mismatch | The model is not held to the transistors over mismatch (not a row of the specification) | Gain error up to 0.91 dB and current error up to 0.47 mA over the 16 samples at tt (run yield), 0.045 dB at worst over the corners (run CI) |
-| trim_gain_drop_margin | The trim's 1.5 dB allowance for the gain drop is 0.01 dB above the largest simulated drop | Largest drop 1.49 dB over the samples at tt (trimmed bench, 2026-12-22); every die of run CI keeps 18.3 dB or more |
+| model_over_mismatch | The model is not held to the transistors over mismatch (not a row of the specification) | Gain error up to 0.91 dB and current error up to 0.47 mA over the 16 samples at tt (run yield), 0.058 dB at worst over the corners and both gain modes (run CI) |
+| bank_hold_rf_loss | The bank's hold resistors lose power at RF as a distributed line, and no better hold was found (not a row of the specification) | Bank Q at code 0 of 23.2 at tt and 22.8 at ss_cold with the holds split, against 36.4 and 35.0. NF at match code 8 moves by 0.004 dB (``make review-holds``, before the bank was recentred) |

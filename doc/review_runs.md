@@ -55,15 +55,17 @@ pin capacitance range in the package section below, and the pair was not run in 
 ## Reference range
 
 The trim was run once at 10 uA, and the kept codes were then held while iref was set to 8, 9, 10, 11 and
-12 uA and to 0 (the pin open). The range is interpolated linearly between the runs.
+12 uA and to 0 (the pin open). The range is interpolated linearly between the runs. The table is from
+`make review-iref` on the final macro (commit 6e44b81, whose circuits and benches are those of the last
+CI run on 00855d7).
 
 | Corner | Codes kept | 8 uA | 9 uA | 10 uA | 11 uA | 12 uA | In 2.375 to 2.625 mA |
 |---|---|---|---|---|---|---|---|
 | tt | 8, 7 | 2.026 mA | 2.268 mA | 2.508 mA | 2.748 mA | 2.988 mA | 9.45 to 10.49 uA |
 | ss_cold | 8, 3 | 1.988 mA | 2.227 mA | 2.465 mA | 2.702 mA | 2.936 mA | 9.62 to 10.67 uA |
-| ss_hot | 8, 7 | 2.013 mA | 2.249 mA | 2.485 mA | 2.719 mA | 2.953 mA | 9.54 to 10.60 uA |
-| ff_cold | 8, 6 | 2.041 mA | 2.289 mA | 2.538 mA | 2.788 mA | 3.038 mA | 9.35 to 10.35 uA |
-| ff_hot | 8, 12 | 2.053 mA | 2.297 mA | 2.541 mA | 2.784 mA | 3.027 mA | 9.32 to 10.35 uA |
+| ss_hot | 8, 6 | 2.012 mA | 2.249 mA | 2.485 mA | 2.719 mA | 2.953 mA | 9.54 to 10.60 uA |
+| ff_cold | 8, 7 | 2.041 mA | 2.289 mA | 2.538 mA | 2.788 mA | 3.038 mA | 9.35 to 10.35 uA |
+| ff_hot | 8, 11 | 2.051 mA | 2.295 mA | 2.538 mA | 2.782 mA | 3.025 mA | 9.33 to 10.36 uA |
 
 The LNA current stays within 2.375 to 2.625 mA at every corner for iref from 9.62 to 10.35 uA, that
 is -3.8 % to +3.5 % of 10 uA. The low end is set by ss_cold and the high end by the fast corners. The
@@ -73,17 +75,18 @@ reference's offset at that point, but not its drift.
 
 With iref open the DAC has no input and the LNA is off.
 
-| Corner | I(vdd_lna), iref open | I(vdd), iref open | Gain, pad to mixer gate | S11 |
-|---|---|---|---|---|
-| tt | 1.17 uA | 3.13 uA | -42.1 dB | -1.8 dB |
-| ss_cold | 0.05 nA | 3.32 uA | -46.6 dB | -1.6 dB |
-| ss_hot | 1.85 uA | 4.31 uA | -42.1 dB | -2.1 dB |
-| ff_cold | 3.03 uA | 2.56 uA | -32.2 dB | -1.8 dB |
-| ff_hot | 20.4 uA | 3.98 uA | -21.6 dB | -2.6 dB |
+| Corner | I(vdd_lna), iref open | Gain, pad to mixer gate |
+|---|---|---|
+| tt | 1.15 uA | -47.9 dB |
+| ss_cold | 0.15 nA | -52.6 dB |
+| ss_hot | 1.81 uA | -48.0 dB |
+| ff_cold | 3.01 uA | -37.2 dB |
+| ff_hot | 19.4 uA | -27.3 dB |
 
 The trim refuses such a die at every corner, because the current nearest 2.5 mA over the 16 bias codes
-is still far outside the window (0.4 uA at ss, 1.4 uA at tt and 4.9 uA at ff, all at bias code 15 and
-at the tester's 1.20 V and 27 C). The refusal comes from the current check, before any match reading.
+is still far outside the window. The refusal comes from the current check, before any match reading.
+An earlier run of this target, at commit 7bb8bbc before the low-gain mode and the recentred bank, gave
+the same range.
 
 ## Package
 
