@@ -284,9 +284,10 @@ the runs named in the last column, at the codes that the trim keeps unless a row
        part is linear.
      - to state
      - With the kit's 2 kV pad pair (diodevdd_2kv and diodevss_2kv) beside the clamp part, the vss diode
-       conducts 1 % of the PA's peak current from +7.56 dBm at the hot corners and +8.67 dBm at tt. At
-       +4 dBm the pair adds 0.043 dB of transmit loss (0.796 dB worst, ss_hot). The specification's clamp
-       part stays the benches' default.
+       conducts 1 % of the PA's peak current from +7.44 dBm at ff_hot and +8.54 dBm at tt. At +4 dBm the
+       pair adds 0.033 dB of transmit loss (0.683 dB worst, ss_hot). The datasheet states +7.4 dBm as the
+       PA power up to which the pin stays above the diodes' turn-on. The specification's clamp part stays
+       the benches' default.
      - ``make review-esd`` (outside CI).
    * - 9
      - The reference range was not stated.
@@ -298,9 +299,10 @@ the runs named in the last column, at the codes that the trim keeps unless a row
    * - 10
      - The package was not stated.
      - serious for a bonded package
-     - The trim keeps a code spare at every corner for 0 to 56 fF of added pin capacitance and 0 to
-       0.125 nH of series inductance between the package pin and the pad. A 0.5 nH bond wire moves ff_hot
-       past code 15. The README states the limits. A bonded package would need the bank recentred for it,
+     - The trim keeps a code spare at every corner for 0 to 62.5 fF of added pin capacitance and 0 to
+       0.125 nH of series inductance between the package pin and the pad, on the final macro. A bond wire
+       of about 0.5 nH lies far beyond (an earlier run before the modes kept code 15 at ff_hot with
+       0.5 nH). The README states the limits. A bonded package would need the bank recentred for it,
        which was not done.
      - ``make review-package`` (outside CI).
    * - 11

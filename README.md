@@ -184,7 +184,7 @@ en, lg and tx_en are driven at vdd level, like the code pins.
 - tx_en must fall only after the PA has turned off.
 - After trim the reference must stay within 9.62 to 10.35 uA over supply and temperature, since the LNA
   current follows it in proportion (`make review-iref`, see `doc/review_runs.md`).
-- The trim keeps a code spare at every corner only for up to 56 fF of added pin capacitance and up to
+- The trim keeps a code spare at every corner only for up to 62.5 fF of added pin capacitance and up to
   0.125 nH of series inductance between the package pin and the pad (`make review-package`). A bond wire
   of 0.5 nH is beyond that.
 - From power-down, the PA must wait 1 us after tx_en rises before it starts a burst, so that the bank's

@@ -97,7 +97,7 @@ The figures in these notes were simulated under the conditions below, which are 
 | Temperature | -20 to 85 C |
 | Reference | 10 uA into iref, fed from vdd in the benches. The power-down and wake-up benches feed it from a PMOS mirror, so that the pin can float up when the macro takes nothing |
 | Reference after trim | 9.62 to 10.35 uA over supply and temperature (below) |
-| Package | At most 56 fF of added pin capacitance and 0.125 nH between the package pin and the pad (below) |
+| Package | At most 62.5 fF of added pin capacitance and 0.125 nH between the package pin and the pad (below) |
 | PA in transmit | 50 Ohm source, rated at +4 dBm available at the PA port (1.0 V of EMF), through its 10 pF coupling capacitor |
 | PA in receive | Must present 5 kOhm in parallel with 100 fF, behind its 10 pF coupling capacitor |
 | Coupling capacitance on rf | 20 pF at most in all (10 pF from the PA and 10 pF from the antenna in the benches) |
@@ -125,9 +125,10 @@ A few rules follow from these conditions.
   With iref open the LNA draws at most 20 uA, receives nothing (gain -27.3 dB at best, ff_hot), and the
   trim refuses the die at every corner.
 - Added pin capacitance and package inductance move the match. The trim keeps a code spare at every
-  corner for 0 to 56 fF of added capacitance from the package pin to vss, and for 0 to 0.125 nH between
-  the package pin and the pad (`make review-package`, both ends run at every corner). A 0.5 nH bond wire
-  takes the kept match code at ff_hot past 15, so the macro needs a bump or a similar short path.
+  corner for 0 to 62.5 fF of added capacitance from the package pin to vss, and for 0 to 0.125 nH between
+  the package pin and the pad (`make review-package` on the final macro, both ends run at every
+  corner). A bond wire of about 0.5 nH lies far beyond that range (an earlier run, before the modes,
+  kept code 15 at ff_hot with 0.5 nH), so the macro needs a bump or a similar short path.
 - From power-down, transmit starts with tx_en, which turns the bank's hold on. The hold's divider and
   1 pF set a time constant of about 0.1 us, so the PA should wait 1 us after tx_en rises before its
   burst. This is an estimate, not a simulated transmit from power-down.
@@ -239,7 +240,7 @@ These benches run the macro at the nominal codes (bias 8, match 8), not at the t
 | Largest terminal voltage of a transistor, +4 dBm burst | function | 1.23 V | 1.11 V | 1.12 V | 1.34 V | 1.35 V | 1.6 V or less (project) | CI, mixed |
 | Least stability factor mu, 0.1 to 20 GHz | stability | 1.0023 | 1.0027 | 1.0035 | 1.0017 | 1.0022 | 1 or more | CI, mixed |
 | Off trigger capacitance at its drain, 2.44 GHz | trigger_cap | 41.4 fF | | | | | 60 fF or less, tt | CI, extracted |
-| Trim bank Q at code 15, 2.44 GHz | trimbank | | 29.3 | | | | 20 or more (project), worst corner | CI, extracted |
+| Trim bank Q at code 15, 2.44 GHz | trimbank | 37.6 | 29.3 | 30.2 | 41.1 | 40.5 | 20 or more (project) | CI, extracted |
 | Model gain error at 2.44 GHz, largest over both gain modes | model | 0.035 dB | 0.038 dB | 0.031 dB | 0.042 dB | 0.058 dB | 0.5 dB or less | CI, model against mixed |
 
 The model row compares the real-number model with the transistors (see the model's section below). A
@@ -483,10 +484,10 @@ cathode next to the trigger's sources. The benches model it as 80 fF with 1 nA o
 In transmit the pin rests at 0 V, so the PA's swing takes it below ground by its full amplitude
 (-0.47 V at +4 dBm). The benches' clamp part is linear. With the kit's pair for a 2 kV pad beside it
 (diodevdd_2kv from the pin to vdd and diodevss_2kv from vss to the pin), the vss diode's conduction
-current reaches 1 % of the PA's peak current from +7.6 dBm at the hot corners and +8.7 dBm at tt, and at
-the rated +4 dBm the pair adds 0.043 dB of transmit loss (0.80 dB worst, ss_hot). The pin therefore stays
-above the diodes' turn-on for PA powers up to +7.5 dBm at every corner (`make review-esd`, see
-`doc/review_runs.md`).
+current reaches 1 % of the PA's peak current from +7.4 dBm at the hot corners and +8.5 dBm at tt, and at
+the rated +4 dBm the pair adds 0.033 dB of transmit loss (0.68 dB worst, ss_hot). The pin therefore stays
+above the diodes' turn-on for PA powers up to +7.4 dBm at every corner (`make review-esd` on the final
+macro, see `doc/review_runs.md`).
 
 No ESD event was simulated, because the kit gives no snapback model for its devices or for an SCR.
 Whether the trigger turns the clamp on, and turns off after it, is therefore not shown. Note also that

@@ -13,8 +13,7 @@ and the pad. None of them is part of CI. Each has one make target, which runs ev
 
 The trim in the iref and package benches is the trimmed bench's own, at 1.20 V and 27 C, and the codes
 are then kept at the corner's own supply and temperature. Mismatch samples were not run. The figures
-below come from the three targets at commit 7bb8bbc, with the package ends given from the search
-(`make review-package PACKAGE_C_PIN_FF=56.25 PACKAGE_L_NH=0.125` after the search at ss_cold and ff_hot).
+below come from the three targets on the final macro, each section naming its commit.
 
 ## ESD pair in transmit
 
@@ -33,20 +32,24 @@ antenna voltage in the transient.
 
 | Corner | Turn-on | Pin minimum at turn-on | Pin minimum at +4 dBm | Loss at +4 dBm, bare | Loss at +4 dBm, with pair |
 |---|---|---|---|---|---|
-| tt | +8.67 dBm | -0.791 V | -0.464 V | 0.675 dB | 0.718 dB |
-| ss_cold | +9.54 dBm | -0.866 V | -0.461 V | 0.717 dB | 0.760 dB |
-| ss_hot | +7.67 dBm | -0.696 V | -0.459 V | 0.753 dB | 0.796 dB |
-| ff_cold | +9.45 dBm | -0.866 V | -0.466 V | 0.647 dB | 0.690 dB |
-| ff_hot | +7.56 dBm | -0.696 V | -0.464 V | 0.684 dB | 0.727 dB |
+| tt | +8.54 dBm | -0.790 V | -0.471 V | 0.553 dB | 0.586 dB |
+| ss_cold | +9.39 dBm | -0.865 V | -0.469 V | 0.576 dB | 0.609 dB |
+| ss_hot | +7.55 dBm | -0.695 V | -0.465 V | 0.650 dB | 0.683 dB |
+| ff_cold | +9.28 dBm | -0.864 V | -0.474 V | 0.505 dB | 0.537 dB |
+| ff_hot | +7.44 dBm | -0.695 V | -0.470 V | 0.580 dB | 0.612 dB |
+
+The table is from `make review-esd` on the final macro (commit 6e44b81, whose circuits and benches are
+those of the last CI run on 00855d7). An earlier run at commit 7bb8bbc, before the low-gain mode and the
+recentred bank, gave turn-on 0.1 to 0.2 dB higher and a loss 0.1 dB higher.
 
 - At the rated +4 dBm the vss diode's current stays under 0.5 uA, the floor of the subtraction and
-  under 5e-5 of the PA's 10.9 mA peak. The pair stays off with at least 3.5 dB of margin at every
+  under 5e-5 of the PA's 10.7 mA peak. The pair stays off with at least 3.4 dB of margin at every
   corner, and the hot corners set the margin.
-- The pair costs 0.043 dB of transmit loss at +4 dBm at every corner, all of it from the junction
-  capacitance. The worst loss with the pair is 0.796 dB at ss_hot, within the specification's 1.5 dB.
-- At +10 dBm the vss diode carries up to 4.3 mA at ff_hot, holds the pin minimum at -0.84 V at the hot
-  corners, and raises the loss to 1.01 dB at ss_hot.
-- The vdd diode carries at most 1 uA at every power, since the positive swing stays below vdd plus its
+- The pair costs 0.033 dB of transmit loss at +4 dBm at every corner, all of it from the junction
+  capacitance. The worst loss with the pair is 0.683 dB at ss_hot, within the specification's 1.5 dB.
+- At +10 dBm the vss diode carries up to 4.4 mA at ff_hot, holds the pin minimum at -0.84 V at the hot
+  corners, and raises the loss to 0.92 dB at ss_hot.
+- The vdd diode carries at most 1.2 uA at every power, since the positive swing stays below vdd plus its
   forward drop.
 
 The pair's junction capacitance also sits on the pin in receive. Its share of the match is covered by the
@@ -97,33 +100,34 @@ through it unchanged. A package is acceptable here when the trim keeps both code
 every corner, which leaves one code spare each way.
 
 The ends were found by halving, with the other part at 0, at ss_cold and ff_hot, the corners with the
-lowest and the highest kept match code without a package (3 and 12). The search steps were 6.25 fF
+lowest and the highest kept match code without a package (3 and 11). The search steps were 6.25 fF
 from 0 to 100 fF and 0.0625 nH from 0 to 1 nH. Both ends of each range, and the two ends together,
-were then trimmed at every corner.
+were then trimmed at every corner. The table is from `make review-package` on the final macro (commit
+68c83b1, whose circuits and benches are those of the last CI run on 00855d7).
 
-| Corner | No package | 56.25 fF | 0.125 nH | 56.25 fF and 0.125 nH |
+| Corner | No package | 62.5 fF | 0.125 nH | 62.5 fF and 0.125 nH |
 |---|---|---|---|---|
-| tt | 8, 7 / -22.77 dB | 8, 5 / -22.79 dB | 8, 9 / -22.29 dB | 8, 7 / -22.13 dB |
-| ss_cold | 8, 3 / -20.27 dB | 8, 1 / -20.46 dB | 8, 5 / -20.04 dB | 8, 3 / -20.02 dB |
-| ss_hot | 8, 7 / -19.29 dB | 8, 4 / -19.24 dB | 8, 10 / -19.35 dB | 8, 7 / -19.44 dB |
-| ff_cold | 8, 6 / -16.33 dB | 8, 4 / -16.37 dB | 8, 8 / -16.14 dB | 8, 5 / -15.92 dB |
-| ff_hot | 8, 12 / -21.14 dB | 8, 9 / -21.08 dB | 8, 14 / -21.81 dB | 8, 11 / -21.86 dB |
+| tt | 8, 7 / -23.40 dB | 8, 4 / -23.29 dB | 8, 9 / -22.90 dB | 8, 6 / -22.59 dB |
+| ss_cold | 8, 3 / -20.56 dB | 8, 1 / -20.99 dB | 8, 5 / -20.43 dB | 8, 3 / -20.53 dB |
+| ss_hot | 8, 6 / -20.97 dB | 8, 2 / -21.34 dB | 8, 9 / -21.04 dB | 8, 5 / -21.32 dB |
+| ff_cold | 8, 7 / -17.68 dB | 8, 4 / -17.54 dB | 8, 9 / -17.45 dB | 8, 6 / -17.23 dB |
+| ff_hot | 8, 11 / -22.29 dB | 8, 8 / -21.84 dB | 8, 14 / -22.30 dB | 8, 10 / -22.40 dB |
 
 Each cell gives the kept bias and match codes and the worst S11 from 2.40 to 2.48 GHz after trim, at
 the corner's own supply and temperature.
 
-- Pin capacitance from 0 to 56 fF keeps a spare code. At 62.5 fF ss_cold keeps match code 0.
-- Series inductance from 0 to 0.125 nH keeps a spare code. At 0.1875 nH ff_hot keeps match code 15.
-  The range does not reach a bond wire: with 0.5 nH ff_hot keeps code 15 and ss_cold code 11.
-- The kept match code falls by one code per 19 to 28 fF of pin capacitance and rises by one code per
-  0.04 to 0.06 nH of inductance. S11 after trim stays within 1 dB of its value without a package at
+- Pin capacitance from 0 to 62.5 fF keeps a spare code, set by ss_cold at code 1. The search's next
+  step was beyond the bank there.
+- Series inductance from 0 to 0.125 nH keeps a spare code, set by ff_hot at code 14. The range does not
+  reach a bond wire of about 0.5 nH.
+- The kept match code falls by one code per 16 to 31 fF of pin capacitance and rises by one code per
+  0.04 to 0.06 nH of inductance. S11 after trim stays within 0.5 dB of its value without a package at
   every point run.
 - The bias code does not move, as the package carries no DC.
 
-For a bonded package the bank's centre must move down. At 0.5 nH ss_cold moves by 8 codes, and if
-ff_hot moves as far (it was beyond the bank there, so this is an extrapolation) it needs code 20. A
-centre lower by 6 or 7 codes, for example with fewer fixed units, would then keep ss_cold at 4 or 5 and
-ff_hot at 13 or 14, since the corners already span 9 codes without a package. That change was not run.
+An earlier run at commit 7bb8bbc, before the low-gain mode and the recentred bank, gave 56 fF and
+0.125 nH. A bonded package would need the bank's centre lower for the inductance and a wider bank for
+both ends, which was not run.
 
 The ESD pair of the section above puts about 50 fF on the pin in receive (a hand estimate from the kit's
-junction parameters at 0.56 V, not a run), which uses up almost all of the capacitance range.
+junction parameters at 0.56 V, not a run), which uses up most of the capacitance range.
