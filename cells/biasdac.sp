@@ -19,10 +19,10 @@ XMbottom drain gate mid vdd sg13_lv_pmos w=240u l=1u ng=24 ; aspect ratio 12 tim
 .subckt biasdac iref b0 b1 b2 b3 en ibias vdd vss
 
 * ENABLE
-XMenp en_n en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMenn en_n en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMonp en_on en_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMonn en_on en_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMenp en_n en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; drives static gates only, as the code inverters
+XMenn en_n en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; as XMenp
+XMonp en_on en_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; as XMenp
+XMonn en_on en_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; as XMenp
 
 * CODE INVERTERS
 XMinvp0 b0_n b0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; drives dump gates only

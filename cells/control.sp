@@ -7,10 +7,10 @@
 * on its falling edge.
 XRtx tx_en tx_filtered vss rhigh w=0.5u l=6u b=0    ; about 20 kOhm
 XCtx tx_filtered vss cap_cmim w=5.77u l=5.77u    ; 50 fF
-XMnor_pa nor_x en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMnor_pb hold_n tx_filtered nor_x vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMnor_na hold_n en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMnor_nb hold_n tx_filtered vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMnor_pa nor_x en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1    ; narrow, so hold_n does not dip below vss on tx_en's fall
+XMnor_pb hold_n tx_filtered nor_x vdd sg13_lv_pmos w=0.5u l=0.13u ng=1    ; as XMnor_pa
+XMnor_na hold_n en vss vss sg13_lv_nmos w=1u l=0.13u ng=1    ; holds hold_n low against the PMOS overlap
+XMnor_nb hold_n tx_filtered vss vss sg13_lv_nmos w=1u l=0.13u ng=1    ; as XMnor_na
 XMhold_p hold hold_n vdd vdd sg13_lv_pmos w=4u l=0.26u ng=2    ; a few mV below vdd at 3 uA, doubled length for leakage
 XMhold_n hold hold_n vss vss sg13_lv_nmos w=0.5u l=0.26u ng=1    ; ties hold to vss in power-down
 XChold hold vss cap_cmim w=18.26u l=18.26u    ; 0.5 pF, keeps RF on the bank's n-well off hold

@@ -43,17 +43,17 @@ XCcascode cascode vss cparasitic c=40f   ; M1 drains to the three M2 parts, esti
 * capacitor because the transmission gate's resistance would leave it floating at RF. A gate that turns
 * on takes its charge from ibias, and the replica recovers from that dip within about 0.1 us.
 XMinvp lg_n lg vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1    ; lg comes through the 1 kOhm pin driver
-XMinvn lg_n lg vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMhn ibias lg_n high vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMinvn lg_n lg vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1    ; as XMinvp
+XMhn ibias lg_n high vss sg13_lv_nmos w=2u l=0.13u ng=1    ; NMOS half of the gate's switch, recharges the 3 pF in tens of ns
 XMhp ibias lg high vdd sg13_lv_pmos w=4u l=0.13u ng=2    ; passes ibias near 0.9 V at ss_cold, where the NMOS half is weak
-XMhoff high lg vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMdn ibias lg low vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMdp ibias lg_n low vdd sg13_lv_pmos w=4u l=0.13u ng=2
-XMdoff low lg_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMhoff high lg vss vss sg13_lv_nmos w=1u l=0.13u ng=1    ; grounds the off gate, only against leakage
+XMdn ibias lg low vss sg13_lv_nmos w=2u l=0.13u ng=1    ; as XMhn
+XMdp ibias lg_n low vdd sg13_lv_pmos w=4u l=0.13u ng=2    ; as XMhp
+XMdoff low lg_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1    ; as XMhoff
 XChigh high vss cap_cmim w=44.72u l=44.72u  ; 3 pF, holds XM2h's gate at RF as Cvc holds XM2's
 XClow low vss cap_cmim w=44.72u l=44.72u   ; 3 pF, about twice XM2d's gate
 XChighwire high vss cparasitic c=10f    ; switch and strap wiring, estimate
-XClowwire low vss cparasitic c=10f
+XClowwire low vss cparasitic c=10f     ; as XChighwire
 
 * OUTPUT TANK
 XLd vdd_lna drain vss coil l=4n           ; 184 Ohm tank at Q 3 gives 20 dB
