@@ -31,7 +31,9 @@ trim, every result with its run, the curves, the real-number model and the prote
 
 Every die is trimmed once at the tester's 1.20 V and 27 C, and the codes are then kept over the whole
 supply and temperature range. The figures below come from the last CI run, `.ci/run` in a clean clone
-of commit 00855d7 on 2026-12-23 (SIGNOFF PASS on all three configurations, 24.9 minutes on 8 cores). The
+of commit 00855d7 on 2026-12-23 (SIGNOFF PASS on all three configurations, 24.9 minutes on 8 cores). A
+second clean-clone run on cbc080c, after the review runs and the documents, gave the same figures in
+24.5 minutes. The
 trigger and the trim bank are extracted layouts (capacitance only), and the LNA, the bias DAC and the
 control leaf are schematics with estimated wire loads. Each of the 16 mismatch samples at tt is also
 measured at 1.08 and 1.32 V and at -20 and 85 C with its codes kept, and the worst of those is its
