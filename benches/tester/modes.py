@@ -36,7 +36,7 @@ def label_mode(low_gain):
 # GAIN SWITCH
 # Low gain gets 160 ns. Its final amplitude is the mean of the last 32 ns, and the 32 ns before must lie
 # within 0.1 dB of it. The return to high gain ends in a slow tail of the bias DAC, 0.13 dB in 32 ns at
-# ss_cold, so its final amplitude is the high-gain one from the lead. The last 32 ns must lie within
+# ss_cold, so its final amplitude is the high-gain one from the lead-in. The last 32 ns must lie within
 # 0.5 dB of it and closer than the 32 ns before. A window too short to show the settling fails.
 SWITCH_TONE_DBM = -40.0
 SWITCH_LEAD = 20e-9

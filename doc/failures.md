@@ -32,6 +32,28 @@ the figure.
   to 132 mA. It did not recur with the final sizes or with the DAC in place, and every current figure
   is taken from a transient.
 
+## Low-gain mode
+
+- **Low-gain input compression of -10.1 dBm at tt and -12.9 dBm at ss_hot with equal XM2h and XM2d.** In
+  low gain M1's drain swung into triode, since the dump cascode was no wider than the one it replaced.
+  XM2d is now 420 fingers, 2.8 times XM2h, which gives -8.7 dBm at ss_hot (modes bench runs while the
+  split was sized, not kept; the CI run gives the same -8.7 dBm).
+- **The low-gain ramp stalled near -1 dBm ("trouble with node xdut.xlna.source").** The input coil at a
+  large swing. The ramp ends at -2 dBm, and a tone that has not compressed by then prints that level as
+  a bound.
+- **Timestep too small at the falling lg edge.** The switch run had reltol loosened to 1e-3 and a 100 ps
+  edge. It runs at the deck's 1e-4 with a 0.5 ns edge.
+- **The return to high gain still drifted 0.13 dB in 32 ns at ss_cold.** The bias DAC recovers slowly
+  after a switched gate's charge dips ibias. The bench judges the return against the high-gain amplitude
+  before the switch, and the window must show the approach.
+- **g seemed to fall 80 mV during the ramp.** A plain mean over unevenly spaced time points. Cycle means
+  on a uniform grid show g steady within 1 mV.
+- **Saved vectors went missing from one long save line.** ngspice cuts a long command line. The saves go
+  in groups of 16 nodes.
+- **Low gain read the same gain as high gain in the merged modes bench.** The bench set low_gain with
+  alterparam before the tester's own set, which now writes every mode parameter and put it back to 0.
+  The mode goes through the tester's set (modes bench at tt, 2026-12-23, before the CI run).
+
 ## Benches
 
 - **NF read 0.21 dB high.** An instance temp of 16.85 C on the source resistor made it noisy as at
@@ -169,3 +191,12 @@ the figure.
   611 fF at tt in CI.
 - **Model stopped at its parameter file in Icarus.** Icarus 13 compared a string in a case statement as
   zero bits wide, and it has no unpacked array parameters. The names are now compared with if statements.
+- **Tank fit from the supply drive took in XM2d.** XM2d's drain sits on vdd_lna, so the copy driven at
+  the supply end loaded it (2.09 pF, 1.83 nH and alpha 1.94 at tt, code 8, a prototype run not kept).
+  The tank is now taken from a drive at out, and alpha is 1.01 at tt (run CI of the datasheet).
+- **Low gain moved M1's bias.** The wider cascode raises M1's drain voltage, 2.68 against 2.51 mA at tt
+  and code 8 (prototype, not kept). Low gain has its own input-device parameters and mirror line.
+- **Verilator inferred latches once power-down skipped the device terms.** Some locals were set only with
+  en high. They are zeroed at the top of the always block.
+- **The macro's power-down transient took 79 s at tt.** A 4 us transient of the whole macro. It is now
+  2 us at a 20 ns step, averaged from 1 to 2 us, about 20 to 25 s.
