@@ -42,25 +42,25 @@ set num_threads=1
 define mx(a, b) (a + b + abs(a - b))/2
 define pk(x, y) vecmax(abs(x - y))
 define stress(d, g, s, body) mx(mx(mx(pk(d, g), pk(d, s)), mx(pk(d, body), pk(g, s))), mx(pk(g, body), pk(s, body)))
-save rf xdut.g xdut.xbank.mid0_0 xdut.xbank.mid1_0 xdut.xbank.mid1_1 xdut.xbank.mid2_0 xdut.xbank.mid2_1 xdut.xbank.mid2_2 xdut.xbank.mid2_3 xdut.xbank.mid3_0 xdut.xbank.mid3_1 xdut.xbank.mid3_2 xdut.xbank.mid3_3 xdut.xbank.mid3_4 xdut.xbank.mid3_5 xdut.xbank.mid3_6 xdut.xbank.mid3_7 xdut.xbank.bias0 xdut.xbank.bias1 xdut.xbank.bias2 xdut.xbank.bias3 xdut.bank_m0 xdut.bank_m1 xdut.bank_m2 xdut.bank_m3 xdut.xbank.half xdut.hold en xdut.xcontrol.tx_filtered xdut.xcontrol.nor_x xdut.xcontrol.hold_n vdd xdut.xlna.cascode xdut.xlna.source xdut.xlna.drain xdut.xlna.vb xdut.xlna.mid xdut.ibias xdut.xtrigger.gate
-save xdut.xlna.high xdut.xlna.low xdut.xlna.lg_n lg vdd_lna
+save rf xdut.g xdut.xbank.mid0_0 xdut.xbank.mid1_0 xdut.xbank.mid1_1 xdut.xbank.mid2_0 xdut.xbank.mid2_1 xdut.xbank.mid2_2 xdut.xbank.mid2_3 xdut.xbank.mid3_0 xdut.xbank.mid3_1 xdut.xbank.mid3_2 xdut.xbank.mid3_3 xdut.xbank.mid3_4 xdut.xbank.mid3_5 xdut.xbank.mid3_6 xdut.xbank.mid3_7 xdut.xbank.bias0 xdut.xbank.bias1 xdut.xbank.bias2 xdut.xbank.bias3 xdut.bank_m0 xdut.bank_m1 xdut.bank_m2 xdut.bank_m3 xdut.xbank.half xdut.hold en xdut.xcontrol.tx_filtered xdut.xcontrol.nor_x xdut.xcontrol.hold_n vdd xdut.xarm.xlna.cascode xdut.xarm.source xdut.xarm.drain xdut.xarm.xlna.vb xdut.xarm.xlna.mid xdut.ibias xdut.xtrigger.gate
+save xdut.xarm.xlna.high xdut.xarm.xlna.low xdut.xarm.xlna.lg_n lg vdd_lna
 tran 2p 35n 0 8p
 let zero = 0*time
 let worst = vecmax(v(vdd))
-let worst = mx(worst, stress(v(xdut.xlna.cascode), v(xdut.g), v(xdut.xlna.source), zero))
-let worst = mx(worst, stress(v(xdut.xlna.drain), v(xdut.ibias), v(xdut.xlna.cascode), zero))
-let worst = mx(worst, stress(v(xdut.xlna.vb), v(xdut.ibias), v(xdut.xlna.mid), zero))
-let worst = mx(worst, stress(v(xdut.xlna.mid), v(xdut.xlna.vb), zero, zero))
-let worst = mx(worst, stress(v(xdut.xlna.drain), v(xdut.xlna.high), v(xdut.xlna.cascode), zero))
-let worst = mx(worst, stress(v(vdd_lna), v(xdut.xlna.low), v(xdut.xlna.cascode), zero))
-let worst = mx(worst, stress(v(xdut.xlna.lg_n), v(lg), v(vdd), v(vdd)))
-let worst = mx(worst, stress(v(xdut.xlna.lg_n), v(lg), zero, zero))
-let worst = mx(worst, stress(v(xdut.ibias), v(xdut.xlna.lg_n), v(xdut.xlna.high), zero))
-let worst = mx(worst, stress(v(xdut.ibias), v(lg), v(xdut.xlna.high), v(vdd)))
-let worst = mx(worst, stress(v(xdut.xlna.high), v(lg), zero, zero))
-let worst = mx(worst, stress(v(xdut.ibias), v(lg), v(xdut.xlna.low), zero))
-let worst = mx(worst, stress(v(xdut.ibias), v(xdut.xlna.lg_n), v(xdut.xlna.low), v(vdd)))
-let worst = mx(worst, stress(v(xdut.xlna.low), v(xdut.xlna.lg_n), zero, zero))
+let worst = mx(worst, stress(v(xdut.xarm.xlna.cascode), v(xdut.g), v(xdut.xarm.source), zero))
+let worst = mx(worst, stress(v(xdut.xarm.drain), v(xdut.ibias), v(xdut.xarm.xlna.cascode), zero))
+let worst = mx(worst, stress(v(xdut.xarm.xlna.vb), v(xdut.ibias), v(xdut.xarm.xlna.mid), zero))
+let worst = mx(worst, stress(v(xdut.xarm.xlna.mid), v(xdut.xarm.xlna.vb), zero, zero))
+let worst = mx(worst, stress(v(xdut.xarm.drain), v(xdut.xarm.xlna.high), v(xdut.xarm.xlna.cascode), zero))
+let worst = mx(worst, stress(v(vdd_lna), v(xdut.xarm.xlna.low), v(xdut.xarm.xlna.cascode), zero))
+let worst = mx(worst, stress(v(xdut.xarm.xlna.lg_n), v(lg), v(vdd), v(vdd)))
+let worst = mx(worst, stress(v(xdut.xarm.xlna.lg_n), v(lg), zero, zero))
+let worst = mx(worst, stress(v(xdut.ibias), v(xdut.xarm.xlna.lg_n), v(xdut.xarm.xlna.high), zero))
+let worst = mx(worst, stress(v(xdut.ibias), v(lg), v(xdut.xarm.xlna.high), v(vdd)))
+let worst = mx(worst, stress(v(xdut.xarm.xlna.high), v(lg), zero, zero))
+let worst = mx(worst, stress(v(xdut.ibias), v(lg), v(xdut.xarm.xlna.low), zero))
+let worst = mx(worst, stress(v(xdut.ibias), v(xdut.xarm.xlna.lg_n), v(xdut.xarm.xlna.low), v(vdd)))
+let worst = mx(worst, stress(v(xdut.xarm.xlna.low), v(xdut.xarm.xlna.lg_n), zero, zero))
 let worst = mx(worst, stress(v(xdut.g), v(xdut.xtrigger.gate), zero, zero))
 let bank_worst = 0
 let bank_worst = mx(bank_worst, stress(v(xdut.xbank.mid0_0), v(xdut.bank_m0), zero, zero))

@@ -1,13 +1,4 @@
-.include ../models/coil.sp
-
-.subckt lna rf g out ibias lg vdd_lna vdd vss
-
-* INPUT MATCH
-XLg rf g vss coil l=8.3n                  ; tunes out M1's Cgs, and against the trigger's Ron sets transmit isolation
-XLs source vss vss coil l=0.35n           ; gm*Ls/Cgs gives the real part of the match
-XCrf rf vss cparasitic c=20f              ; pad to coil
-XCg g vss cparasitic c=25f                ; coil to the gate straps and the trigger
-XCsource source vss cparasitic c=20f     ; source straps to Ls, estimate
+.subckt lna g source drain out ibias lg vdd_lna vdd vss
 
 * INPUT DEVICE
 * M1 is drawn as 15 cells, each with its own gate strap. The RF model puts a fixed 40 Ohm gate resistance
@@ -35,8 +26,7 @@ XM1o cascode g source vss sg13_lv_nmos w=17.5u l=0.13u ng=10 rfmode=1 as=3.85p a
 * widths gave an input P1dB of only -10.1 dBm at tt.
 XM2 drain ibias cascode vss sg13_lv_nmos w=77u l=0.13u ng=44 as=15.25p ad=14.63p ps=97.93u pd=93.72u    ; feeds the tank in both modes, so 44 of 150 fingers set the step
 XM2h drain high cascode vss sg13_lv_nmos w=185.5u l=0.13u ng=106 as=35.81p ad=35.25p ps=229.9u pd=225.8u    ; feeds the tank in high gain only
-XM2d vdd_lna low cascode vss sg13_lv_nmos w=735u l=0.13u ng=420 as=139.9p ad=139.7p ps=898.4u pd=894.6u    ; low gain only, 2.8 times XM2h for a low impedance at M1's drain
-XCcascode cascode vss cparasitic c=40f   ; M1 drains to the three M2 parts, estimate
+XM2d vdd_lna low cascode vss sg13_lv_nmos w=735u l=0.13u ng=420 as=139.9p ad=139.7p ps=898.4u pd=894.6u    ; low gain only, 2.8 times XM2 and XM2h together for a low impedance at M1's drain
 
 * GAIN SWITCH
 * Each switched gate joins ibias through a transmission gate, or is grounded. It has its own MIM
@@ -52,16 +42,11 @@ XMdp ibias lg_n low vdd sg13_lv_pmos w=4u l=0.13u ng=2    ; as XMhp
 XMdoff low lg_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1    ; as XMhoff
 XChigh high vss cap_cmim w=44.72u l=44.72u  ; 3 pF, holds XM2h's gate at RF as Cvc holds XM2's
 XClow low vss cap_cmim w=44.72u l=44.72u   ; 3 pF, about twice XM2d's gate
-XChighwire high vss cparasitic c=10f    ; switch and strap wiring, estimate
-XClowwire low vss cparasitic c=10f     ; as XChighwire
 
 * OUTPUT TANK
-XLd vdd_lna drain vss coil l=4n           ; 184 Ohm tank at Q 3 gives 20 dB
-XCtune drain vdd_lna cap_cmim w=19.15u l=19.15u    ; 0.55 pF, device and wiring give the rest
+XCtune drain vdd_lna cap_cmim w=19.15u l=19.15u    ; 0.55 pF, with Ld's 4 nH in the level above; devices and wiring give the rest
 XRq drain vdd_lna vss rppd w=4u l=4.27u b=0    ; about 290 Ohm, takes the tank Q from 8 to 3
 XCc drain out cap_cmim w=25.82u l=25.82u  ; 1 pF, about 30 times the mixer gate
-XCdrain drain vss cparasitic c=25f       ; M2 drains, tank and Cc, estimate
-XCout out vss cparasitic c=15f           ; route to the mixer gate, estimate
 
 * BIAS REPLICA
 * ibias itself is the cascode gate, and vb sits one resistor drop below it. The replica M1 copy then

@@ -21,7 +21,7 @@ Xbias_a iref_a b0 b1 b2 b3 en dac_a vdd 0 biasdac
 Vlna_a vdd_a 0 {vdd}
 Va drive_a 0 dc 0 ac 1
 Cblock_a drive_a rf_a 1
-Xa rf_a g_a out_a ibias_a lg vdd_a vdd 0 lna
+Xa rf_a g_a out_a ibias_a lg vdd_a vdd 0 arm
 Xmixer_a out_a mixer_bias mixer_supply 0 mixer_load
 
 Iref_b vdd iref_b {enable*10u}
@@ -29,7 +29,7 @@ Xbias_b iref_b b0 b1 b2 b3 en ibias_b vdd 0 biasdac
 Vlna_b vdd_b 0 {vdd}
 Vb drive_b 0 dc 0 ac 1
 Cblock_b drive_b g_b 1
-Xb rf_b g_b out_b ibias_b lg vdd_b vdd 0 lna
+Xb rf_b g_b out_b ibias_b lg vdd_b vdd 0 arm
 Xmixer_b out_b mixer_bias mixer_supply 0 mixer_load
 
 Iref_c vdd iref_c {enable*10u}
@@ -37,5 +37,5 @@ Xbias_c iref_c b0 b1 b2 b3 en ibias_c vdd 0 biasdac
 Vlna_c vdd_c 0 {vdd}
 Vc drive_c 0 dc 0 ac 1
 Cblock_c drive_c out_c 1
-Xc rf_c g_c out_c ibias_c lg vdd_c vdd 0 lna
+Xc rf_c g_c out_c ibias_c lg vdd_c vdd 0 arm
 Xmixer_c out_c mixer_bias mixer_supply 0 mixer_load

@@ -23,7 +23,7 @@ Xmatch_code m0 m1 m2 m3 0 code_pins code={match_code} level={vdd}
 Xref ref_out ref_supply 0 reference
 Viref ref_out iref 0
 Xbias iref b0 b1 b2 b3 en ibias vdd_dac 0 biasdac
-Xlna rf g out ibias lg vdd_lna vdd_switch 0 lna
+Xarm rf g out ibias lg vdd_lna vdd_switch 0 arm
 Xmixer out mixer_bias mixer_supply 0 mixer_load
 
 * BANK AND ITS CONTROL
