@@ -34,9 +34,14 @@ SENSES = {"gain_db": "min", "nf_db": "max", "s11_db": "max", "i_lna_ma": "far",
           "tx_isolation_db": "min", "tx_loss_db": "max", "power_mw": "max"}
 
 
+def macro():
+    """The macro's own subcircuits, the receive arm and the top level. The leaves come from signoff's netlist."""
+    lines = Path(ROOT, "cells/wheat.sp").read_text().splitlines()
+    return "\n".join(line for line in lines if not line.lower().startswith(".include"))
+
+
 def deck(folder):
-    wheat = Path(ROOT, "cells/wheat.sp").read_text()
-    top = wheat[wheat.index(".subckt wheat"):wheat.index(".ends wheat") + len(".ends wheat")]
+    top = macro()
     text = "\n".join([
         "* WHEAT trimmed bench",
         f".include {os.environ['SIGNOFF_HEADER']}",
