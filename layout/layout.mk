@@ -20,6 +20,18 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/rhigh_layers.py
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$*.tcl </dev/null
 	$(PYTHON_EXE) layout/rhigh_layers.py $@
 
+# MERGED LNA NETLIST
+# Magic writes one device a finger, and the LNA's benches ran about 15 times longer on that. signoff
+# takes this netlist instead, with each schematic transistor once and all of Magic's wiring.
+LNA_MAGIC := build/extracted/magic/lna.spice
+
+check: build/extracted/lna_merged.spice
+
+build/extracted/lna_merged.spice: build/layout/lna.gds signoff/lna.toml cells/lna.sp layout/merge_fingers.py
+	rm -f $(LNA_MAGIC) $@
+	signoff extract signoff/lna.toml lna --to $(dir $(LNA_MAGIC))
+	python3 layout/merge_fingers.py cells/lna.sp $(LNA_MAGIC) -o $@
+
 pictures: layout
 	for cell in $(LAYOUTS); do \
 	  klayout -zz -rd gds=build/layout/$$cell.gds -rd png=doc/$${cell}_layout.png -r layout/plot.py || exit 1; \

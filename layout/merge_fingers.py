@@ -1,0 +1,289 @@
+import argparse
+import collections
+import functools
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+TRANSISTORS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
+PASSIVES = {"cap_cmim", "cap_rfcmim", "rhigh", "rppd", "rsil"}
+SIZES = {"w", "l", "ng", "as", "ad", "ps", "pd", "pre_layout"}
+TOLERANCE = 0.01
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?")
+
+
+class MergeError(Exception):
+    pass
+
+
+@dataclass
+class Device:
+    name: str
+    nodes: list
+    model: str
+    params: dict
+    where: str
+    text: str
+    share: list = field(default_factory=list)
+
+    def number(self, key, default=None):
+        if key not in self.params:
+            if default is None:
+                raise MergeError(f"{self.where}: {self.name} has no {key}")
+            return default
+        return value(self.params[key], self.where)
+
+
+def value(text, where):
+    match = NUMBER.fullmatch(text.lower())
+    if not match:
+        raise MergeError(f"{where}: cannot read the number {text!r}")
+    return float(match[1]) * SCALE.get(match[2], 1.0)
+
+
+def scaled(number, unit):
+    return f"{number / SCALE[unit]:.9g}{unit}"
+
+
+# READING
+
+def logical_lines(text):
+    lines = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.split(";", 1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
+        else:
+            lines.append((number, line))
+    return lines
+
+
+def parse_device(line, where):
+    tokens = line.split()
+    split = next((index for index, token in enumerate(tokens) if "=" in token), len(tokens))
+    params = {}
+    for token in tokens[split:]:
+        key, _, text = token.partition("=")
+        if not key or not text:
+            raise MergeError(f"{where}: cannot parse the parameter {token!r}")
+        params[key.lower()] = text
+    if split < 3:
+        raise MergeError(f"{where}: {tokens[0]} has no model")
+    device = Device(tokens[0], tokens[1:split - 1], tokens[split - 1].lower(), params, where, line)
+    if device.model in TRANSISTORS and len(device.nodes) != 4:
+        raise MergeError(f"{where}: {device.name} needs four terminals, not {len(device.nodes)}")
+    if device.model not in TRANSISTORS | PASSIVES:
+        raise MergeError(f"{where}: {device.name} has the unknown model {device.model}")
+    return device
+
+
+def read_netlist(path, extracted):
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MergeError(f"cannot read {path}: {error}") from None
+
+    name, ports, ended = None, None, False
+    devices, wires = [], []
+    for number, line in logical_lines(text):
+        where = f"{path}:{number}"
+        tokens = line.split()
+        head = tokens[0].lower()
+        if head == ".subckt" and name is None and len(tokens) > 1:
+            name, ports = tokens[1], tokens[2:]
+        elif name is None or ended:
+            raise MergeError(f"{where}: line outside the one .subckt: {line}")
+        elif head == ".ends":
+            ended = True
+        elif head.startswith("x"):
+            devices.append(parse_device(line, where))
+        elif extracted and head[0] in "cr" and len(tokens) == 4:
+            number = value(tokens[3], where)
+            wires.append((line, number if head[0] == "c" else 0.0))
+        else:
+            raise MergeError(f"{where}: cannot parse: {line}")
+    if not ended:
+        raise MergeError(f"{path}: no complete .subckt ... .ends")
+    return name, ports, devices, wires
+
+
+# FINGERS TO INSTANCES
+
+def net_key(device):
+    drain, gate, source, bulk = device.nodes
+    return device.model, gate, bulk, tuple(sorted((drain, source)))
+
+
+def choices(target, slack, widths, stock):
+    # Finger counts a width, widest first, that make up the target within the slack
+    if not widths:
+        if abs(target) <= slack:
+            yield ()
+        return
+    most = min(stock[0], int((target + slack) / widths[0]))
+    for count in range(most, -1, -1):
+        for rest in choices(target - count * widths[0], slack, widths[1:], stock[1:]):
+            yield (count,) + rest
+
+
+@functools.cache
+def split(targets, widths, stock):
+    if not targets:
+        return () if not any(stock) else None
+    for counts in choices(targets[0], TOLERANCE * targets[0], widths, stock):
+        rest = split(targets[1:], widths, tuple(left - used for left, used in zip(stock, counts)))
+        if rest is not None:
+            return (counts,) + rest
+    return None
+
+
+def share_out(instances, fingers):
+    # Every finger is used, so a group whose total is right but whose fingers cannot make up each
+    # instance's width fails here.
+    widths = tuple(sorted({finger.number("w") for finger in fingers}, reverse=True))
+    pools = [[finger for finger in fingers if finger.number("w") == width] for width in widths]
+    shares = split(tuple(instance.number("w") for instance in instances), widths, tuple(len(pool) for pool in pools))
+    if shares is None:
+        return False
+    for instance, counts in zip(instances, shares):
+        for pool, count in zip(pools, counts):
+            instance.share += pool[:count]
+            del pool[:count]
+    return True
+
+
+def assign(instances, fingers):
+    groups = {}
+    for instance in instances:
+        groups.setdefault(net_key(instance) + (instance.number("l"),), []).append(instance)
+
+    errors = []
+    drawn = {key: [] for key in groups}
+    for finger in fingers:
+        length = finger.number("l")
+        fits = [key for key in groups
+                if key[:4] == net_key(finger) and abs(length - key[4]) <= TOLERANCE * key[4]]
+        if not fits:
+            errors.append(f"{finger.where}: {finger.name} ({finger.model} {' '.join(finger.nodes)} "
+                          f"l={scaled(length, 'u')}) fits no instance")
+            continue
+        drawn[min(fits, key=lambda key: abs(length - key[4]))].append(finger)
+
+    for key, members in groups.items():
+        names = " ".join(instance.name for instance in members)
+        if not drawn[key]:
+            errors.append(f"no drawn finger for {names}")
+            continue
+        wanted = sum(instance.number("w") for instance in members)
+        found = sum(finger.number("w") for finger in drawn[key])
+        if abs(found - wanted) > TOLERANCE * wanted:
+            errors.append(f"{names}: drawn w={scaled(found, 'u')} against w={scaled(wanted, 'u')} "
+                          f"in the schematic, from {len(drawn[key])} fingers")
+            continue
+        if not share_out(members, drawn[key]):
+            widths = " ".join(sorted({scaled(finger.number("w"), "u") for finger in drawn[key]}))
+            errors.append(f"{names}: the {len(drawn[key])} drawn fingers (w={widths}) cannot be shared out "
+                          f"as w={' '.join(instance.params['w'] for instance in members)}")
+    if errors:
+        raise MergeError("\n".join(errors))
+
+
+# MERGED LINES
+
+def merged_line(instance):
+    # Magic gives each device its own part of every diffusion it touches (half of a drain shared by
+    # two fingers), so the fingers' as, ad, ps and pd add up to whole-device values. The kit's
+    # sg13_lv models take given values as totals over all ng fingers and do not scale them by ng.
+    # A Magic device that spans several fingers already carries its whole run's junctions, and it
+    # counts as its width over the schematic's finger width (w/ng) in fingers.
+    drain, source = instance.nodes[0], instance.nodes[2]
+    finger_width = instance.number("w") / instance.number("ng", 1.0)
+    totals = {"w": 0.0, "as": 0.0, "ad": 0.0, "ps": 0.0, "pd": 0.0}
+    count = 0
+    for finger in instance.share:
+        swapped = finger.nodes[0] != drain and drain != source
+        for key in totals:
+            side = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}.get(key, key) if swapped else key
+            totals[key] += finger.number(side)
+        count += max(1, round(finger.number("w") / finger_width))
+
+    lengths = {finger.number("l") for finger in instance.share}
+    if len(lengths) > 1:
+        raise MergeError(f"{instance.name}: fingers drawn at different lengths")
+    params = [f"w={scaled(totals['w'], 'u')}", f"l={scaled(lengths.pop(), 'u')}", f"ng={count}"]
+    params += [f"{key}={text}" for key, text in instance.params.items() if key not in SIZES]
+    params += [f"{key}={scaled(totals[key], 'p' if key in ('as', 'ad') else 'u')}" for key in ("as", "ad", "ps", "pd")]
+    if "pre_layout" in instance.share[0].params:
+        params.append(f"pre_layout={instance.share[0].params['pre_layout']}")
+    return " ".join([instance.name, *instance.nodes, instance.model, *params])
+
+
+def passive_lines(schematic, drawn):
+    def key(device):
+        return device.model, tuple(sorted(device.nodes))
+
+    names = {}
+    for device in schematic:
+        names.setdefault(key(device), []).append(device.name)
+    counts = {}
+    for device in drawn:
+        counts[key(device)] = counts.get(key(device), 0) + 1
+
+    lines = []
+    for device in drawn:
+        known = names.get(key(device), [])
+        renamed = len(known) == 1 and counts[key(device)] == 1
+        lines.append(f"{known[0]} {device.text.split(None, 1)[1]}" if renamed else device.text)
+    return lines
+
+
+def merge(schematic_path, extracted_path):
+    name, ports, instances, _ = read_netlist(schematic_path, extracted=False)
+    drawn_name, drawn_ports, drawn, wires = read_netlist(extracted_path, extracted=True)
+    if drawn_name.lower() != name.lower() or sorted(drawn_ports) != sorted(ports):
+        raise MergeError(f"{extracted_path} holds .subckt {drawn_name} {' '.join(drawn_ports)}, "
+                         f"not {name} {' '.join(ports)}")
+
+    transistors = [device for device in instances if device.model in TRANSISTORS]
+    fingers = [device for device in drawn if device.model in TRANSISTORS]
+    assign(transistors, fingers)
+
+    lines = [f"* Generated by layout/merge_fingers.py from {schematic_path} and {extracted_path}; do not edit.",
+             f".subckt {name} {' '.join(ports)}"]
+    lines += [merged_line(instance) for instance in transistors]
+    lines += passive_lines([device for device in instances if device.model in PASSIVES],
+                           [device for device in drawn if device.model in PASSIVES])
+    lines += [line for line, _ in wires]
+    lines.append(f".ends {name}")
+
+    names = collections.Counter(line.split()[0].lower() for line in lines[2:-1])
+    repeated = sorted(device for device, count in names.items() if count > 1)
+    if repeated:
+        raise MergeError(f"device names repeated in the output: {' '.join(repeated)}")
+    wiring = sum(capacitance for _, capacitance in wires)
+    summary = (f"{len(transistors)} transistors from {len(fingers)} drawn devices, "
+               f"{len(drawn) - len(fingers)} passives, {len(wires)} wiring elements, {wiring * 1e15:.3f} fF")
+    return "\n".join(lines) + "\n", summary
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Merge Magic's fingers into the schematic's transistors.")
+    parser.add_argument("schematic", help="the cell's schematic, cells/CELL.sp")
+    parser.add_argument("extracted", help="Magic's extraction of the same cell")
+    parser.add_argument("-o", "--output", required=True)
+    args = parser.parse_args()
+    try:
+        text, summary = merge(args.schematic, args.extracted)
+    except MergeError as error:
+        sys.exit(f"merge_fingers: {error}\nmerge_fingers: nothing written")
+    Path(args.output).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.output).write_text(text)
+    print(f"wrote {args.output}: {summary}")
+
+
+if __name__ == "__main__":
+    main()
