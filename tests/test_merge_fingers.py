@@ -153,6 +153,18 @@ class MergeFingersTest(unittest.TestCase):
         result = self.run_merge(self.edited("X11 ", extra + "X11 "))
         self.assert_fails(result, "XMa XMb XMc", "cannot be shared out")
 
+    def test_shorted_dummy_dropped(self):
+        dummy = "X14 vss vss vss vss sg13_lv_nmos ad=0.1p pd=1.2u as=0.1p ps=1.2u w=1u l=0.13u pre_layout=0\n"
+        result = self.run_merge(self.edited("X11 ", dummy + "X11 "))
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("1 dummies dropped", result.stdout)
+        self.assertNotIn("X14 ", self.output.read_text())
+
+    def test_half_shorted_dummy_kept(self):
+        dummy = "X14 vss vss tail vss sg13_lv_nmos ad=0.1p pd=1.2u as=0.1p ps=1.2u w=1u l=0.13u pre_layout=0\n"
+        result = self.run_merge(self.edited("X11 ", dummy + "X11 "))
+        self.assert_fails(result, "X14", "fits no instance")
+
     def test_finger_on_other_nets(self):
         extra = "X14 in bias vss vss sg13_lv_nmos ad=0.1p pd=1.2u as=0.2p ps=2.4u w=1u l=0.26u pre_layout=0\n"
         result = self.run_merge(self.edited("X11 ", extra + "X11 "))
