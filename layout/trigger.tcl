@@ -1,5 +1,3 @@
-drc off
-units microns
 source [file join [file dirname [info script]] draw.tcl]
 
 # PLAN (um, clamp site centred on the origin)
@@ -13,14 +11,6 @@ set ring_west -9.3
 set resistor_x -8.2
 set bridge 1.0         ;# half width of each Metal3 vss bridge
 set cut_pitch 0.34     ;# Cont size plus spacing
-
-proc port_label {name layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
 
 # Magic centres contact cuts in each contact area, so a drain contact one cut pitch shorter
 # than the source contact sits half a pitch off it. This is the generator's own drain code
@@ -44,8 +34,7 @@ proc staggered_drain {parameters} {
     return $extents
 }
 
-load trigger -silent
-box values 0 0 0 0
+open_cell trigger
 
 # FINGERS
 # Unrotated, the generator puts the drain west, so each finger is turned to face its drain
@@ -53,16 +42,12 @@ box values 0 0 0 0
 set index 0
 foreach {angle x y} [list 0 -$finger 0  90 0 $finger  180 $finger 0  270 0 -$finger] {
     incr index
-    box values 0 0 0 0
-    magic::gencell sg13g2::sg13_lv_nmos XM$index w $width l 0.13 nf 1 m 1 \
+    device XM$index $angle $x $y sg13_lv_nmos w $width l 0.13 nf 1 m 1 \
         viasrc 0 viagate 0 doports 0 drain_proc staggered_drain
-    place XM$index $angle $x $y
 }
 
 # GATE RESISTOR
-box values 0 0 0 0
-magic::gencell sg13g2::rhigh XRgate w 0.5 l 10 bar 0 guard 0 doports 0
-place XRgate 0 $resistor_x 0
+device XRgate 0 $resistor_x 0 rhigh w 0.5 l 10 bar 0 guard 0 doports 0
 
 # SOURCE RING
 set outer [expr {$finger - 0.125}]
@@ -117,12 +102,6 @@ substrate_ring $ring_west -$ring $ring $ring
 # VSS BRIDGES
 # The source ring is enclosed by the gate and drain rings, so it reaches the ptap ring on
 # Metal3, on the three sides away from the resistor.
-proc via_stack {x1 y1 x2 y2} {
-    foreach layer {m1 m2 m3} {around $layer 0.05 $x1 $y1 $x2 $y2}
-    rect via1 $x1 $y1 $x2 $y2
-    rect via2 $x1 $y1 $x2 $y2
-}
-
 proc oriented {swap u1 v1 u2 v2} {
     if {$swap} {lassign [list $v1 $u1 $v2 $u2] u1 v1 u2 v2}
     list [expr {min($u1, $u2)}] [expr {min($v1, $v2)}] [expr {max($u1, $u2)}] [expr {max($v1, $v2)}]
@@ -134,27 +113,22 @@ foreach {sign swap} {1 0  1 1  -1 1} {
     set far [expr {$sign * ($outer - 0.1)}]
     set ring_in [expr {$sign * ($ring - 0.2)}]
     set ring_out [expr {$sign * ($ring + 0.2)}]
-    via_stack {*}[oriented $swap $near -$land $far $land]
-    via_stack {*}[oriented $swap $ring_in -$land $ring_out $land]
+    via_stack 1 3 {*}[oriented $swap $near -$land $far $land]
+    via_stack 1 3 {*}[oriented $swap $ring_in -$land $ring_out $land]
     around m3 0.05 {*}[oriented $swap $near -$land $ring_out $land]
 }
 
 # PORTS
 set port_end [expr {$ring + 0.6}]
 rect m2 $drain_out 2.5 $port_end 3.3
-port_label g m2 [expr {$port_end - 0.4}] 2.5 $port_end 3.3
+label_port g m2 [expr {$port_end - 0.4}] 2.5 $port_end 3.3
 
 set bottom_contact [expr {-$top_contact}]
 rect m2 [expr {$ring_west - 0.6}] [expr {$bottom_contact - 0.185}] \
     [expr {$resistor_x + 0.18}] [expr {$bottom_contact + 0.185}]
-port_label tx_en m2 [expr {$ring_west - 0.6}] [expr {$bottom_contact - 0.185}] \
+label_port tx_en m2 [expr {$ring_west - 0.6}] [expr {$bottom_contact - 0.185}] \
     [expr {$ring_west - 0.2}] [expr {$bottom_contact + 0.185}]
 
-port_label vss m1 [expr {$ring - 0.25}] -4 [expr {$ring + 0.25}] -3
+label_port vss m1 [expr {$ring - 0.25}] -4 [expr {$ring + 0.25}] -3
 
-# OUTPUT
-select top cell
-puts "trigger: [box values] um"
-file mkdir build/layout
-gds write build/layout/trigger.gds
-quit -noprompt
+close_cell trigger

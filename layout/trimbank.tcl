@@ -1,5 +1,3 @@
-drc off
-units microns
 source [file join [file dirname [info script]] draw.tcl]
 
 # PLAN (um)
@@ -20,34 +18,6 @@ set west_margin 5.5     ;# from the west dummy column to the first bias riser
 
 set row_y [expr {$split + $plate}]
 set outer_y [expr {$row_y + $pitch}]
-
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc label_net {name layer x y {port 0}} {
-    box values $x $y $x $y
-    label $name c $layer
-    if {$port} {
-        select area label
-        port make
-        select clear
-    }
-}
-
-proc device {name angle x y generator args} {
-    box values 0 0 0 0
-    magic::gencell sg13g2::$generator $name {*}$args
-    place $name $angle $x $y
-}
-
-# Metal pads and cuts from Metal<from> up to Metal<to>, one cut or a 2 x 2 array. Pads of 0.4
-# meet the minimum area of Metal2 to Metal4.
-proc stack {x y from to {cuts 1}} {
-    set half [expr {$cuts == 1 ? 0.13 : 0.31}]
-    for {set level $from} {$level <= $to} {incr level} {square m$level $x $y [expr {$half + 0.07}]}
-    for {set level $from} {$level < $to} {incr level} {square via$level $x $y $half}
-}
 
 # Local plate coordinates of a north-row unit. A south-row unit is the same drawing turned by
 # 180 degrees about its own plate centre.
@@ -114,8 +84,7 @@ foreach row {north south} {
     puts "trimbank $row row: $map"
 }
 
-load trimbank -silent
-box values 0 0 0 0
+open_cell trimbank
 
 proc column_x {column} {expr {$::pitch * ($column + 1)}}
 set east_column [column_x $columns]
@@ -136,7 +105,7 @@ foreach y [list -$row_y $row_y] {
 set cells 0
 foreach position $ring {
     lassign $position column y
-    device XCdummy[incr cells] 0 [column_x $column] $y cap_cmim w 4.4 l 4.4 doports 0
+    mim XCdummy[incr cells] [column_x $column] $y 4.4
 }
 foreach row {north south} y [list $row_y -$row_y] {
     for {set column 0} {$column < $columns} {incr column} {
@@ -148,7 +117,7 @@ foreach row {north south} y [list $row_y -$row_y] {
         } else {
             set instance XC$name($row,$column)
         }
-        device $instance 0 [column_x $column] $y cap_cmim w 4.4 l 4.4 doports 0
+        mim $instance [column_x $column] $y 4.4
     }
 }
 
@@ -352,8 +321,8 @@ for {set bit 0} {$bit < 4} {incr bit} {
     rect m1 [expr {$pmos_x - 0.13}] [expr {$y + 0.39}] [expr {$nmos_x + 0.13}] [expr {$y + 0.55}]
     rect m1 [expr {$pmos_x + 0.19}] [expr {$y - 0.18}] [expr {$nmos_x - 0.19}] [expr {$y + 0.18}]
     set middle [expr {($pmos_x + $nmos_x) / 2.0}]
-    stack $middle [expr {$y + 0.65}] 1 2
-    stack $middle $y 1 3
+    via_stack 1 2 $middle [expr {$y + 0.65}]
+    via_stack 1 3 $middle $y
 
     # output east to its bias riser
     set x [lindex $riser_x $bit]
@@ -376,14 +345,14 @@ set tap_y [expr {$last_y + 1.6}]
 rect nsd [expr {$pmos_x - 0.8}] [expr {$tap_y - 0.5}] [expr {$pmos_x + 0.3}] [expr {$tap_y + 0.5}]
 rect nsc [expr {$pmos_x - 0.6}] [expr {$tap_y - 0.3}] [expr {$pmos_x + 0.1}] [expr {$tap_y + 0.3}]
 around m1 0.06 [expr {$pmos_x - 0.6}] [expr {$tap_y - 0.3}] [expr {$pmos_x + 0.1}] [expr {$tap_y + 0.3}]
-stack [expr {$pmos_x - 0.25}] $tap_y 1 3
+via_stack 1 3 [expr {$pmos_x - 0.25}] $tap_y
 
 # gate inputs from the m lines, stepping west so that no input crosses another
 for {set bit 0} {$bit < 4} {incr bit} {
     set x [expr {$pmos_x - 2.0 - $bit * $gate_pitch}]
     set from [lindex $line_y $bit]
     set to [expr {$inverter_y + $bit * $inverter_pitch + 0.65}]
-    stack $x $from 2 3
+    via_stack 2 3 $x $from
     rect m2 [expr {$x - 0.15}] $from [expr {$x + 0.15}] $to
     rect m2 $x [expr {$to - 0.15}] [expr {($pmos_x + $nmos_x) / 2.0}] [expr {$to + 0.15}]
 }
@@ -401,12 +370,12 @@ rect m2 $bottom_x [expr {$foot - 0.15}] $half_x [expr {$foot + 0.15}]
 # half from the PMOS sources over to the divider
 set half_y [expr {$inverter_y - 1.0}]
 rect m1 $half_x [expr {$half_y - 0.15}] [expr {$pmos_x - 0.45}] [expr {$half_y + 0.15}]
-stack $half_x $half_y 1 2
+via_stack 1 2 $half_x $half_y
 
 # 1 pF hold capacitor over the corner of the north resistor field, its plate on the dummy ring
 set hold_x [expr {$half_x + 15.9}]
 set hold_y [expr {$outer_y + $plate + 15.5}]
-device XChalf 0 $hold_x $hold_y cap_cmim w 25.82 l 25.82 doports 0
+mim XChalf $hold_x $hold_y 25.82
 set hold_plate [expr {25.82 / 2 + 0.6}]
 rect m5 [expr {$hold_x + 2.0}] [expr {$outer_y}] [expr {$hold_x + 6.0}] [expr {$hold_y - $hold_plate}]
 
@@ -416,7 +385,7 @@ set island_x $half_x
 rect m6 [expr {$island_x - 1.0}] [expr {$hold_y - 1.0}] [expr {$hold_x - $hold_top}] [expr {$hold_y + 1.0}]
 rect m5 [expr {$island_x - 0.6}] [expr {$hold_y - 0.6}] [expr {$island_x + 0.6}] [expr {$hold_y + 1.0}]
 square via5 $island_x [expr {$hold_y + 0.3}] 0.31
-stack $island_x [expr {$hold_y - 0.3}] 2 5
+via_stack 2 5 $island_x [expr {$hold_y - 0.3}]
 rect m2 [expr {$half_x - 0.15}] -$foot [expr {$half_x + 0.15}] $hold_y
 label_net half m2 $half_x 0
 
@@ -434,7 +403,7 @@ rect m1 [expr {$bottom_x - 0.23}] -$ring_y [expr {$bottom_x + 0.23}] $bottom_hea
 # vdd: divider head and the well tap
 set top_head [expr {-$foot + 60.48}]
 set vdd_x [expr {$top_x + 0.8}]
-stack $top_x $top_head 2 3
+via_stack 2 3 $top_x $top_head
 rect m3 $top_x [expr {$top_head - 0.15}] $vdd_x [expr {$top_head + 0.15}]
 rect m3 [expr {$vdd_x - 0.15}] $tap_y [expr {$vdd_x + 0.15}] $top_head
 rect m3 $vdd_x [expr {$tap_y - 0.15}] [expr {$pmos_x - 0.25}] [expr {$tap_y + 0.15}]
@@ -442,20 +411,15 @@ rect m3 $vdd_x [expr {$tap_y - 0.15}] [expr {$pmos_x - 0.25}] [expr {$tap_y + 0.
 # PORTS
 set edge [expr {$ring_west - 0.8}]
 rect m2 $edge [expr {$top_head - 0.15}] $top_x [expr {$top_head + 0.15}]
-label_net vdd m2 [expr {$edge + 0.2}] $top_head 1
+label_port vdd m2 [expr {$edge + 0.2}] $top_head
 foreach y $line_y bit {0 1 2 3} {
     rect m3 $edge [expr {$y - 0.15}] $gate_west [expr {$y + 0.15}]
-    label_net m$bit m3 [expr {$edge + 0.2}] $y 1
+    label_port m$bit m3 [expr {$edge + 0.2}] $y
 }
-label_net rf m7 [expr {$rf_end - 1.0}] 0 1
+label_port rf m7 [expr {$rf_end - 1.0}] 0
 
 # vss is labelled on the substrate band beside rf, where the bank's return current leaves and
 # where the pad's ground is to join it.
-label_net vss m1 [expr {$array_east - 0.5}] [expr {$inner_rail - 0.3}] 1
+label_port vss m1 [expr {$array_east - 0.5}] [expr {$inner_rail - 0.3}]
 
-# OUTPUT
-select top cell
-puts "trimbank: [box values] um, $columns columns, $fixed_units fixed units"
-file mkdir build/layout
-gds write build/layout/trimbank.gds
-quit -noprompt
+close_cell trimbank ", $columns columns, $fixed_units fixed units"
