@@ -1,6 +1,6 @@
 PYTHON_EXE ?= python3
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := trigger trimbank
+LAYOUTS := trigger trimbank lna
 
 # Included ahead of the top's first rule, this file would take over the default goal, so it
 # hands the choice back at its end.
@@ -13,12 +13,12 @@ layout: $(LAYOUTS:%=build/layout/%.gds)
 check: layout
 
 # Magic exits 0 even when its script stops on an error, so the old GDS is removed first and a
-# failed run leaves nothing for rhigh_layers.py to read.
-build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/rhigh_layers.py
+# failed run leaves nothing for resistor_layers.py to read.
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/resistor_layers.py
 	mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$*.tcl </dev/null
-	$(PYTHON_EXE) layout/rhigh_layers.py $@
+	$(PYTHON_EXE) layout/resistor_layers.py $@
 
 pictures: layout
 	for cell in $(LAYOUTS); do \

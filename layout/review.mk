@@ -1,13 +1,15 @@
 # REVIEW RUNS, OUTSIDE CI
 # review-rc extracts the bank with wire resistance and reports each unit's plate-to-drain resistance and the
 # bank's Q. review-holds reruns the bank, s11 and noise decks with every hold resistor split into ten segments.
+# review-lna-rc extracts the LNA core with wire resistance, reports the gate and source paths of M1's cells
+# and runs the core's bench on that netlist.
 REVIEW := build/bank/review
 REVIEW_CORNERS := tt ss_cold
 review_comma := ,
 review_space := $(subst ,, )
 REVIEW_CORNER_LIST := $(subst $(review_space),$(review_comma),$(REVIEW_CORNERS))
 
-.PHONY: review-rc review-holds
+.PHONY: review-rc review-holds review-lna-rc
 
 review-rc: layout
 	mkdir -p $(REVIEW)
@@ -32,3 +34,12 @@ review-holds: layout
 	  done; \
 	done
 	cat $(REVIEW)/holds_split.txt
+
+REVIEW_LNA := build/lna/review
+
+review-lna-rc: layout
+	mkdir -p $(REVIEW_LNA)
+	signoff extract benches/review/lna_rc.toml lna
+	python3 -m benches.review.lna_paths build/extracted/lna.spice > $(REVIEW_LNA)/paths.txt
+	cat $(REVIEW_LNA)/paths.txt
+	signoff sim benches/review/lna_rc.toml lna_core --corner $(REVIEW_CORNER_LIST) --out $(REVIEW_LNA)/rc

@@ -1,5 +1,6 @@
 import unittest
 
+from benches.review.lna_paths import paths
 from benches.review.path_resistance import ExtractionError, resistance, unit_paths
 from benches.review.split_holds import SplitError, figures, split_holds
 
@@ -35,6 +36,45 @@ class ResistanceTest(unittest.TestCase):
     def test_no_unit_fails(self):
         with self.assertRaises(ExtractionError):
             unit_paths("garbled\n")
+
+
+CORE = """.subckt lna g source cascode vss
+X1 cascode g__1 source__1 vss sg13_lv_nmos w=1.75u l=0.13u
+X2 source__2 g__2 cascode vss sg13_lv_nmos w=1.75u l=0.13u
+X3 cascode g__3 source__3 vss sg13_lv_nmos w=1.75u l=0.13u
+X4 cascode g__4 source__4 vss sg13_lv_nmos w=1.75u l=0.13u
+X5 mid vb vss vss sg13_lv_nmos w=1.75u l=0.13u
+Rg1 g g__a 2.0
+Rg2 g__a g__1 1.0
+Rg3 g__a g__2 1.0
+Rg4 g g__b 4.0
+Rg5 g__b g__3 1.0
+Rg6 g__b g__4 1.0
+Rs1 source source__1 3.0
+Rs2 source source__2 3.0
+Rs3 source source__3 5.0
+Rs4 source source__4 5.0
+.ends lna
+"""
+
+
+class CorePathTest(unittest.TestCase):
+    def test_cells_and_paths(self):
+        figures, whole, count = paths(CORE, count=2)
+        self.assertEqual(count, 4)
+        gates, sources = zip(*sorted(figures))
+        self.assertEqual([round(value, 6) for value in gates], [2.5, 4.5])
+        self.assertEqual([round(value, 6) for value in sources], [1.5, 2.5])
+        self.assertAlmostEqual(whole[0], 2.5 * 4.5 / 7)
+        self.assertAlmostEqual(whole[1], 1 / (2 / 3 + 2 / 5))
+
+    def test_missing_gate_net_fails(self):
+        with self.assertRaises(ExtractionError):
+            paths(CORE.replace("g__", "x__"), count=2)
+
+    def test_finger_off_the_source_fails(self):
+        with self.assertRaises(ExtractionError):
+            paths(CORE.replace("source__4", "drain__4"), count=2)
 
 
 class SplitTest(unittest.TestCase):

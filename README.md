@@ -96,14 +96,21 @@ macro without the modes.
 
 ## Layout
 
-The trigger and the trim bank are drawn by the Magic scripts in `layout/` from the kit's device
-generators. Both pass the kit's DRC and match their schematics (`signoff run signoff/trigger.toml` and
-`signoff/trimbank.toml`). The trigger's four fingers surround the empty 6 um clamp site with their sources
-inward. The bank places its 16 units in one array inside a ring of dummies.
+The trigger, the trim bank and the LNA core are drawn by the Magic scripts in `layout/` from the kit's
+device generators, with the procedures that they share in `layout/draw.tcl`. The trigger and the bank pass
+the kit's DRC and match their schematics (`signoff run signoff/trigger.toml` and `signoff/trimbank.toml`).
+The trigger's four fingers surround the empty 6 um clamp site with their sources inward. The bank places
+its 16 units in one array inside a ring of dummies.
 
-| Trigger | Trim bank |
-|---|---|
-| ![trigger](doc/trigger_layout.png) | ![trim bank](doc/trimbank_layout.png) |
+The LNA core leaves its three coils to the receive arm, and its g, source and drain ports sit on the edges
+where the coils join. M1's 15 cells stand in one row with the replica in the middle and a dummy at each
+end, fed by an H-tree from g, and the cascode fingers stand over them on a shared strap with XM2d at both
+ends. The MIMs form one row above, and the gain switch is a small group of its own between Clow and Chigh.
+`signoff/lna.toml` checks the core alone with the bench `benches/lna_core.sp`.
+
+| Trigger | Trim bank | LNA core |
+|---|---|---|
+| ![trigger](doc/trigger_layout.png) | ![trim bank](doc/trimbank_layout.png) | ![LNA core](doc/lna_layout.png) |
 
 ## Running it
 
@@ -123,8 +130,8 @@ on-resistance at tt and ss_hot, `make crossings` runs the trimmed bench at the c
 sweeps` writes the match sweeps in `tests/cases/` that the match pick's noise test reads. `make model`
 runs the model bench at every corner, `make plots` draws the datasheet's curves and `make compression`
 the gain against input power (both install matplotlib in `build/venv` if it is missing), and `make
-yield` trims many seeded dies on the model. `make review-rc`, `review-holds`, `review-esd`,
-`review-iref` and `review-package` are the review runs of the design review. None of these is part of
+yield` trims many seeded dies on the model. `make review-rc`, `review-holds`, `review-lna-rc`,
+`review-esd`, `review-iref` and `review-package` are the review runs of the design review. None of these is part of
 CI.
 
 ## Trim
