@@ -232,6 +232,8 @@ foreach side {-1 1} {
 # An H-tree on Metal2 and Metal3 from g to the sixteen slots, so that every M1 cell sees the
 # same path. Each level is wider than the one it feeds. The replica's leaf stays open, and RB
 # joins vb to the root bar beside it.
+# make review-lna-rc at commit 0c059ec (Magic's R+C extraction) gives 4.80 Ohm from g to each of
+# the 15 cells' gates tied together, all within 1 mOhm, and 0.81 Ohm from g to all 150 gates.
 set tree_levels {-2.4 0.6 -3.45 0.8 -4.7 1.2 -6.35 1.6}   ;# bar centre and width, leaves first
 
 # Via2 fills the bars only, because the cut grids of overlapping areas clash.
@@ -275,6 +277,8 @@ square via2 $vb_x $cascode_y 0.13
 # SOURCE STRAP
 # TopMetal1 runs along M1's row and covers the tree, with a slot over g's root down to the south
 # edge. The source port sits beside the slot, next to g, where the source coil joins.
+# make review-lna-rc at commit 0c059ec gives 2.17 to 2.30 Ohm from a cell's sources to the port,
+# mostly the cell's own contacts and vias, and 0.17 Ohm from all 150 sources to the port.
 set source_west [expr {[slot_x 0] - 3.0}]
 set source_east [expr {[slot_x [expr {$slots - 1}]] + 3.0}]
 set slot_half 2.0
