@@ -10,7 +10,7 @@
 * extracts no inductance.
 .subckt arm rf g out ibias lg vdd_lna vdd vss
 Xlna g source drain out ibias lg vdd_lna vdd vss lna
-XLg rf g vss coil l=8.3n                  ; tunes out M1's Cgs, and against the trigger's Ron sets transmit isolation
+XLg rf g vss coil l=9.8n                  ; tunes out the drawn core's 497 fF at g, and against the trigger's Ron sets transmit isolation
 XLs source vss vss coil l=0.35n           ; gm*Ls/Cgs gives the real part of the match
 XLd vdd_lna drain vss coil l=4n           ; 184 Ohm tank at Q 3 gives 20 dB
 

@@ -406,6 +406,7 @@ proc svia {from to dx dy} {via_stack $from $to {*}[at $dx $dy]}
 
 set n_y 2.6
 set p_y 10.6
+set mid_track 1.45
 array set track {lg 4.8 lg_n 5.5 ibias 6.2 high 6.9 low 7.6}
 
 # Metal2 from y_from to a net's track
@@ -436,15 +437,30 @@ svia 2 3 0.9 $track(lg)
 srect m2 -0.355 $n_y -0.155 $p_y
 svia 2 3 -0.255 $track(lg_n)
 
-# off devices, holding the off gate to the ring
+# off devices, holding the off gate at mid
 foreach {name dx net gate} {XMhoff 3.5 high lg XMdoff 15.0 low lg_n} {
     snmos $name $dx 1 1 north viasrc 0 viadrn 100 viagate 0
     stub [expr {$dx - 0.255}] [expr {$n_y + 0.3}] $net
     srect m1 [expr {$dx - 0.13}] [expr {$n_y + 0.545}] [expr {$dx + 0.9}] [expr {$n_y + 0.705}]
     svia 1 2 [expr {$dx + 0.9}] [expr {$n_y + 0.625}]
     stub [expr {$dx + 0.9}] [expr {$n_y + 0.625}] $gate
-    srect m1 [expr {$dx + 0.125}] 0.6 [expr {$dx + 0.385}] [expr {$n_y - 0.2}]
+    srect m1 [expr {$dx + 0.125}] $mid_track [expr {$dx + 0.385}] [expr {$n_y - 0.2}]
+    svia 1 3 [expr {$dx + 0.255}] $mid_track
 }
+
+# mid on Metal3, up from the replica's strap between Rc's two risers and along the group's south side
+set mid_x [expr {$replica_x + 1.6}]
+srect m3 [expr {$mid_x - $switch_x - 0.15}] [expr {$mid_track - 0.15}] 15.41 [expr {$mid_track + 0.15}]
+rect m3 [expr {$mid_x - 0.15}] [expr {($strap_low + $strap_high) / 2.0}] [expr {$mid_x + 0.15}] \
+    [expr {$switch_y + $mid_track}]
+
+# The riser takes Metal2 over the replica's strap, so the cascode strap jumps it on Metal4.
+set strap_y [expr {($strap_low + $strap_high) / 2.0}]
+box values [expr {$replica_x - 1.4}] [expr {$strap_low - 0.1}] [expr {$mid_x + 0.5}] [expr {$strap_high + 0.1}]
+erase m2
+foreach x [list [expr {$replica_x - 1.8}] [expr {$mid_x + 0.8}]] {via_stack 2 4 $x $strap_y}
+rect m4 [expr {$replica_x - 2.0}] [expr {$strap_low + 0.02}] [expr {$mid_x + 1.0}] [expr {$strap_high - 0.02}]
+via_stack 1 3 $mid_x $strap_y
 
 # transmission gates
 foreach {n_name p_name dx net n_gate p_gate} {XMhn XMhp 7.0 high lg_n lg XMdn XMdp 12.0 low lg lg_n} {
