@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 from benches.model import extract                                          # noqa: E402
 from benches.tester import figures                                         # noqa: E402
 from benches.tester.session import SimulationFailed                        # noqa: E402
-from benches.tester.trimmed import Tester, deck, open_session, run_bench   # noqa: E402
+from benches.tester.trimmed import Tester, deck, macro, open_session, run_bench   # noqa: E402
 from trim import procedure as trim                                         # noqa: E402
 
 SWEEP = "ac lin 9 2.36g 2.52g"
@@ -29,13 +29,11 @@ class Blocks:
         self.session = session
         self.folder = Path(folder)
 
-    def load(self, name, parts, top=False):
+    def load(self, name, parts):
         text = [f"* WHEAT model bench, {name}",
                 f".include {os.environ['SIGNOFF_HEADER']}",
                 f".include {os.environ['SIGNOFF_NETLIST']}"]
-        if top:
-            wheat = Path(ROOT, "cells/wheat.sp").read_text()
-            text.append(wheat[wheat.index(".subckt wheat"):wheat.index(".ends wheat") + len(".ends wheat")])
+        text.append(macro())
         text += [f".include {ROOT}/benches/parts/{part}.sp" for part in parts]
         text += [Path(ROOT, "benches/model", f"{name}.sp").read_text(), ".end", ""]
         path = Path(self.folder, f"{name}.sp")
@@ -201,8 +199,7 @@ def transistor_point(tester, vdd, temp, bias, match, low_gain, current=True):
 def transistor_power_down(blocks, bias, match):
     """The whole macro with en low: currents in uA from vdd_lna alone and from vdd_lna, vdd and iref
     together, then the pad gain and the reflection at the 50 Ohm port at 2.44 GHz."""
-    blocks.load("macro_power_down", ["clamp", "pa_port", "mixer_load", "txen_driver", "code_pins", "reference"],
-                top=True)
+    blocks.load("macro_power_down", ["clamp", "pa_port", "mixer_load", "txen_driver", "code_pins", "reference"])
     blocks.set(bias_code=bias, match_code=match)
     blocks.run(POWER_DOWN_TRAN)
     time = blocks.vector("time").real

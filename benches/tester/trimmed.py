@@ -34,14 +34,19 @@ SENSES = {"gain_db": "min", "nf_db": "max", "s11_db": "max", "i_lna_ma": "far",
           "tx_isolation_db": "min", "tx_loss_db": "max", "power_mw": "max"}
 
 
+def macro():
+    """The receive arm and the macro from cells/wheat.sp, without its includes, since signoff's netlist
+    brings the leaf cells and its header the coil model."""
+    lines = Path(ROOT, "cells/wheat.sp").read_text().splitlines()
+    return "\n".join(line for line in lines if not line.strip().lower().startswith(".include"))
+
+
 def deck(folder):
-    wheat = Path(ROOT, "cells/wheat.sp").read_text()
-    top = wheat[wheat.index(".subckt wheat"):wheat.index(".ends wheat") + len(".ends wheat")]
     text = "\n".join([
         "* WHEAT trimmed bench",
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
-        top,
+        macro(),
         f".include {ROOT}/benches/parts/tester.sp",
         ".end", ""])
     path = Path(folder, "trimmed.sp")
