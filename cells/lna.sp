@@ -29,17 +29,19 @@ XM2h drain high cascode vss sg13_lv_nmos w=185.5u l=0.13u ng=106 as=35.81p ad=35
 XM2d vdd_lna low cascode vss sg13_lv_nmos w=735u l=0.13u ng=420 as=139.9p ad=139.7p ps=898.4u pd=894.6u    ; low gain only, 2.8 times XM2 and XM2h together for a low impedance at M1's drain
 
 * GAIN SWITCH
-* Each switched gate joins ibias through a transmission gate, or is grounded. It has its own MIM
-* capacitor because the transmission gate's resistance would leave it floating at RF. A gate that turns
-* on takes its charge from ibias, and the replica recovers from that dip within about 0.1 us.
+* Each switched gate joins ibias through a transmission gate when on. It has its own MIM capacitor
+* because the transmission gate's resistance would leave it floating at RF. An off gate is held at mid,
+* the replica's copy of M1's drain, and not at vss. The gate that turns off then hands the replica about
+* the charge that the other takes from ibias. Grounded off gates pulled ibias from 0.80 to 0.56 V at tt,
+* and vb took g with it, which came back through RB and the 20 pF on rf with a time constant near 0.27 us.
 XMinvp lg_n lg vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1    ; lg comes through the 1 kOhm pin driver
 XMinvn lg_n lg vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1    ; as XMinvp
 XMhn ibias lg_n high vss sg13_lv_nmos w=2u l=0.13u ng=1    ; NMOS half of the gate's switch, recharges the 3 pF in tens of ns
 XMhp ibias lg high vdd sg13_lv_pmos w=4u l=0.13u ng=2    ; passes ibias near 0.9 V at ss_cold, where the NMOS half is weak
-XMhoff high lg vss vss sg13_lv_nmos w=1u l=0.13u ng=1    ; grounds the off gate, only against leakage
+XMhoff high lg mid vss sg13_lv_nmos w=1u l=0.13u ng=1    ; holds the off gate at its source's voltage, so XM2h is off at or below zero Vgs
 XMdn ibias lg low vss sg13_lv_nmos w=2u l=0.13u ng=1    ; as XMhn
 XMdp ibias lg_n low vdd sg13_lv_pmos w=4u l=0.13u ng=2    ; as XMhp
-XMdoff low lg_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1    ; as XMhoff
+XMdoff low lg_n mid vss sg13_lv_nmos w=1u l=0.13u ng=1    ; as XMhoff, for XM2d
 XChigh high vss cap_cmim w=44.72u l=44.72u  ; 3 pF, holds XM2h's gate at RF as Cvc holds XM2's
 XClow low vss cap_cmim w=44.72u l=44.72u   ; 3 pF, about twice XM2d's gate
 

@@ -1,4 +1,4 @@
-# REVIEW RUNS OUTSIDE CI: ESD PAIR, REFERENCE RANGE, PACKAGE
+# REVIEW RUNS OUTSIDE CI: ESD PAIR, REFERENCE RANGE, PACKAGE, STEADY TONE
 # Each target runs its bench at every corner, then prints its figures and writes a .csv and a .txt in
 # build/review. The first line of the .txt holds the command and the commit that it ran on.
 RUNS := build/review
@@ -12,7 +12,11 @@ ESD_POWERS ?= 0,4,6,7,8,9,10
 # The search runs at the corners with the lowest and the highest kept match code without a package.
 PACKAGE_SEARCH_CORNERS ?= ss_cold,ff_hot
 
-.PHONY: review-esd review-iref review-package review-package-search
+# The steady tones run at the ramp's own P1dB and at the largest low-gain input that the README states.
+STEADY_CORNERS ?= tt,ff_cold
+LG_LARGEST_DBM ?= -7
+
+.PHONY: review-esd review-iref review-package review-package-search review-steady
 
 # Transmit burst with the 2 kV ESD pair beside the clamp over the PA power, and without it at +4 dBm
 review-esd: layout
@@ -45,3 +49,9 @@ review-package: layout $(if $(and $(PACKAGE_C_PIN_FF),$(PACKAGE_L_NH)),,review-p
 	  -j 2 --out $(RUNS)/package && \
 	$(RUNS_SUMMARY) package $(RUNS)/package --out $(RUNS)/package \
 	  --command "make review-package PACKAGE_C_PIN_FF=$$c_ff PACKAGE_L_NH=$$l_nh $(RUNS_AT)"
+
+# Low-gain tone held for 1.5 us at the ramp's P1dB and at the largest low-gain input
+review-steady: layout
+	$(RUNS_SIM) steady --corner $(STEADY_CORNERS) --samples 0 --at largest_dbm=$(LG_LARGEST_DBM) -j 2 --out $(RUNS)/steady
+	$(RUNS_SUMMARY) steady $(RUNS)/steady --out $(RUNS)/steady \
+	  --command "make review-steady STEADY_CORNERS=$(STEADY_CORNERS) LG_LARGEST_DBM=$(LG_LARGEST_DBM) $(RUNS_AT)"

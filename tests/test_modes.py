@@ -4,8 +4,9 @@ import unittest
 import numpy as np
 
 from benches.tester.figures import (FigureError, NoCompression, available_power_dbm, compression_point_dbm, crossing_s,
-                                    cycle_amplitudes, device_stress_v, emf_peak_v, group_delay_s, stress_envelope,
-                                    mos_devices, settling)
+                                    cycle_amplitudes, device_stress_v, emf_peak_v, group_delay_s, mos_devices,
+                                    settling_time, stress_envelope, window_level_db)
+from benches.tester.modes import gate_points, read_spans
 
 TONE = 2.44e9
 PERIOD = 1 / TONE
@@ -117,50 +118,78 @@ class SettlingTest(unittest.TestCase):
     def test_known_time(self):
         # 16 dB down, settling with 10 ns: within 0.5 dB after 10 ns * ln(32)
         ends, amplitude = self.cycles(-30, -46, 10e-9)
-        settle, final, drift = settling(ends, amplitude, 20e-9, 300e-9, 0.5, 60e-9)
+        settle = settling_time(ends, amplitude, 20e-9, -46, 0.5, PERIOD)
         self.assertAlmostEqual(settle * 1e9, 10 * math.log(32), delta=PERIOD * 1e9)
-        self.assertAlmostEqual(final, -46, places=6)
 
     def test_both_directions(self):
         for start_db, final_db in ((-30, -46), (-46, -30)):
             ends, amplitude = self.cycles(start_db, final_db, 20e-9)
-            settle = settling(ends, amplitude, 20e-9, 300e-9, 0.5, 60e-9)[0]
+            settle = settling_time(ends, amplitude, 20e-9, final_db, 0.5, PERIOD)
             self.assertAlmostEqual(settle * 1e9, 20 * math.log(32), delta=PERIOD * 1e9)
 
-    def test_known_final(self):
-        # back to -30 dB with 40 ns: the window's own end would still drift, the known final does not
-        ends, amplitude = self.cycles(-46, -30, 40e-9)
-        settle, final, drift = settling(ends, amplitude, 20e-9, 300e-9, 0.5, 30e-9, final_db=-30)
-        self.assertAlmostEqual(settle * 1e9, 40 * math.log(32), delta=PERIOD * 1e9)
-        self.assertAlmostEqual(final, -30, places=9)
-        with self.assertRaises(FigureError):
-            settling(ends, amplitude, 20e-9, 300e-9, 0.5, 30e-9, final_db=-29)
-        with self.assertRaises(FigureError):
-            settling(ends, amplitude[::-1], 20e-9, 300e-9, 0.5, 30e-9, final_db=-30)
-        with self.assertRaises(FigureError):
-            settling(ends, amplitude, 20e-9, 150e-9, 0.5, 30e-9, final_db=-30)
+    def test_cycles_before_the_event_do_not_count(self):
+        ends, amplitude = self.cycles(-46, -46, 20e-9)
+        amplitude[:10] *= 10
+        self.assertEqual(settling_time(ends, amplitude, 20e-9, -46, 0.5, PERIOD), 0.0)
 
-    def test_moving_away_fails(self):
-        # inside 0.5 dB of the final at the end, but drifting away from it
-        ends = np.arange(1, int(300e-9 / PERIOD) + 1) * PERIOD
-        level = -30 - 0.4 * ends / 300e-9
-        with self.assertRaises(FigureError):
-            settling(ends, 10 ** (level / 20), 20e-9, 300e-9, 0.5, 30e-9, final_db=-30)
-        self.assertEqual(settling(ends, 10 ** (level[::-1] / 20), 20e-9, 300e-9, 0.5, 30e-9, final_db=-30)[0], 0)
+    def test_gap_gives_the_next_cycle_read(self):
+        # outside until a gap, then inside in a window from 1 us: the figure is that window's first cycle
+        near = np.arange(1, 101) * PERIOD
+        window = 1e-6 + np.arange(1, 13) * PERIOD
+        ends = np.concatenate((near, window))
+        amplitude = np.concatenate((np.full(100, 2.0), np.ones(12)))
+        self.assertAlmostEqual(settling_time(ends, amplitude, 0.0, 0.0, 0.5, PERIOD), 1e-6, places=15)
 
-    def test_a_window_too_short_fails(self):
-        ends, amplitude = self.cycles(-30, -46, 80e-9)
+    def test_unsettled_and_garbled(self):
+        ends, amplitude = self.cycles(-30, -46, 100e-9)
         with self.assertRaises(FigureError):
-            settling(ends, amplitude, 20e-9, 300e-9, 0.5, 60e-9)
-
-    def test_garbled(self):
+            settling_time(ends, amplitude, 20e-9, -46, 0.5, PERIOD)
         ends, amplitude = self.cycles(-30, -46, 10e-9)
         with self.assertRaises(FigureError):
-            settling(ends, amplitude[:-1], 20e-9, 300e-9, 0.5, 60e-9)
+            settling_time(ends, amplitude[:-1], 20e-9, -46, 0.5, PERIOD)
         with self.assertRaises(FigureError):
-            settling(ends, amplitude, 250e-9, 300e-9, 0.5, 60e-9)
+            settling_time(ends[::-1], amplitude, 20e-9, -46, 0.5, PERIOD)
         with self.assertRaises(FigureError):
-            settling(ends, -amplitude, 20e-9, 300e-9, 0.5, 60e-9)
+            settling_time(ends, -amplitude, 20e-9, -46, 0.5, PERIOD)
+        with self.assertRaises(FigureError):
+            settling_time(ends, amplitude, 400e-9, -46, 0.5, PERIOD)
+        with self.assertRaises(FigureError):
+            settling_time(ends, amplitude, 20e-9, -46, 0.5, 0.0)
+
+
+class WindowLevelTest(unittest.TestCase):
+    def test_known_mean(self):
+        ends = np.arange(1, 21) * 1e-9
+        amplitude = np.where(ends <= 10e-9, 0.1, 1.0)
+        self.assertAlmostEqual(window_level_db(ends, amplitude, 10.5e-9, 20.5e-9), 0.0, places=9)
+        self.assertAlmostEqual(window_level_db(ends, amplitude, 0, 10.5e-9), -20.0, places=9)
+        self.assertAlmostEqual(window_level_db(ends, amplitude, 5.5e-9, 15.5e-9), -10.0, places=9)
+
+    def test_garbled(self):
+        ends = np.arange(1, 21) * 1e-9
+        with self.assertRaises(FigureError):
+            window_level_db(ends, np.ones(20), 30e-9, 40e-9)
+        with self.assertRaises(FigureError):
+            window_level_db(ends, np.zeros(20), 0, 20e-9)
+        with self.assertRaises(FigureError):
+            window_level_db(ends, np.ones(19), 0, 20e-9)
+
+
+class GateTest(unittest.TestCase):
+    EDGES = (20e-9, 2.02e-6)
+
+    def test_gate_rises_and_covers_every_read(self):
+        points = gate_points(self.EDGES)
+        times = np.array([time for time, _ in points])
+        values = np.array([value for _, value in points])
+        self.assertTrue(np.all(np.diff(times) > 0))
+        for start, end in read_spans(self.EDGES):
+            inside = np.linspace(start, end, 50)
+            np.testing.assert_array_equal(np.interp(inside, times, values), 1.0)
+        # off between windows, and on to the end
+        self.assertEqual(np.interp(0.6e-6, times, values), 0.0)
+        self.assertEqual(values[-1], 1.0)
+        self.assertAlmostEqual(times[-1], self.EDGES[1] + 2e-6, places=15)
 
 
 class CrossingTest(unittest.TestCase):

@@ -3,9 +3,13 @@ import tempfile
 import unittest
 from pathlib import Path
 
+import numpy as np
+
 from benches.review import summary
 from benches.review.package import codes_spare, last_spare
 from benches.review.session_values import printed_value
+from benches.review.steady import ramp_at
+from benches.tester.figures import FigureError
 from benches.tester.session import SimulationFailed
 
 
@@ -227,3 +231,52 @@ class SpareTest(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class SteadyTest(unittest.TestCase):
+    def log(self, folder, corner, late_less_ramp):
+        run = Path(folder, "spec", "steady", f"{corner}_largest_dbm_-7.0")
+        run.mkdir(parents=True)
+        lines = ["ramp_p1db_dbm = -3.4"]
+        for tone in ("p1db", "largest"):
+            lines += [f"{tone}_{name} = 0.5" for name in summary.STEADY_FIGURES if name != "late_less_ramp_db"]
+            lines.append(f"{tone}_late_less_ramp_db = {late_less_ramp}")
+        Path(run, "command.log").write_text("\n".join(lines) + "\n")
+
+    def test_known_rows(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.log(folder, "tt", -0.25)
+            self.log(folder, "ff_cold", -0.5)
+            rows, lines = summary.steady_summary(folder)
+        self.assertEqual(sorted((row["corner"], row["tone"]) for row in rows),
+                         [("ff_cold", "largest"), ("ff_cold", "p1db"), ("tt", "largest"), ("tt", "p1db")])
+        self.assertIn("largest_late_less_ramp_db_ff_cold = -0.5", lines)
+        self.assertIn("p1db_late_less_ramp_db_tt = -0.25", lines)
+
+    def test_missing_figure_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.log(folder, "tt", -0.25)
+            log = Path(folder, "spec", "steady", "tt_largest_dbm_-7.0", "command.log")
+            log.write_text(log.read_text().replace("largest_g_min_v", "garbled"))
+            with self.assertRaises(summary.SummaryError):
+                summary.steady_summary(folder)
+
+
+class RampAtTest(unittest.TestCase):
+    class Ramp:
+        # levels from -30 to -2 dBm over 1 us, gain falling 0.1 dB a dB, g falling with level
+        time = np.linspace(0, 1e-6, 1001)
+        level = -30 + 28 * time / 1e-6
+        curves = {True: (level, 10 - 0.1 * (level + 30))}
+        records = {True: {"level": level, "envelope": np.maximum.accumulate(1.0 + 0.01 * (level + 30)),
+                          "gate": 0.5 - 0.02 * (level + 30)}}
+
+    def test_known_point(self):
+        reference = ramp_at(self.Ramp(), -10.0)
+        self.assertAlmostEqual(reference["gain_db"], 8.0, places=6)
+        self.assertAlmostEqual(reference["v_device_v"], 1.2, places=3)
+        self.assertAlmostEqual(reference["g_min_v"], 0.1, places=3)
+
+    def test_outside_the_ramp_fails(self):
+        with self.assertRaises(FigureError):
+            ramp_at(self.Ramp(), 0.0)

@@ -5,7 +5,10 @@
 * TESTER PORT
 * In receive it is a 50 Ohm source and in transmit the antenna's 50 Ohm load. Its resistor is noiseless,
 * and the 290 K source noise enters the noise figure as its definition asks.
-Vtest test_emf 0 dc 0 ac {1 - transmit}
+* Vgate at 0 switches the tone off, so that a long transient can carry RF only where it is read.
+Vtest tone 0 dc 0 ac {1 - transmit}
+Vgate gate 0 dc 1
+Bgate test_emf 0 v = v(tone)*v(gate)
 Rtest test_emf fixture 50 noisy=0
 Ctest ant rf 10p
 

@@ -282,8 +282,33 @@ def package_summary(folder):
     return rows, lines
 
 
+STEADY_FIGURES = ("level_dbm", "early_gain_db", "late_gain_db", "ramp_gain_db", "late_less_ramp_db",
+                  "late_less_early_db", "compression_db", "v_device_v", "ramp_v_device_v", "g_min_v",
+                  "g_mean_v", "ramp_g_min_v")
+
+
+def steady_summary(folder):
+    """Each corner's steady tones, at the ramp's P1dB and at the largest input, against the ramp."""
+    needed = ["ramp_p1db_dbm"] + [f"{tone}_{name}" for tone in ("p1db", "largest") for name in STEADY_FIGURES]
+    rows, lines = [], []
+    for corner, log in runs(folder, "steady", "command.log"):
+        values = read_run(log, needed)
+        for tone in ("p1db", "largest"):
+            row = dict(corner=corner, tone=tone)
+            row.update({name: values[f"{tone}_{name}"] for name in STEADY_FIGURES})
+            rows.append(row)
+            lines.append(f"# {corner}, {tone}: {row['level_dbm']:.2f} dBm, steady less ramp "
+                         f"{row['late_less_ramp_db']:+.2f} dB, device {row['v_device_v']:.3f} V "
+                         f"(ramp {row['ramp_v_device_v']:.3f} V), g down to {row['g_min_v']:.2f} V")
+            for name in ("late_less_ramp_db", "late_less_early_db", "v_device_v", "g_min_v"):
+                lines.append(f"{tone}_{name}_{corner} = {row[name]:.4g}")
+    if not rows:
+        raise SummaryError("no steady runs")
+    return rows, lines
+
+
 SUMMARIES = {"esd": esd_summary, "iref": iref_summary, "package_search": package_search_summary,
-             "package": package_summary}
+             "package": package_summary, "steady": steady_summary}
 
 
 def write(rows, lines, out, run):

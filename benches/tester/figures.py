@@ -80,6 +80,69 @@ def tx_isolation_db(freq_hz, v_pad, v_gate, low_hz, high_hz):
     return float(np.min(20 * np.log10(np.abs(pad[inside]) / np.abs(gate[inside]))))
 
 
+def transmit_loss_db(emf_peak_v, antenna_peak_v):
+    """Loss from a 50 Ohm source's available power into a 50 Ohm antenna, from peak voltages."""
+    emf = numeric([emf_peak_v], "source EMF")[0]
+    antenna = numeric([antenna_peak_v], "antenna voltage")[0]
+    if emf <= 0 or antenna <= 0:
+        raise FigureError("source EMF or antenna voltage is not positive")
+    return float(20 * math.log10(emf / (2 * antenna)))
+
+
+# SETTLING OF DC NODES
+
+def _record(time_s, values):
+    time = numeric(time_s, "time")
+    data = numeric(values, "signal")
+    if data.size != time.size:
+        raise FigureError("signal and time differ in length")
+    if time.size < 2 or np.any(np.diff(time) <= 0):
+        raise FigureError("time does not increase")
+    return time, data
+
+
+def _span_mean(time, data, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise FigureError(f"fewer than two points from {start:g} to {stop:g} s")
+    t, v = time[inside], data[inside]
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (t[-1] - t[0]))
+
+
+def final_value(time_s, values, span_s, drift_v):
+    """Time average over the last span_s of a record. The span before must average within drift_v of it."""
+    time, data = _record(time_s, values)
+    stop = time[-1]
+    if not 0 < 2 * span_s <= stop - time[0]:
+        raise FigureError("the record is shorter than two spans")
+    final = _span_mean(time, data, stop - span_s, stop)
+    before = _span_mean(time, data, stop - 2 * span_s, stop - span_s)
+    if abs(before - final) > drift_v:
+        raise FigureError(f"still moving by {before - final:.4g} V at the end of the record")
+    return final
+
+
+def settled_after_s(time_s, waves, finals, tolerance, event_s):
+    """Time from event_s to the first point after the last one at which any wave lies tolerance or more
+    from its final value; 0 when none does after event_s."""
+    if len(waves) == 0 or len(waves) != len(finals):
+        raise FigureError("waves and final values differ in number")
+    time = numeric(time_s, "time")
+    away = np.zeros(time.size, dtype=bool)
+    for wave, final in zip(waves, finals):
+        _, data = _record(time, wave)
+        away |= np.abs(data - final) >= tolerance
+    if not time[0] <= event_s < time[-1]:
+        raise FigureError(f"the event at {event_s:g} s is outside the record")
+    late = np.nonzero(away & (time > event_s))[0]
+    if late.size == 0:
+        return 0.0
+    last = int(late[-1])
+    if last == time.size - 1:
+        raise FigureError("still outside the tolerance at the end of the record")
+    return float(time[last + 1] - event_s)
+
+
 # WORST OVER CONDITIONS
 
 WORSE = {"min": lambda values, target: min(values), "max": lambda values, target: max(values),
@@ -182,49 +245,44 @@ def group_delay_s(freq_hz, response, f_hz):
     return float(-step / (2 * np.pi * (freq[upper] - freq[lower])))
 
 
-def settling(ends_s, amplitudes, event_s, stop_s, tolerance_db, final_s, final_db=None):
-    """Time from event_s until every cycle stays within tolerance_db of the final amplitude.
-
-    Without final_db, the final amplitude is the mean in dB of the cycles ending within final_s of stop_s,
-    and the final_s before that must lie within a fifth of the tolerance of it. With final_db, that mean
-    must lie within the tolerance of final_db and closer to it than the final_s before. Either way the
-    last cycle outside the tolerance must end at least 2 final_s before stop_s.
-    """
+def _levels_db(ends_s, amplitudes):
     ends = numeric(ends_s, "cycle ends")
     amplitude = numeric(amplitudes, "amplitudes")
+    if amplitude.size != ends.size:
+        raise FigureError("amplitudes and cycle ends differ in length")
     if np.any(amplitude <= 0):
         raise FigureError("an amplitude is not positive")
-    level = 20 * np.log10(amplitude)
-    if level.size != ends.size:
-        raise FigureError("amplitudes and cycle ends differ in length")
-    if not event_s < stop_s - 2 * final_s:
-        raise FigureError("the window is shorter than twice the final average")
-    last_cycles = (ends > stop_s - final_s) & (ends <= stop_s)
-    before_cycles = (ends > stop_s - 2 * final_s) & (ends <= stop_s - final_s)
-    if not last_cycles.any() or not before_cycles.any():
-        raise FigureError("no cycle in the final average")
-    last_mean = float(np.mean(level[last_cycles]))
-    if final_db is None:
-        final = last_mean
-        drift = float(np.mean(level[before_cycles]) - final)
-        if abs(drift) > tolerance_db / 5:
-            raise FigureError(f"still moving by {drift:.3f} dB at the end of the window")
-    else:
-        final = float(final_db)
-        drift = last_mean - final
-        approach = abs(float(np.mean(level[before_cycles])) - final) - abs(drift)
-        if abs(drift) >= tolerance_db or approach < 0:
-            raise FigureError(f"{drift:.3f} dB from the final amplitude at the end of the window, and "
-                              f"{approach:.3f} dB closer than before")
+    if np.any(np.diff(ends) <= 0):
+        raise FigureError("cycle ends do not rise")
+    return ends, 20 * np.log10(amplitude)
 
-    after = (ends > event_s) & (ends <= stop_s)
-    outside = after & (np.abs(level - final) > tolerance_db)
-    if not outside.any():
-        return 0.0, final, drift
-    last = float(np.max(ends[outside]))
-    if last > stop_s - 2 * final_s:
-        raise FigureError("the window ends before the tone has settled")
-    return last - event_s, final, drift
+
+def window_level_db(ends_s, amplitudes, start_s, stop_s):
+    """Mean level in dB of the cycles that end from start_s to stop_s."""
+    ends, level = _levels_db(ends_s, amplitudes)
+    inside = (ends > start_s) & (ends <= stop_s)
+    if not inside.any():
+        raise FigureError(f"no cycle ends from {start_s:g} to {stop_s:g} s")
+    return float(np.mean(level[inside]))
+
+
+def settling_time(ends_s, amplitudes, event_s, final_db, tolerance_db, period_s):
+    """Time from event_s until the start of the first cycle read after the last one that lies more than
+    tolerance_db from final_db. Cycles that end before event_s do not count. Where the cycles read have
+    gaps, the figure is the start of the next one read, an upper bound."""
+    ends, level = _levels_db(ends_s, amplitudes)
+    if not period_s > 0:
+        raise FigureError("the period is not positive")
+    after = np.nonzero(ends > event_s)[0]
+    if after.size == 0:
+        raise FigureError("no cycle ends after the event")
+    outside = after[np.abs(level[after] - final_db) > tolerance_db]
+    if outside.size == 0:
+        return 0.0
+    last = int(outside[-1])
+    if last == ends.size - 1:
+        raise FigureError("the last cycle read is still outside the tolerance")
+    return max(float(ends[last + 1] - period_s - event_s), 0.0)
 
 
 def crossing_s(time_s, values, threshold, rising, after_s=-math.inf):

@@ -27,6 +27,7 @@ RAMPS = {  # gain mode: first level, last level, level for the device voltages (
 }
 
 DEVICE_LIMIT_V = 1.6
+G_SWING_V = -0.3    # the trigger's drain junction on g starts to conduct and pumps g down
 
 
 def label_mode(low_gain):
@@ -34,19 +35,48 @@ def label_mode(low_gain):
 
 
 # GAIN SWITCH
-# Low gain gets 160 ns. Its final amplitude is the mean of the last 32 ns, and the 32 ns before must lie
-# within 0.1 dB of it. The return to high gain ends in a slow tail of the bias DAC, 0.13 dB in 32 ns at
-# ss_cold, so its final amplitude is the high-gain one from the lead-in. The last 32 ns must lie within
-# 0.5 dB of it and closer than the 32 ns before. A window too short to show the settling fails.
+# lg rises after a lead-in and falls 2 us later, and each edge is followed by 2 us of the -40 dBm tone. The
+# tone runs unbroken for 120 ns after an edge and then only in 10 ns windows, switched through the tester's
+# Vgate, since 4 us of unbroken tone would take about an hour at tt. The match and the tank ring up in the
+# first half of a window, so only its last 5 ns are read. The final amplitude of a direction is the mean
+# of its last window, which must lie within a fifth of the tolerance of the window before.
 SWITCH_TONE_DBM = -40.0
 SWITCH_LEAD = 20e-9
 LEAD_SETTLE = 10e-9
-SWITCH_WINDOW = 160e-9
-RETURN_WINDOW = 260e-9
+SWITCH_WINDOW = 2e-6
+UNBROKEN = 120e-9
+WINDOW_ENDS = (0.2e-6, 0.3e-6, 0.4e-6, 0.5e-6, 0.7e-6, 1.0e-6, 1.3e-6, 1.6e-6, 1.8e-6, 2.0e-6)
+TONE_WINDOW = 10e-9
+WINDOW_READ = 5e-9
+GATE_EDGE = 1e-9
 SWITCH_EDGE = 500e-12     # a 100 ps edge stalled ngspice at the falling edge at ss_hot
 SWITCH_STEP = 40e-12
+SWITCH_MAX_STEP = 1e-9    # the tone's own step control keeps about 20 points a cycle
+LEAST_POINTS_PER_CYCLE = 12
 TOLERANCE_DB = 0.5
-FINAL_WINDOW = 32e-9
+
+
+def gate_points(edges):
+    """Time and value pairs of the tone gate: on through the lead-in and each edge's unbroken part, then
+    in windows. The last window before an edge runs on into that edge's unbroken part."""
+    points = [(0.0, 1.0)]
+    for edge in edges:
+        points += [(edge + UNBROKEN, 1.0), (edge + UNBROKEN + GATE_EDGE, 0.0)]
+        for end in WINDOW_ENDS:
+            start = edge + end - TONE_WINDOW
+            points += [(start - GATE_EDGE, 0.0), (start, 1.0), (edge + end, 1.0)]
+            if end != WINDOW_ENDS[-1]:
+                points.append((edge + end + GATE_EDGE, 0.0))
+    return points
+
+
+def read_spans(edges):
+    """The spans whose cycles are read: the lead-in, each unbroken part and the end of each window."""
+    spans = [(LEAD_SETTLE, edges[0])]
+    for edge in edges:
+        spans.append((edge, edge + UNBROKEN))
+        spans += [(edge + end - WINDOW_READ, edge + end) for end in WINDOW_ENDS]
+    return spans
 
 
 class Modes:
@@ -55,6 +85,7 @@ class Modes:
         self.session = tester.session
         self.vdd, self.temp, self.bias, self.match = vdd, temp, bias, match
         self.curves = {}
+        self.records = {}
 
     def set(self, low_gain):
         self.tester.set(self.vdd, self.temp, self.bias, self.match, low_gain=int(low_gain))
@@ -131,32 +162,61 @@ class Modes:
             devices, {node: self.session.vector(node) for node in nodes}))
         over = np.nonzero(envelope >= DEVICE_LIMIT_V)[0]
         limit = float(np.interp(time[over[0]], ends, level)) if over.size else None
-        return small_signal, p1db, stress, device, limit
+
+        # lowest level at which g swings below ground far enough to open the trigger's drain junction
+        gate = self.session.vector("xdut.g")
+        below = np.nonzero(gate < G_SWING_V)[0]
+        g_limit = float(np.interp(time[below[0]], ends, level)) if below.size else None
+        self.records[low_gain] = {"time": time, "level": np.interp(time, ends, level), "envelope": envelope,
+                                  "gate": gate}
+        return {"small_signal_db": small_signal, "p1db_dbm": p1db, "stress_v": stress, "device": device,
+                "limit_dbm": limit, "g_limit_dbm": g_limit}
 
     # GAIN SWITCH
 
     def switch(self):
-        rise = SWITCH_LEAD
-        fall = rise + SWITCH_WINDOW
-        stop = fall + RETURN_WINDOW
+        edges = (SWITCH_LEAD, SWITCH_LEAD + SWITCH_WINDOW)
+        stop = edges[1] + WINDOW_ENDS[-1]
+        gate = " ".join(f"{time:.6g} {value:g}" for time, value in gate_points(edges))
+        lg = [(0, 0), (edges[0], 0), (edges[0] + SWITCH_EDGE, self.vdd), (edges[1], self.vdd),
+              (edges[1] + SWITCH_EDGE, 0)]
 
         self.set(False)
         self.session.command(f"alter @vtest[sin] = [ 0 {figures.emf_peak_v(SWITCH_TONE_DBM):.6g} {CENTRE:.6g} ]")
-        self.session.command(f"alter @vlg[pwl] = [ 0 0 {rise:.6g} 0 {rise + SWITCH_EDGE:.6g} {self.vdd:.6g} "
-                             f"{fall:.6g} {self.vdd:.6g} {fall + SWITCH_EDGE:.6g} 0 ]")
+        self.session.command(f"alter @vgate[pwl] = [ {gate} ]")
+        self.session.command("alter @vlg[pwl] = [ " + " ".join(f"{t:.6g} {v:.6g}" for t, v in lg) + " ]")
         self.save(["out", "lg"])
-        self.tester.analyse(f"tran {SWITCH_STEP:.4g} {stop:.4g} 0 {SWITCH_STEP:.4g}")
+        self.tester.analyse(f"tran {SWITCH_STEP:.4g} {stop:.4g} 0 {SWITCH_MAX_STEP:.4g}")
         time = self.session.vector("time")
         lg = self.session.vector("lg")
-        ends, out = figures.cycle_amplitudes(time, self.session.vector("out"), CENTRE, 0, time[-1])
+        out = self.session.vector("out")
+
+        ends, amplitudes = [], []
+        for start, end in read_spans(edges):
+            inside = (time >= start) & (time <= end)
+            points = np.count_nonzero(inside) / ((end - start) * CENTRE)
+            if points < LEAST_POINTS_PER_CYCLE:
+                raise figures.FigureError(f"{points:.1f} time points a cycle from {start:g} s, "
+                                          f"fewer than {LEAST_POINTS_PER_CYCLE}")
+            span_ends, span_amplitudes = figures.cycle_amplitudes(time, out, CENTRE, start, end)
+            ends.append(span_ends)
+            amplitudes.append(span_amplitudes)
+        ends, amplitudes = np.concatenate(ends), np.concatenate(amplitudes)
 
         to_low = figures.crossing_s(time, lg, self.vdd / 2, rising=True)
         to_high = figures.crossing_s(time, lg, self.vdd / 2, rising=False, after_s=to_low)
-        lead = (ends > LEAD_SETTLE) & (ends <= rise)
-        high = float(np.mean(20 * np.log10(out[lead])))
-        down = figures.settling(ends, out, to_low, fall, TOLERANCE_DB, FINAL_WINDOW)
-        up = figures.settling(ends, out, to_high, stop, TOLERANCE_DB, FINAL_WINDOW, final_db=high)
-        return down, up
+        high = figures.window_level_db(ends, amplitudes, LEAD_SETTLE, edges[0])
+        results = []
+        for event, edge in ((to_low, edges[0]), (to_high, edges[1])):
+            last, before = (edge + end for end in WINDOW_ENDS[-1:-3:-1])
+            final = figures.window_level_db(ends, amplitudes, last - WINDOW_READ, last)
+            drift = figures.window_level_db(ends, amplitudes, before - WINDOW_READ, before) - final
+            if abs(drift) > TOLERANCE_DB / 5:
+                raise figures.FigureError(f"the tone still moves by {drift:.3f} dB 2 us after the edge")
+            inside = ends <= last
+            settle = figures.settling_time(ends[inside], amplitudes[inside], event, final, TOLERANCE_DB, CYCLE)
+            results.append((settle, final, drift))
+        return results[0], results[1], results[1][1] - high
 
 
 def main():
@@ -186,17 +246,19 @@ def main():
     stresses = []
     for low_gain, small in ((False, high), (True, low)):
         label = "lg" if low_gain else "hg"
-        small_signal, p1db, stress, device, limit = modes.ramp(low_gain, small["delay_s"], devices)
-        print(f"# {label}: ramp small-signal gain {small_signal:.3f} dB from the EMF, worst device {device}",
-              flush=True)
-        show(f"p1db_{label}_dbm", p1db)
-        show(f"v_device_{label}_max_v", stress)
-        if limit is None:
-            print(f"# {label}: no device reaches {DEVICE_LIMIT_V:g} V up to {RAMPS[label_mode(low_gain)][1]:g} dBm; "
-                  "the figure below is that bound", flush=True)
-            limit = RAMPS[label_mode(low_gain)][1]
-        show(f"device_limit_{label}_dbm", limit)
-        stresses.append(stress)
+        top = RAMPS[label_mode(low_gain)][1]
+        ramp = modes.ramp(low_gain, small["delay_s"], devices)
+        print(f"# {label}: ramp small-signal gain {ramp['small_signal_db']:.3f} dB from the EMF, "
+              f"worst device {ramp['device']}", flush=True)
+        show(f"p1db_{label}_dbm", ramp["p1db_dbm"])
+        show(f"v_device_{label}_max_v", ramp["stress_v"])
+        for name, value, what in (("device_limit", ramp["limit_dbm"], f"no device reaches {DEVICE_LIMIT_V:g} V"),
+                                  ("g_limit", ramp["g_limit_dbm"], f"g stays above {G_SWING_V:g} V")):
+            if value is None:
+                print(f"# {label}: {what} up to {top:g} dBm; the figure below is that bound", flush=True)
+                value = top
+            show(f"{name}_{label}_dbm", value)
+        stresses.append(ramp["stress_v"])
     show("v_device_rx_max_v", max(stresses))
     with open(Path(folder, "compression.csv"), "w") as file:
         file.write("mode,level_dbm,gain_db\n")
@@ -204,10 +266,11 @@ def main():
             file.writelines(f"{'low' if low_gain else 'high'},{x:.4f},{y:.4f}\n" for x, y in zip(levels, gains))
 
     # GAIN SWITCH DURING A TONE
-    down, up = modes.switch()
+    down, up, return_error = modes.switch()
     for label, (settle, final, drift) in (("to_lg", down), ("to_hg", up)):
         print(f"# switch {label}: settled in {settle * 1e6:.4f} us to {final:.3f} dB, "
-              f"window check {drift:+.3f} dB", flush=True)
+              f"last windows {drift:+.3f} dB apart", flush=True)
+    print(f"# switch: high gain after the return {return_error:+.3f} dB from the lead-in", flush=True)
     show("gain_switch_us", max(down[0], up[0]) * 1e6)
     return 0
 
