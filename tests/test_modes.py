@@ -4,8 +4,8 @@ import unittest
 import numpy as np
 
 from benches.tester.figures import (FigureError, NoCompression, available_power_dbm, compression_point_dbm, crossing_s,
-                                    cycle_amplitudes, device_stress_v, emf_peak_v, group_delay_s, mos_devices,
-                                    settling_time, stress_envelope, window_level_db)
+                                    cycle_amplitudes, cycle_means, device_stress_v, emf_peak_v, group_delay_s,
+                                    mos_devices, settling_time, stress_envelope, window_level_db)
 from benches.tester.modes import gate_points, read_spans
 
 TONE = 2.44e9
@@ -63,6 +63,25 @@ class CycleAmplitudeTest(unittest.TestCase):
             cycle_amplitudes(time, signal, TONE, 0, 0.5 * PERIOD)
         with self.assertRaises(FigureError):
             cycle_amplitudes(time, [math.nan] * 200, TONE, 0, time[-1])
+
+
+class CycleMeanTest(unittest.TestCase):
+    def test_tone_on_a_step(self):
+        # 2.5 mA with 0.3 mA of tone, then 1.1 mA: the tone leaves the cycle means alone
+        time = uneven_time(40 * PERIOD)
+        level = np.where(time < 20 * PERIOD, 2.5e-3, 1.1e-3)
+        current = level + 0.3e-3 * np.sin(2 * np.pi * TONE * time + 0.4)
+        ends, means = cycle_means(time, current, TONE, 0, 40 * PERIOD)
+        self.assertEqual(ends.size, 40)
+        np.testing.assert_allclose(means[2:18], 2.5e-3, rtol=1e-4)
+        np.testing.assert_allclose(means[22:], 1.1e-3, rtol=1e-4)
+
+    def test_garbled(self):
+        time = np.linspace(0, 10 * PERIOD, 200)
+        with self.assertRaises(FigureError):
+            cycle_means(time, np.ones(199), TONE, 0, time[-1])
+        with self.assertRaises(FigureError):
+            cycle_means(time, np.ones(200), TONE, 0, 0.5 * PERIOD)
 
 
 class CompressionTest(unittest.TestCase):

@@ -186,8 +186,7 @@ def _hermite(time, values, points):
             + (3 * s ** 2 - 2 * s ** 3) * values[k + 1] + (s ** 3 - s ** 2) * step[k] * slope[k + 1])
 
 
-def cycle_amplitudes(time_s, values, freq_hz, start_s, stop_s, points=32):
-    """Peak amplitude of a tone over each whole cycle from start_s, and the time each cycle ends."""
+def _cycle_samples(time_s, values, freq_hz, start_s, stop_s, points):
     time = numeric(time_s, "time")
     signal = numeric(values, "signal")
     if signal.size != time.size:
@@ -201,13 +200,25 @@ def cycle_amplitudes(time_s, values, freq_hz, start_s, stop_s, points=32):
     if count < 1:
         raise FigureError("the window holds no whole cycle")
 
-    # one DFT bin a cycle, on a uniform grid
     offsets = np.arange(points) / points
     grid = start_s + period * (np.arange(count)[:, None] + offsets[None, :])
-    samples = _hermite(time, signal, grid)
-    bins = samples @ np.exp(-2j * np.pi * offsets)
     ends = start_s + period * (np.arange(count) + 1)
+    return ends, offsets, _hermite(time, signal, grid)
+
+
+def cycle_amplitudes(time_s, values, freq_hz, start_s, stop_s, points=32):
+    """Peak amplitude of a tone over each whole cycle from start_s, and the time each cycle ends."""
+    ends, offsets, samples = _cycle_samples(time_s, values, freq_hz, start_s, stop_s, points)
+
+    # one DFT bin a cycle, on a uniform grid
+    bins = samples @ np.exp(-2j * np.pi * offsets)
     return ends, 2 * np.abs(bins) / points
+
+
+def cycle_means(time_s, values, freq_hz, start_s, stop_s, points=32):
+    """Mean of a signal over each whole cycle of a tone from start_s, and the time each cycle ends."""
+    ends, _, samples = _cycle_samples(time_s, values, freq_hz, start_s, stop_s, points)
+    return ends, samples.mean(axis=1)
 
 
 def compression_point_dbm(levels_dbm, gains_db, small_signal_db, drop_db=1.0):

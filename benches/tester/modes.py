@@ -54,6 +54,8 @@ SWITCH_STEP = 40e-12
 SWITCH_MAX_STEP = 1e-9    # the tone's own step control keeps about 20 points a cycle
 LEAST_POINTS_PER_CYCLE = 12
 TOLERANCE_DB = 0.5
+CURRENT_TOLERANCE = 0.01
+CURRENT_FINAL = 200e-9
 
 
 def gate_points(edges):
@@ -185,11 +187,15 @@ class Modes:
         self.session.command(f"alter @vtest[sin] = [ 0 {figures.emf_peak_v(SWITCH_TONE_DBM):.6g} {CENTRE:.6g} ]")
         self.session.command(f"alter @vgate[pwl] = [ {gate} ]")
         self.session.command("alter @vlg[pwl] = [ " + " ".join(f"{t:.6g} {v:.6g}" for t, v in lg) + " ]")
-        self.save(["out", "lg"])
+        self.save(["out", "lg", "xdut.ibias", "vlna#branch"])
         self.tester.analyse(f"tran {SWITCH_STEP:.4g} {stop:.4g} 0 {SWITCH_MAX_STEP:.4g}")
         time = self.session.vector("time")
         lg = self.session.vector("lg")
         out = self.session.vector("out")
+        ibias = self.session.vector("xdut.ibias")
+
+        # the tone's current passes through the supply, so the LNA current is averaged over each cycle
+        current_ends, current = figures.cycle_means(time, -self.session.vector("vlna#branch"), CENTRE, 0, stop)
 
         ends, amplitudes = [], []
         for start, end in read_spans(edges):
@@ -215,8 +221,17 @@ class Modes:
                 raise figures.FigureError(f"the tone still moves by {drift:.3f} dB 2 us after the edge")
             inside = ends <= last
             settle = figures.settling_time(ends[inside], amplitudes[inside], event, final, TOLERANCE_DB, CYCLE)
-            results.append((settle, final, drift))
-        return results[0], results[1], results[1][1] - high
+
+            # bias: the dip of ibias, and the LNA current back within 1 % of its mean over the last 200 ns
+            after = (time >= event) & (time <= last)
+            dip = float(np.interp(event, time, ibias) - np.min(ibias[after]))
+            span = (current_ends > event - CYCLE) & (current_ends <= last)
+            steady = float(np.mean(current[span & (current_ends > last - CURRENT_FINAL)]))
+            back = figures.settled_after_s(current_ends[span], [current[span]], [steady],
+                                           CURRENT_TOLERANCE * steady, event)
+            results.append({"settle_s": settle, "final_db": final, "drift_db": drift, "ibias_dip_v": dip,
+                            "current_s": back, "current_ma": steady * 1e3})
+        return results[0], results[1], results[1]["final_db"] - high
 
 
 def main():
@@ -267,11 +282,15 @@ def main():
 
     # GAIN SWITCH DURING A TONE
     down, up, return_error = modes.switch()
-    for label, (settle, final, drift) in (("to_lg", down), ("to_hg", up)):
-        print(f"# switch {label}: settled in {settle * 1e6:.4f} us to {final:.3f} dB, "
-              f"last windows {drift:+.3f} dB apart", flush=True)
+    for label, switch in (("to_lg", down), ("to_hg", up)):
+        print(f"# switch {label}: settled in {switch['settle_s'] * 1e6:.4f} us to {switch['final_db']:.3f} dB, "
+              f"last windows {switch['drift_db']:+.3f} dB apart; ibias dips {switch['ibias_dip_v'] * 1e3:.1f} mV, "
+              f"LNA current within 1 % of {switch['current_ma']:.4f} mA after {switch['current_s'] * 1e6:.4f} us",
+              flush=True)
     print(f"# switch: high gain after the return {return_error:+.3f} dB from the lead-in", flush=True)
-    show("gain_switch_us", max(down[0], up[0]) * 1e6)
+    show("gain_switch_us", max(down["settle_s"], up["settle_s"]) * 1e6)
+    show("switch_ibias_dip_mv", max(down["ibias_dip_v"], up["ibias_dip_v"]) * 1e3)
+    show("switch_current_us", max(down["current_s"], up["current_s"]) * 1e6)
     return 0
 
 
