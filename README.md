@@ -11,17 +11,21 @@ production.
 ```
         rf (pin: antenna, PA, clamp site)
          |
-   +-----+--------------+-------------------------+
-   |                    |                         |
- trimbank            lna: Lg 8.3 nH            clamp (the chip's SCR)
- 15 x 30 fF switched    |
- + 1 x 30 fF fixed      g ---- trigger: 4 x NMOS 10u/0.13u to vss,
- m0..m3                 |      gates through rhigh from tx_en
-                       M1 (Ls to vss), M2 cascode, Ld tank -> Cc -> out -> mixer gate
-                        |
-                      RB 10 kOhm from the replica's vb
-                        |
- iref (10 uA) -> biasdac (b0..b3) -> ibias 100 uA at code 8 -> replica in lna
+   +-----+-------------------+----------------------------+
+   |                         |                            |
+ trimbank                 Lg 8.3 nH                    clamp (the chip's SCR)
+ 15 x 30 fF switched         |
+ + 1 x 30 fF fixed           g ---- trigger: 4 x NMOS 10u/0.13u to vss,
+   ^                         |      gates through rhigh from tx_en
+   | bank_m0..3, hold       M1 (Ls to vss)
+   |                         |
+ control: m0..m3 filtered, cascode split for lg: XM2 to the tank always,
+ hold on while en or         XM2h to the tank in high gain, XM2d to vdd_lna in low gain
+ tx_en is high               |
+                           Ld tank -> Cc -> out -> mixer gate
+
+ iref (10 uA) -> biasdac (b0..b3, en) -> ibias 100 uA at code 8 -> cascode gates and the replica in lna
+                                         replica's vb -> RB 10 kOhm -> g
 ```
 
 The datasheet, `doc/datasheet.md`, holds the notes for placing the macro: operating conditions, the

@@ -23,27 +23,30 @@ at 2.44 GHz and 27 C, TopMetal2 spirals), so the macro has no complete layout ye
        |                           |                            |
    trimbank                    Lg 8.3 nH                   SCR clamp (the chip's),
    1 fixed + 15 switched           |                       placed in the empty site
-   units of about 30 fF,           |                       at the trigger's centre
-   m0..m3                     g ---+--- trigger: 4 NMOS 10/0.13 um to vss,
-                                   |    gates through 33 kOhm rhigh from tx_en
-                                   +--- RB 10 kOhm from vb
-                                   |
-                          M1, Ls 0.35 nH to vss
-                                   |
-                          M2 cascode, gate on ibias
+   units of about 30 fF            |                       at the trigger's centre
+       ^                      g ---+--- trigger: 4 NMOS 10/0.13 um to vss,
+       | bank_m0..m3, hold         |    gates through 33 kOhm rhigh from tx_en
+   control: m0..m3 through         +--- RB 10 kOhm from vb
+   20 kOhm and 2 pF, hold          |
+   on while en or tx_en       M1, Ls 0.35 nH to vss
+   is high                         |
+                          cascode: XM2, 44 fingers, gate on ibias, to the tank
+                                   XM2h, 106 fingers, to the tank in high gain (lg low)
+                                   XM2d, 420 fingers, to vdd_lna in low gain (lg high)
                                    |
                           Ld 4 nH, 0.55 pF, rppd to vdd_lna (tank Q about 3)
                                    |
                           Cc 1 pF ---> out ---> mixer gate
 
- iref 10 uA ---> biasdac (b0..b3) ---> ibias, 100 uA at code 8 ---> replica of M1 and M2 ---> vb
+ iref 10 uA ---> biasdac (b0..b3, en) ---> ibias, 100 uA at code 8 ---> replica of M1 and M2 ---> vb
 ```
 
 - **Receive arm.** The pin reaches the LNA gate (g) through the 8.3 nH gate coil, which tunes out the
   gate capacitance of M1. The 0.35 nH source coil sets the real part of the input impedance. M1 is 262.5 um
-  wide, drawn as 15 instances of 10 fingers to keep the model's gate resistance low. The cascode M2 has
-  the same fingers. The drain tank is damped by an rppd to a Q of about 3, which flattens the gain over
-  the band, and a 1 pF capacitor couples it to out.
+  wide, drawn as 15 instances of 10 fingers to keep the model's gate resistance low. The cascode is split
+  in three parts (see Modes). XM2 and XM2h together have M1's 150 fingers and feed the tank in high
+  gain, and XM2d adds 420 fingers to vdd_lna in low gain. The drain tank is damped by an rppd to a Q of
+  about 3, which flattens the gain over the band, and a 1 pF capacitor couples it to out.
 - **Trigger at the LNA gate.** Four sg13_lv_nmos fingers of 10 um by 0.13 um have their drains on g and
   their sources and bodies on vss. With tx_en high they ground g, so M1 turns off and the gate coil with
   the trigger's on-resistance forms a shunt branch at the pin. Isolation rests on the ratio of that
@@ -66,7 +69,9 @@ at 2.44 GHz and 27 C, TopMetal2 spirals), so the macro has no complete layout ye
   so transmit works whatever en is. lg high is low gain: M2 is split into XM2 (44 fingers, always to
   the tank), XM2h (106 fingers, to the tank in high gain) and XM2d (420 fingers, to vdd_lna in low
   gain), each switched gate joined to ibias through a transmission gate and held at RF by its own 3 pF.
-  M1 and its bias do not change, so the match and the codes stay as in high gain.
+  An off gate is held at mid, the replica's copy of M1's drain, so the off part sits at or below zero
+  Vgs, and at a switch the gate that turns off hands the replica about the charge that the other takes
+  from ibias. M1 and its bias do not change, so the match and the codes stay as in high gain.
 
 ## Ports
 

@@ -36,16 +36,35 @@ the figure.
 
 - **Low-gain input compression of -10.1 dBm at tt and -12.9 dBm at ss_hot with equal XM2h and XM2d.** In
   low gain M1's drain swung into triode, since the dump cascode was no wider than the one it replaced.
-  XM2d is now 420 fingers, 2.8 times XM2h, which gives -8.7 dBm at ss_hot (modes bench runs while the
-  split was sized, not kept; the CI run gives the same -8.7 dBm).
+  XM2d is now 420 fingers, 3.96 times XM2h and 2.8 times XM2 and XM2h together, which gives -8.7 dBm
+  at ss_hot (modes bench runs while the split was sized, not kept; the CI run gives the same -8.7 dBm).
 - **The low-gain ramp stalled near -1 dBm ("trouble with node xdut.xlna.source").** The input coil at a
   large swing. The ramp ends at -2 dBm, and a tone that has not compressed by then prints that level as
   a bound.
 - **Timestep too small at the falling lg edge.** The switch run had reltol loosened to 1e-3 and a 100 ps
   edge. It runs at the deck's 1e-4 with a 0.5 ns edge.
-- **The return to high gain still drifted 0.13 dB in 32 ns at ss_cold.** The bias DAC recovers slowly
-  after a switched gate's charge dips ibias. The bench judges the return against the high-gain amplitude
-  before the switch, and the window must show the approach.
+- **The return to high gain still drifted 0.13 dB in 32 ns at ss_cold.** This was put down to a slow
+  bias DAC, and the bench then judged the return against the high-gain amplitude before the switch. The
+  tail was g instead, as the next entry shows.
+- **The LNA current took 0.6 us to come back after each lg edge.** The gate that turned on took about
+  3.5 pC from ibias, which dipped from 0.797 to 0.564 V at tt and left the current at 1.13 mA against
+  2.51 mA. vb followed ibias and pulled g down, and g came back through RB and the 20 pF on rf with a
+  time constant near 0.27 us. The current was within 1 % of its final value only 0.58 us after the edge
+  (a transient of the macro with lg toggled and no tone, at tt on commit adba6be, not kept). An off gate
+  is now held at mid, the replica's copy of M1's drain, so it turns off at zero Vgs, and the gate that
+  turns off hands the replica about the charge that the other takes from ibias. The same run on the new
+  switch gave the current within 1 % after 0.09 us at tt, 0.11 us at ss_cold and 0.07 us at ff_hot.
+- **Off gates held at vb left XM2d on at ss_cold.** vb lies only 0.24 V under ibias, so the charge was
+  smaller still, but the 1 um NMOS that holds an off gate could not pull it down to 0.64 V at ss_cold.
+  After the return to high gain XM2d's gate stayed at 0.84 V and the LNA drew 2.64 against 2.47 mA.
+  At tt the off XM2d also leaked 41 uA at 0.30 V of Vgs and cost 0.18 dB of high gain (same runs, not
+  kept). mid keeps the off gates at or below their source's voltage.
+- **The gain switch was read against a moving value.** The bench took the final amplitude from the last
+  32 ns of a 160 ns window, while the current was still coming back, and its log at tt read 0.12 us with
+  the window 0.29 dB from the final amplitude. The bench now toggles lg for 2 us each way and takes the
+  final amplitude from a window 2 us after the edge, which must lie within 0.1 dB of the window 0.2 us
+  before. Unbroken tone for 4 us would take about an hour at tt, so after 120 ns the tone runs only in
+  10 ns windows, switched by a gate in the tester port.
 - **g seemed to fall 80 mV during the ramp.** A plain mean over unevenly spaced time points. Cycle means
   on a uniform grid show g steady within 1 mV.
 - **Saved vectors went missing from one long save line.** ngspice cuts a long command line. The saves go
@@ -74,6 +93,12 @@ the figure.
   burst. The bench takes about 80 s a corner.
 - **g_final measure failed with the 5 ns step limit.** Its 5 ns window held one time point. The window
   is now the 200 ns before the tone.
+- **Every command bench stopped on "unknown subckt: xdut.xarm" once the coils moved to the receive
+  arm.** The decks copied only the wheat subcircuit out of cells/wheat.sp. They now take the whole file
+  without its includes, since signoff's netlist brings the leaf cells.
+- **Timestep too small at the start of the transmit-from-power-down burst run.** A 10 ps first step
+  after the reset stalled on the tx_en driver's supply at ss_cold. The run starts with a 1 ns step, and
+  breakpoints every 8 ps cover the burst alone.
 - **Trimmed bench found no PSP model in the ngspice library.** libngspice does not read the start-up
   file that signoff writes for the decks. The bench sends its lines as commands before it loads the deck.
 
@@ -140,6 +165,9 @@ the figure.
   49 mV as it falls, and the hold's NOR saw it. tx_en now reaches the NOR through 20 kOhm and 50 fF.
 - **Hold switch at 1.35 V at ff_cold.** The NOR's output dipped 29 mV below vss on tx_en's fall, through
   the overlap of its PMOS. The NOR's NMOS is now 1 um and its PMOS 0.5 um, behind the tx_en filter.
+- **The power-down figure left out the logic pins.** At ff_hot in power-down m3 takes 28.7 nA from its
+  driver, and no supply figure saw it. The power-down bench now reads every logic pin through a 0 V
+  source and adds each current that flows into the macro.
 - **Bench reference of 9.87 uA at ss_cold.** A 20/2 um mirror's channel-length modulation, with the pin
   0.37 V below the supply. The bench part's mirror is now 8 um long (9.92 uA).
 
