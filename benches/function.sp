@@ -57,10 +57,10 @@ let worst = mx(worst, stress(v(xdut.xarm.xlna.lg_n), v(lg), v(vdd), v(vdd)))
 let worst = mx(worst, stress(v(xdut.xarm.xlna.lg_n), v(lg), zero, zero))
 let worst = mx(worst, stress(v(xdut.ibias), v(xdut.xarm.xlna.lg_n), v(xdut.xarm.xlna.high), zero))
 let worst = mx(worst, stress(v(xdut.ibias), v(lg), v(xdut.xarm.xlna.high), v(vdd)))
-let worst = mx(worst, stress(v(xdut.xarm.xlna.high), v(lg), zero, zero))
+let worst = mx(worst, stress(v(xdut.xarm.xlna.high), v(lg), v(xdut.xarm.xlna.mid), zero))
 let worst = mx(worst, stress(v(xdut.ibias), v(lg), v(xdut.xarm.xlna.low), zero))
 let worst = mx(worst, stress(v(xdut.ibias), v(xdut.xarm.xlna.lg_n), v(xdut.xarm.xlna.low), v(vdd)))
-let worst = mx(worst, stress(v(xdut.xarm.xlna.low), v(xdut.xarm.xlna.lg_n), zero, zero))
+let worst = mx(worst, stress(v(xdut.xarm.xlna.low), v(xdut.xarm.xlna.lg_n), v(xdut.xarm.xlna.mid), zero))
 let worst = mx(worst, stress(v(xdut.g), v(xdut.xtrigger.gate), zero, zero))
 let bank_worst = 0
 let bank_worst = mx(bank_worst, stress(v(xdut.xbank.mid0_0), v(xdut.bank_m0), zero, zero))
