@@ -320,3 +320,34 @@ the runs named in the last column, at the codes that the trim keeps unless a row
      - The bank's fixed part went from seven units to one, and its array is redrawn with eight columns.
        The deepest S11 at 2.44 GHz at tt is at code 7 again.
      - Bench trimmed (match_code) at every corner, ``make sweeps``, ``signoff run signoff/trimbank.toml``.
+
+Review before the core is drawn
+-------------------------------
+
+The LNA leaf lost its coils and its estimated wire loads to the receive arm, and its core is being drawn.
+This review read the modes, power-down and transmit benches on that schematic, whose LNA core carries no
+estimated wire loads. Figures are from the runs named in the last column. Run R is ``signoff sim
+signoff/wheat.toml BENCH --corner CORNER`` at every corner on commit @COMMIT@, where the modes bench trims
+each corner's die first and the other benches run at the codes that their rows name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - The low-gain input limit was not stated. The modes bench printed the level at which a transistor
+       reaches 1.6 V in low gain, @LGLIMIT@, and no row or document carried it. The -10 dBm row
+       (device_voltage_rx) holds at @RX_FFCOLD@ at ff_cold, @RX_MARGIN@ from the limit.
+     - serious
+     - Row device_limit_lg (stretch) stands beside device_limit_hg. The README and the datasheet give
+       -7 dBm at the antenna port as the largest input in low gain, under the lowest figure over the
+       corners. XM2 and XM2h reach the limit drain to body as the tank's drain swings above the supply.
+       The -10 dBm row was 1.51 V at ff_cold in the CI run on 00855d7, whose LNA carried estimated wire
+       loads, and is @RX_FFCOLD@ without them, so the drawn core's loads move it little. It is judged
+       again on the drawn core.
+     - Bench modes at every corner, rows device_limit_lg and device_voltage_rx (run R).

@@ -57,8 +57,8 @@ the figure.
 - **Off gates held at vb left XM2d on at ss_cold.** vb lies only 0.24 V under ibias, so the charge was
   smaller still, but the 1 um NMOS that holds an off gate could not pull it down to 0.64 V at ss_cold.
   After the return to high gain XM2d's gate stayed at 0.84 V and the LNA drew 2.64 against 2.47 mA.
-  At tt the off XM2d also leaked 41 uA at 0.30 V of Vgs and cost 0.18 dB of high gain (same runs, not
-  kept). mid keeps the off gates at or below their source's voltage.
+  The off XM2d also leaked 41 to 44 uA in high gain (ss_cold and ff_hot) and cost 0.18 dB of high gain
+  at tt (same runs, not kept). mid keeps the off gates at or below their source's voltage.
 - **The gain switch was read against a moving value.** The bench took the final amplitude from the last
   32 ns of a 160 ns window, while the current was still coming back, and its log at tt read 0.12 us with
   the window 0.29 dB from the final amplitude. The bench now toggles lg for 2 us each way and takes the
