@@ -13,8 +13,10 @@ ESD_POWERS ?= 0,4,6,7,8,9,10
 PACKAGE_SEARCH_CORNERS ?= ss_cold,ff_hot
 
 # The steady tones run at the ramp's own P1dB and at the largest low-gain input that the README states.
+# The P1dB tone at ff_cold ran for over two hours without reaching 1.5 us; STEADY_P1DB=0 leaves it out.
 STEADY_CORNERS ?= tt,ff_cold
 LG_LARGEST_DBM ?= -7
+STEADY_P1DB ?= 1
 
 .PHONY: review-esd review-iref review-package review-package-search review-steady
 
@@ -52,6 +54,7 @@ review-package: layout $(if $(and $(PACKAGE_C_PIN_FF),$(PACKAGE_L_NH)),,review-p
 
 # Low-gain tone held for 1.5 us at the ramp's P1dB and at the largest low-gain input
 review-steady: layout
-	$(RUNS_SIM) steady --corner $(STEADY_CORNERS) --samples 0 --at largest_dbm=$(LG_LARGEST_DBM) -j 2 --out $(RUNS)/steady
-	$(RUNS_SUMMARY) steady $(RUNS)/steady --out $(RUNS)/steady \
-	  --command "make review-steady STEADY_CORNERS=$(STEADY_CORNERS) LG_LARGEST_DBM=$(LG_LARGEST_DBM) $(RUNS_AT)"
+	$(RUNS_SIM) steady --corner $(STEADY_CORNERS) --samples 0 --at largest_dbm=$(LG_LARGEST_DBM) \
+	  --at p1db=$(STEADY_P1DB) -j 2 --out $(RUNS)/steady
+	$(RUNS_SUMMARY) steady $(RUNS)/steady --out $(RUNS)/steady --command "make review-steady \
+	  STEADY_CORNERS=$(STEADY_CORNERS) LG_LARGEST_DBM=$(LG_LARGEST_DBM) STEADY_P1DB=$(STEADY_P1DB) $(RUNS_AT)"

@@ -253,6 +253,14 @@ class SteadyTest(unittest.TestCase):
         self.assertIn("largest_late_less_ramp_db_ff_cold = -0.5", lines)
         self.assertIn("p1db_late_less_ramp_db_tt = -0.25", lines)
 
+    def test_largest_alone(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.log(folder, "ff_cold", -0.5)
+            log = Path(folder, "spec", "steady", "ff_cold_largest_dbm_-7.0", "command.log")
+            log.write_text("".join(line + "\n" for line in log.read_text().splitlines() if not line.startswith("p1db_")))
+            rows, lines = summary.steady_summary(folder)
+        self.assertEqual([(row["corner"], row["tone"]) for row in rows], [("ff_cold", "largest")])
+
     def test_missing_figure_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             self.log(folder, "tt", -0.25)

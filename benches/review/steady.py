@@ -65,6 +65,8 @@ def main():
     if "SIGNOFF_LARGEST_DBM" not in os.environ:
         raise SimulationFailed("no largest low-gain input given: set largest_dbm with --at")
     largest = float(os.environ["SIGNOFF_LARGEST_DBM"])
+    # A tone near the ramp's last level can take hours, so the P1dB tone may be left out with p1db=0.
+    with_p1db = os.environ.get("SIGNOFF_P1DB", "1") not in ("0", "0.0")
     tester = start(folder, "steady")
 
     # TRIM AND THE LOW-GAIN RAMP, AS IN THE MODES BENCH
@@ -80,7 +82,8 @@ def main():
     show("ramp_small_signal_db", ramp["small_signal_db"])
 
     # STEADY TONES AT THE RAMP'S P1DB AND AT THE LARGEST INPUT
-    for label, level in (("p1db", ramp["p1db_dbm"]), ("largest", largest)):
+    tones = ([("p1db", ramp["p1db_dbm"])] if with_p1db else []) + [("largest", largest)]
+    for label, level in tones:
         tone = steady(modes, level, nodes, devices)
         reference = ramp_at(modes, level)
         print(f"# {label}: worst device {tone['device']} over the last {LATE * 1e9:g} ns", flush=True)

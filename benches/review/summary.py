@@ -289,11 +289,13 @@ STEADY_FIGURES = ("level_dbm", "early_gain_db", "late_gain_db", "ramp_gain_db", 
 
 def steady_summary(folder):
     """Each corner's steady tones, at the ramp's P1dB and at the largest input, against the ramp."""
-    needed = ["ramp_p1db_dbm"] + [f"{tone}_{name}" for tone in ("p1db", "largest") for name in STEADY_FIGURES]
     rows, lines = [], []
     for corner, log in runs(folder, "steady", "command.log"):
-        values = read_run(log, needed)
-        for tone in ("p1db", "largest"):
+        # the P1dB tone may be left out; the largest input never is
+        tones = [tone for tone in ("p1db", "largest")
+                 if tone == "largest" or f"{tone}_level_dbm" in read_run(log, [])]
+        values = read_run(log, ["ramp_p1db_dbm"] + [f"{tone}_{name}" for tone in tones for name in STEADY_FIGURES])
+        for tone in tones:
             row = dict(corner=corner, tone=tone)
             row.update({name: values[f"{tone}_{name}"] for name in STEADY_FIGURES})
             rows.append(row)
