@@ -32,8 +32,8 @@ class Blocks:
     def load(self, name, parts):
         text = [f"* WHEAT model bench, {name}",
                 f".include {os.environ['SIGNOFF_HEADER']}",
-                f".include {os.environ['SIGNOFF_NETLIST']}",
-                macro()]
+                f".include {os.environ['SIGNOFF_NETLIST']}"]
+        text.append(macro())
         text += [f".include {ROOT}/benches/parts/{part}.sp" for part in parts]
         text += [Path(ROOT, "benches/model", f"{name}.sp").read_text(), ".end", ""]
         path = Path(self.folder, f"{name}.sp")

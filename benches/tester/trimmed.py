@@ -35,18 +35,18 @@ SENSES = {"gain_db": "min", "nf_db": "max", "s11_db": "max", "i_lna_ma": "far",
 
 
 def macro():
-    """The macro's own subcircuits, the receive arm and the top level. The leaves come from signoff's netlist."""
+    """The receive arm and the macro from cells/wheat.sp, without its includes, since signoff's netlist
+    brings the leaf cells and its header the coil model."""
     lines = Path(ROOT, "cells/wheat.sp").read_text().splitlines()
-    return "\n".join(line for line in lines if not line.lower().startswith(".include"))
+    return "\n".join(line for line in lines if not line.strip().lower().startswith(".include"))
 
 
 def deck(folder):
-    top = macro()
     text = "\n".join([
         "* WHEAT trimmed bench",
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
-        top,
+        macro(),
         f".include {ROOT}/benches/parts/tester.sp",
         ".end", ""])
     path = Path(folder, "trimmed.sp")
