@@ -43,3 +43,16 @@ review-lna-rc: layout
 	python3 -m benches.review.lna_paths build/extracted/lna.spice > $(REVIEW_LNA)/paths.txt
 	cat $(REVIEW_LNA)/paths.txt
 	signoff sim benches/review/lna_rc.toml lna_core --corner $(REVIEW_CORNER_LIST) --out $(REVIEW_LNA)/rc
+
+# MERGED AGAINST PER-FINGER LNA
+# The trimmed bench at tt on the merged netlist that CI simulates, and on Magic's own netlist with one
+# transistor a finger, which takes about 18 minutes.
+FINGERS := build/review/fingers
+
+.PHONY: review-fingers
+
+review-fingers: layout build/extracted/lna_merged.spice
+	mkdir -p $(FINGERS)
+	sed '/^extracted = "build\/extracted\/lna_merged.spice"/d' signoff/wheat.toml > $(FINGERS)/per_finger.toml
+	signoff sim signoff/wheat.toml trimmed --corner tt --samples 0 --out $(FINGERS)/merged | tee $(FINGERS)/merged.txt
+	signoff sim $(FINGERS)/per_finger.toml trimmed --corner tt --samples 0 --out $(FINGERS)/per_finger | tee $(FINGERS)/per_finger.txt

@@ -101,8 +101,10 @@ macro without the modes.
 ## Layout
 
 The trigger, the trim bank and the LNA core are drawn by the Magic scripts in `layout/` from the kit's
-device generators, with the procedures that they share in `layout/draw.tcl`. The trigger and the bank pass
-the kit's DRC and match their schematics (`signoff run signoff/trigger.toml` and `signoff/trimbank.toml`).
+device generators, with the procedures that they share in `layout/draw.tcl`. All three pass the kit's DRC
+and match their schematics (`signoff run signoff/trigger.toml`, `signoff/trimbank.toml` and
+`signoff/lna.toml`). The bias DAC and the control leaf are not drawn yet, so they are simulated as
+schematics with estimated wire loads.
 The trigger's four fingers surround the empty 6 um clamp site with their sources inward. The bank places
 its 16 units in one array inside a ring of dummies.
 
@@ -110,7 +112,14 @@ The LNA core leaves its three coils to the receive arm, and its g, source and dr
 where the coils join. M1's 15 cells stand in one row with the replica in the middle and a dummy at each
 end, fed by an H-tree from g, and the cascode fingers stand over them on a shared strap with XM2d at both
 ends. The MIMs form one row above, and the gain switch is a small group of its own between Clow and Chigh.
-`signoff/lna.toml` checks the core alone with the bench `benches/lna_core.sp`.
+`signoff/lna.toml` checks the core alone with the bench `benches/lna_core.sp`, whose row keeps the
+input capacitance at g within the range that the bank recentres.
+
+Magic extracts one transistor a finger, 743 in the core, and the macro's benches ran about fifteen times
+longer on that netlist. The macro therefore simulates `build/extracted/lna_merged.spice`, which
+`layout/merge_fingers.py` makes from Magic's extraction: every transistor of the schematic once, with its
+drawn width, finger count and junctions, and every wiring capacitor that Magic finds. signoff checks that
+it matches the schematic and holds Magic's capacitance.
 
 | Trigger | Trim bank | LNA core |
 |---|---|---|
@@ -208,12 +217,12 @@ en, lg and tx_en are driven at vdd level, like the code pins.
 
 | Block | File | Content |
 |---|---|---|
-| lna | cells/lna.sp | Gate coil, M1 with source coil, cascode M2 split for the gain step, tank with an rppd for Q of about 3, 1 pF coupling capacitor, replica bias |
+| lna | cells/lna.sp | The drawn core: M1 in 15 cells, cascode M2 split for the gain step, the gain switch, tank capacitor and an rppd for Q of about 3, 1 pF coupling capacitor, replica bias. The coils join at its g, source and drain ports |
 | trigger | cells/trigger.sp | Four 10 um NMOS fingers around the clamp site, gates through rhigh from tx_en |
 | trimbank | cells/trimbank.sp | 15 switched unit cap_cmim of 30 fF, each with its own NMOS switch, off midpoints held at half the supply, and 1 fixed unit |
 | biasdac | cells/biasdac.sp | Cascoded NMOS unit cells, a fixed part of 24 units plus 1, 2, 4 and 8, into a PMOS self-cascode mirror of 5, with the power-down switches on en |
 | control | cells/control.sp | The bank's hold supply, on while en or tx_en is high, and an RC filter on each match code line |
-| wheat | cells/wheat.sp | The macro, instances of the five blocks |
+| wheat | cells/wheat.sp | The macro: the receive arm (the LNA core with its gate, source and load coils) and the other four blocks |
 | coil | models/coil.sp | Coil model with Q of 8 at 2.44 GHz and 27 C, TopMetal2's resistance tempco and substrate capacitance |
 | model | model/wheat.sv | Real-number model of gain, match and current for each code, with its parameters from the model bench |
 

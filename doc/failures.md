@@ -228,3 +228,25 @@ the figure.
   en high. They are zeroed at the top of the always block.
 - **The macro's power-down transient took 79 s at tt.** A 4 us transient of the whole macro. It is now
   2 us at a 20 ns step, averaged from 1 to 2 us, about 20 to 25 s.
+
+## Drawn LNA core
+
+- **The drawn core moved the match below code 0.** With the gate coil at 8.3 nH, the merged extraction
+  gave its deepest S11 at 2.44 GHz below code 0 at tt (-13.3 dB at code 0, -11.9 dB at code 8), and the
+  trim kept code 0 with -11.5 dB over the band. The core's own wiring at g (88 fF, 33 fF of it to source)
+  and at source and cascode changes the input network more than the estimates did. Match sweeps at tt
+  with the coil at 7.4, 8.3, 9.2, 9.8, 10.4 and 11.0 nH (make sweeps on the first drawn core, not kept)
+  put the deepest S11 at code 7 with 9.8 nH. The gate coil is now 9.8 nH.
+- **mid shorted to cascode.** The first riser that brings mid to the off-gate holds landed its Via1 on
+  the replica's mid strap, under the cascode strap's Metal2, which runs over the replica. The cascode
+  strap now jumps the riser on Metal4.
+- **The riser met Rc's vb lead.** Metal3 at 0.04 um from Rc's west lead (M3.b). The riser runs between
+  Rc's two leads.
+- **The finger merge refused the end dummies.** A transistor with all four terminals on vss fitted no
+  instance. Such dummies are dropped, as LVS drops them.
+- **Input capacitance bound of 400 fF.** The schematic alone gives 489 fF at g at tt, and the drawn core
+  497 fF, so the first bound could never be met. The row now keeps the range that the bank recentres,
+  six codes of about 10 fF either side of the drawn core's figure at tt.
+- **A planted fault in the schematic no longer reached the macro.** rb_tenfold lengthened RB in
+  cells/lna.sp only, while the macro now simulates the netlist extracted from the layout. The patch now
+  lengthens RB in both, and the fault's build makes the layout and the merged netlist again.
