@@ -245,7 +245,9 @@ the runs named in the last column, at the codes that the trim keeps unless a row
      - serious
      - Via arrays on every level under each plate, the drain under its plate with two contact columns and
        a drawn Via1 array, four TopVia2 cuts a column on a 4 um strap and a 4 um rf bus. The path is
-       1.90 Ohm, and Q with resistance at ss_cold is 34.95 at code 0 and 35.51 at code 15. The cut and
+       1.90 Ohm. With resistance, Q was 34.95 at code 0 and 35.51 at code 15 at ss_cold before the bank
+       was recentred, and after it 17.6 at tt and 16.7 at ss_cold at code 0 and 27.0 at code 15 at
+       ss_cold (``make review-rc`` on commit 55883ef), with one fixed unit in place of seven. The cut and
        square counts are beside the drawing code. Extraction in CI stays capacitance only.
      - ``make review-rc`` (outside CI), ``signoff run signoff/trimbank.toml``.
    * - 5
@@ -327,7 +329,7 @@ Review before the core is drawn
 The LNA leaf lost its coils and its estimated wire loads to the receive arm, and its core is being drawn.
 This review read the modes, power-down and transmit benches on that schematic, whose LNA core carries no
 estimated wire loads. Figures are from the runs named in the last column. Run R is ``signoff sim
-signoff/wheat.toml BENCH --corner CORNER`` at every corner on commit @COMMIT@, where the modes bench trims
+signoff/wheat.toml BENCH --corner CORNER`` at every corner on commit 98a123e, where the modes bench trims
 each corner's die first and the other benches run at the codes that their rows name.
 
 .. list-table::
@@ -341,13 +343,79 @@ each corner's die first and the other benches run at the codes that their rows n
      - Covered by
    * - 1
      - The low-gain input limit was not stated. The modes bench printed the level at which a transistor
-       reaches 1.6 V in low gain, @LGLIMIT@, and no row or document carried it. The -10 dBm row
-       (device_voltage_rx) holds at @RX_FFCOLD@ at ff_cold, @RX_MARGIN@ from the limit.
+       reaches 1.6 V in low gain, -6.43 dBm at ff_cold, and no row or document carried it. The -10 dBm row
+       (device_voltage_rx) holds at 1.506 V at ff_cold, 0.094 V from the limit.
      - serious
-     - Row device_limit_lg (stretch) stands beside device_limit_hg. The README and the datasheet give
-       -7 dBm at the antenna port as the largest input in low gain, under the lowest figure over the
-       corners. XM2 and XM2h reach the limit drain to body as the tank's drain swings above the supply.
-       The -10 dBm row was 1.51 V at ff_cold in the CI run on 00855d7, whose LNA carried estimated wire
-       loads, and is @RX_FFCOLD@ without them, so the drawn core's loads move it little. It is judged
-       again on the drawn core.
+     - Row device_limit_lg (stretch) stands beside device_limit_hg. The README and the datasheet give -7 dBm
+       at the antenna port as the largest input in low gain, under the lowest figure over the corners. XM2, on
+       the tank, is the worst device of the low-gain ramp. The -10 dBm row was 1.51 V at ff_cold in the CI run
+       on 00855d7, whose LNA carried estimated wire loads, and is 1.506 V without them, so loads of that size
+       move it little. Both rows must be read again on the drawn core (the pending list).
      - Bench modes at every corner, rows device_limit_lg and device_voltage_rx (run R).
+   * - 2
+     - The gain switch was measured against a moving value. Switching to low gain dipped ibias from 0.797 to
+       0.564 V and the LNA current from 2.51 to 1.13 mA at tt. vb took g down with it, g came back through RB
+       and the 20 pF on rf with a time constant near 0.27 us, and the current was within 1 % of its final
+       value 0.58 us after the edge (a transient of the macro with lg toggled and no tone, at tt on commit
+       adba6be, not kept). The bench read its final amplitude within 160 ns, and its log at tt gave 0.1185 us
+       with that window 0.292 dB from the final amplitude (bench modes at tt on commit 2cee50f).
+     - serious for the method
+     - An off switched gate is held at mid, the replica's copy of M1's drain, and not at vss, with the same
+       ten devices in the gain switch. The off part sits at or below zero Vgs, and the gate that turns off
+       hands the replica about the charge that the other takes from ibias. ibias still dips for some tens of
+       ns, by 130 mV at tt against 233 mV before and by 167 mV at worst (ff_cold), but g is no longer pulled
+       down, and the LNA current is within 1 % of its final value 0.08 us after an edge at tt and 0.29 us at
+       worst (ss_cold, back to high gain). Holding the off gates at vb, 0.24 V under ibias, failed at ss_cold
+       (see the failure notes). The bench toggles lg for 2 us each way and takes the final amplitude from a
+       window 2 us after each edge, which must lie within 0.1 dB of the window 0.2 us before. After 120 ns the
+       tone runs only in 10 ns windows. At tt the bench takes 10.8 minutes, 6.9 of them in the switch's
+       transient of 4.02 us with 29611 time points (commit 919376b), against 11.7 minutes, 5.8 of them in a
+       transient of 0.44 us with 21743 time points, before (commit 2cee50f). Both ran beside one other
+       simulation. gain_switch is 0.064 us at worst (ss_cold).
+     - Bench modes at every corner, row gain_switch, figures switch_ibias_dip_mv and switch_current_us (run
+       R). tests/test_modes.py.
+   * - 3
+     - Compression was read too fast. The P1dB ramp rises 0.25 dB a cycle, while a steady low-gain tone that
+       swings g below ground makes the trigger's drain junction conduct and pump g down over microseconds.
+     - method
+     - ``make review-steady`` holds a tone for 1.5 us in low gain at the ramp's P1dB and at the largest
+       low-gain input, -7 dBm, and compares it with the ramp at the same level. @STEADY_ROW@ The modes bench
+       prints the lowest level at which g swings below -0.3 V in each mode (stretch rows g_limit_hg and
+       g_limit_lg). In low gain that is -2.66 dBm at ff_cold, the top of the ramp, and in high gain g stays
+       above -0.3 V up to -8 dBm, the top of that ramp, at every corner. The README and the datasheet state
+       both.
+     - ``make review-steady`` (outside CI). Bench modes at every corner (run R).
+   * - 4
+     - The power-down row left out the logic pins. At ff_hot in power-down m3 takes 28.7 nA from its driver,
+       outside the sum of vdd_lna, vdd and iref.
+     - minor
+     - The power-down bench reads every logic pin (en, lg, tx_en, b0..b3, m0..m3) through a 0 V source and
+       adds to pd_total_ua each current that flows into the macro. The total is 0.001 to 0.485 uA over the
+       corners, the most at ff_hot. The README states that the reference's open-circuit voltage must not
+       exceed vdd, since XMiref's n-well sits on the pin.
+     - Bench powerdown at every corner, rows powerdown_current_tt and powerdown_current (run R). Fault
+       iref_switch_on.
+   * - 5
+     - Transmit from power-down was not run, and the PA's wait of 1 us rested on a 0.1 us estimate of the
+       hold's time constant. The bank's bias lines start only once the half supply passes the PMOS threshold
+       of their inverters, and ss_cold, where that is slowest, was not run.
+     - minor
+     - Bench tx_wake raises tx_en from power-down at match code 0, where all 15 units are off, reads when the
+       four bias lines stay within 10 mV of their final value, and then bursts +4 dBm after the PA's wait,
+       which it takes from the limit of row tx_wake_hold. The lines settle in 0.88 to 3.32 us, slowest at
+       ss_cold, so the README sets the wait to 5 us. During the burst every transistor stays at 1.349 V
+       (ff_hot) or less and the loss is 0.57 dB (ss_hot) at most.
+     - Bench tx_wake at every corner, rows tx_wake_hold, device_voltage_tx_wake and tx_loss_wake (run R).
+       tests/test_tx_wake.py.
+   * - 6
+     - Stale figures and words. The bank row of the review of the landed macro and the pending row
+       bank_hold_rf_loss gave the bank's Q from before the recentring. The failure notes gave XM2d as 2.8
+       times XM2h. The diagrams showed neither en, lg, the control leaf nor the split cascode, and the
+       datasheet said that M2 has M1's fingers.
+     - minor
+     - With wire resistance the recentred bank's Q is 17.6 at tt and 16.7 at ss_cold at code 0, and 27.0 at
+       code 15 at ss_cold (``make review-rc`` on commit 55883ef). The bank row and the pending row carry these
+       figures. XM2d is 3.96 times XM2h and 2.8 times XM2 and XM2h together. Both diagrams show the mode pins,
+       the control leaf and the three cascode parts, and the datasheet gives XM2 and XM2h together M1's 150
+       fingers.
+     - ``make review-rc`` (outside CI, not run again). Documents.

@@ -95,6 +95,34 @@ at the antenna port (50 Ohm through 10 pF).
 
 ![Gain against input power](doc/gain_vs_input_power.png)
 
+### Rows added before the core is drawn
+
+These rows come from `signoff sim signoff/wheat.toml BENCH --corner CORNER` at each corner on commit
+98a123e, on the restructured macro, whose LNA core carries no estimated wire loads. They are not from
+the CI run above. The gain-switch row replaces the one above, which was read against an amplitude still
+moving, and the power-down row now counts the logic pins. The transmit rows run at match code 0, where
+the bank's hold takes longest.
+
+| Figure | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
+|---|---|---|---|---|---|---|---|
+| Lowest input at which a transistor reaches 1.6 V in low gain | modes | -2.0 dBm or more | -2.0 dBm or more | -2.0 dBm or more | -6.4 dBm | -2.0 dBm or more | printed |
+| Lowest input at which g swings below -0.3 V, high gain | modes | -8.0 dBm or more | -8.0 dBm or more | -8.0 dBm or more | -8.0 dBm or more | -8.0 dBm or more | printed |
+| Lowest input at which g swings below -0.3 V, low gain | modes | -2.0 dBm or more | -2.0 dBm or more | -2.0 dBm or more | -2.7 dBm | -2.6 dBm | printed |
+| Largest transistor voltage in receive, -10 dBm low gain, -30 dBm high gain | modes | 1.340 V | 1.232 V | 1.179 V | 1.506 V | 1.440 V | 1.6 V or less |
+| Gain switch, to within 0.5 dB of the amplitude 2 us after the edge, worse direction | modes | 0.049 us | 0.064 us | 0.057 us | 0.035 us | 0.022 us | 2 us or less |
+| Power-down current, vdd_lna, vdd, iref and the logic pins together | powerdown | 0.017 uA | 0.001 uA | 0.032 uA | 0.043 uA | 0.485 uA | 1 uA at tt, 10 uA |
+| Bank's bias lines within 10 mV after tx_en rises from power-down | tx_wake | 1.13 us | 3.32 us | 1.11 us | 1.38 us | 0.88 us | 5 us or less |
+| Largest transistor voltage, +4 dBm burst 5 us after tx_en rises from power-down | tx_wake | 1.228 V | 1.113 V | 1.118 V | 1.344 V | 1.349 V | 1.6 V or less |
+| Transmit loss in that burst | tx_wake | 0.46 dB | 0.46 dB | 0.57 dB | 0.40 dB | 0.50 dB | 1.5 dB or less |
+
+A figure with "or more" is the ramp's last level, reached without the event. In low gain the input must
+stay at or below -7 dBm available at the antenna port, under the lowest level at which a transistor
+reaches 1.6 V (-6.43 dBm at ff_cold, where XM2 on the tank is the worst device of the ramp). In low
+gain g swings below -0.3 V from -2.66 dBm at ff_cold, the top of the ramp. In high gain it stays above
+-0.3 V up to -8 dBm, the top of that ramp, at every corner. Beyond that level the trigger's drain
+junction on g conducts and pumps g down over microseconds, which the ramp does not show (see the
+steady-tone run in the Review runs notes).
+
 The trimmed bench at the four crossings of the ranges is recorded in `doc/crossings.md`, for an earlier
 macro without the modes.
 
@@ -126,9 +154,9 @@ make check    # the tests: unit tests, the model's lint, the layouts, signoff ru
 on-resistance at tt and ss_hot, `make crossings` runs the trimmed bench at the crossings, and `make
 sweeps` writes the match sweeps in `tests/cases/` that the match pick's noise test reads. `make model`
 runs the model bench at every corner, `make plots` draws the datasheet's curves and `make compression`
-the gain against input power (both install matplotlib in `build/venv` if it is missing), and `make
-yield` trims many seeded dies on the model. `make review-rc`, `review-holds`, `review-esd`,
-`review-iref` and `review-package` are the review runs of the design review. None of these is part of
+the gain against input power (both install matplotlib in `build/venv` if it is missing), and `make yield`
+trims many seeded dies on the model. `make review-rc`, `review-holds`, `review-esd`, `review-iref`,
+`review-package` and `review-steady` are the review runs of the design review. None of these is part of
 CI.
 
 ## Trim
@@ -190,12 +218,18 @@ en, lg and tx_en are driven at vdd level, like the code pins.
 - tx_en must fall only after the PA has turned off.
 - After trim the reference must stay within 9.62 to 10.35 uA over supply and temperature, since the LNA
   current follows it in proportion (`make review-iref`, see `doc/review_runs.md`).
+- The reference's open-circuit voltage must not exceed vdd. In power-down XMiref cuts the pin off with
+  its gate at vdd and its n-well on the pin, so a pin that floats higher turns it back on and lets the
+  reference's current into the DAC.
+- In low gain the input must stay at or below -7 dBm at the antenna port (see Rows added before the
+  core is drawn).
 - The trim keeps a code spare at every corner only for up to 62.5 fF of added pin capacitance and up to
   0.125 nH of series inductance between the package pin and the pad (`make review-package`). A bond wire
   of 0.5 nH is beyond that.
-- From power-down, the PA must wait 1 us after tx_en rises before it starts a burst, so that the bank's
-  hold has settled. The hold's divider and capacitor set a time constant of about 0.1 us, an estimate that
-  no transmit-from-power-down run has checked.
+- From power-down, the PA must wait 5 us after tx_en rises before it starts a burst. The bank's bias
+  lines start only once the hold's half supply passes the PMOS threshold of their inverters, and at match
+  code 0 they are within 10 mV of their final value 3.32 us at most (ss_cold) after tx_en (bench
+  tx_wake). The bench bursts at +4 dBm after the wait at every corner.
 
 ## Blocks
 

@@ -134,9 +134,15 @@ A few rules follow from these conditions.
   the package pin and the pad (`make review-package` on the final macro, both ends run at every
   corner). A bond wire of about 0.5 nH lies far beyond that range (an earlier run, before the modes,
   kept code 15 at ff_hot with 0.5 nH), so the macro needs a bump or a similar short path.
-- From power-down, transmit starts with tx_en, which turns the bank's hold on. The hold's divider and
-  1 pF set a time constant of about 0.1 us, so the PA should wait 1 us after tx_en rises before its
-  burst. This is an estimate, not a simulated transmit from power-down.
+- From power-down, transmit starts with tx_en, which turns the bank's hold on. The half supply rises with
+  the divider and its 1 pF, but each bias line starts only once half passes the PMOS threshold of its
+  inverter, and that PMOS then charges the line's midpoints with little overdrive. At match code 0, where
+  all 15 units are off, the lines are within 10 mV of their final value 3.32 us at most (ss_cold) after
+  tx_en (run R, bench tx_wake), so the PA must wait 5 us after tx_en rises before its burst. A +4 dBm
+  burst after that wait keeps every transistor at 1.349 V (ff_hot) or less and loses 0.57 dB (ss_hot) at
+  most.
+- In power-down the reference's open-circuit voltage must not exceed vdd. XMiref, which cuts the pin
+  off, has its gate at vdd and its n-well on the pin, so a pin that floats higher turns it back on.
 
 The review runs behind these figures, and the ESD pair in transmit, are described in `doc/review_runs.md`.
 
@@ -198,6 +204,11 @@ Each figure below names one of these runs.
   `doc/plots.py`). Its circuits are those of run CI.
 - **review.** The review runs of the design review, named in each row (`make review-*`).
 - **yield.** `make yield` as described in the model's section.
+- **R.** `signoff sim signoff/wheat.toml BENCH --corner CORNER` for benches modes, powerdown and tx_wake
+  at every corner and function at tt, on commit 98a123e, after the LNA leaf lost its coils and its
+  estimated wire loads (the netlist below is mixed, less those loads).
+- **steady.** `make review-steady STEADY_CORNERS=ff_cold STEADY_P1DB=0` on commit 63de00d, whose
+  circuits are those of run R, described in the Review runs notes.
 
 The netlist column says what was simulated.
 
@@ -291,14 +302,56 @@ their limits are the project's.
 - Power-down leaves g and ibias within 0.14 mV of vss and the iref pin at the reference's compliance,
   and the codes are kept. The largest part is at ff_hot, 0.27 uA from vdd and 0.11 uA from vdd_lna
   (power-down bench on the powerdown branch, before the merge).
-- The return to high gain ends in a slow tail of the bias DAC after the switched gate's charge dips
-  ibias, 0.13 dB in 32 ns at ss_cold, which the bench judges against the high-gain amplitude before
-  the switch.
+- The gain-switch row of this table was read within 160 ns, against an amplitude still moving. The
+  tail it saw was not the bias DAC. With the off gates grounded, the gate that turned on took its charge
+  from ibias, which dipped from 0.797 to 0.564 V at tt, and vb pulled g down. g then came back through
+  RB and the 20 pF on rf with a time constant near 0.27 us. The off gates are now held at mid, and the
+  rows below read the switch against the amplitude 2 us after each edge.
 
 ![Gain against input power in both modes](gain_vs_input_power.png)
 
 The plot is drawn by `doc/plots.py` from the compression.csv files of bench modes in run CI. Its gain is
 from the source EMF to out, which lies 6 dB under the pad gain at the match.
+
+### Modes after the restructure
+
+Run R on the macro whose LNA core carries no estimated wire loads. The modes bench trims each corner's
+die as above, and the kept match codes differ from run CI's for the missing loads. Benches powerdown and
+tx_wake run at bias code 8, powerdown at match code 8 and tx_wake at match code 0.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
+|---|---|---|---|---|---|---|
+| Codes kept (bias, match) | 8, 2 | 8, 0 | 8, 0 | 8, 3 | 8, 7 | |
+| Lowest input at which a transistor reaches 1.6 V in low gain | -2.0 dBm or more | -2.0 dBm or more | -2.0 dBm or more | -6.4 dBm | -2.0 dBm or more | printed |
+| Lowest input at which g swings below -0.3 V, high gain | -8.0 dBm or more | -8.0 dBm or more | -8.0 dBm or more | -8.0 dBm or more | -8.0 dBm or more | printed |
+| Lowest input at which g swings below -0.3 V, low gain | -2.0 dBm or more | -2.0 dBm or more | -2.0 dBm or more | -2.7 dBm | -2.6 dBm | printed |
+| Input 1 dB compression in low gain | -3.4 dBm | -5.9 dBm | -9.1 dBm | -2.7 dBm or more | -2.6 dBm or more | -10 dBm or more |
+| Largest transistor voltage in receive, -10 dBm low gain and -30 dBm high gain | 1.340 V | 1.232 V | 1.179 V | 1.506 V | 1.440 V | 1.6 V or less |
+| Gain switch, to within 0.5 dB of the amplitude 2 us after the edge, worse direction | 0.049 us | 0.064 us | 0.057 us | 0.035 us | 0.022 us | 2 us or less |
+| Dip of ibias at the gain switch, worse direction | 130 mV | 95 mV | 89 mV | 167 mV | 150 mV | printed |
+| LNA current within 1 % of its value 2 us after the edge, worse direction | 0.08 us | 0.29 us | 0.08 us | 0.20 us | 0.07 us | printed |
+| Power-down current, vdd_lna, vdd, iref and the logic pins together | 0.017 uA | 0.001 uA | 0.032 uA | 0.043 uA | 0.485 uA | 1 uA at tt, 10 uA |
+| Current into the macro from the logic pins in power-down | 2.8 nA | 0.3 nA | 0.5 nA | 15.3 nA | 28.8 nA | |
+| Bank's bias lines within 10 mV after tx_en rises from power-down | 1.13 us | 3.32 us | 1.11 us | 1.38 us | 0.88 us | 5 us or less |
+| Largest transistor voltage, +4 dBm burst 5 us after tx_en rises from power-down | 1.228 V | 1.113 V | 1.118 V | 1.344 V | 1.349 V | 1.6 V or less |
+| Transmit loss in that burst, PA port to antenna | 0.46 dB | 0.46 dB | 0.57 dB | 0.40 dB | 0.50 dB | 1.5 dB or less |
+
+- **Largest input in low gain.** The input must stay at or below -7 dBm available at the antenna port,
+  under the lowest level at which a transistor reaches 1.6 V (-6.43 dBm at ff_cold, where XM2 on the
+  tank is the worst device of the ramp). A figure with "or more" is the ramp's last level, reached
+  without the event.
+- **g below ground.** In low gain g swings below -0.3 V from -2.66 dBm at ff_cold, the top of the ramp.
+  In high gain it stays above -0.3 V up to -8 dBm, the top of that ramp, at every corner. Beyond that
+  level the trigger's drain junction on g conducts and pumps g down over microseconds, which a ramp of
+  0.25 dB a cycle does not show. @STEADY@
+- **Gain switch.** The bench toggles lg for 2 us each way during a -40 dBm tone. The tone runs unbroken
+  for 120 ns after each edge and then in 10 ns windows, switched through a gate in the tester port, and
+  the final amplitude is the window 2 us after the edge, which must lie within 0.1 dB of the window
+  0.2 us before. At tt the bench takes 10.8 minutes, 6.9 of them in the switch's transient of 4.02 us
+  with 29611 time points (commit 919376b). With the 160 ns read it took 11.7 minutes, 5.8 of them in a
+  transient of 0.44 us with 21743 time points (commit 2cee50f). Both ran beside one other simulation.
+- **Power-down pins.** m3 is the largest pin current, 28.7 nA at ff_hot, with match code 8. A pin counts
+  only where its current flows into the macro.
 
 ### Stretch rows and untrimmed figures
 
@@ -513,8 +566,15 @@ These were not run, or were run only in part.
   codes. The crossings were not run again after the modes were added.
 - IIP3 and the trigger capacitance were run at tt only.
 - Noise is a small-signal estimate from .noise. No noise is simulated in transient.
-- tx_en falling before the PA turns off was not simulated, and neither was a transmit burst that starts
-  from power-down.
+- tx_en falling before the PA turns off was not simulated. Transmit from power-down runs at match code
+  0 and bias code 8 only, and a burst before the PA's wait was not judged.
+- The steady-tone run held its tone at ff_cold only, and its second tone, at -7 dBm, @STEADY_NOTRUN@
+  The run at tt was stopped to leave its simulation slot to run R.
+- Run R covers the modes, power-down, transmit-from-power-down and function benches. The trimmed, model,
+  wake-up, stability and other benches were not run again after the gain switch changed and the tester's
+  port gained its tone gate. The modes bench trims through that port at every corner of run R.
+- The core's own wire loads are not in run R, and the low-gain limit and the -10 dBm row must be read
+  again on the drawn core.
 - The LNA, its coils, the bias DAC and the control leaf are not drawn, so nothing of them is extracted.
 - The bank's plate-to-drain resistance (1.90 Ohm) was extracted before the bank was recentred. The
   switched units' drawing did not change, and the extraction was not run again.
@@ -533,4 +593,4 @@ The open rows of signoff/pending, with their best figures:
 | Row | State | Best figure |
 |---|---|---|
 | model_over_mismatch | The model is not held to the transistors over mismatch (not a row of the specification) | Gain error up to 0.91 dB and current error up to 0.47 mA over the 16 samples at tt (run yield), 0.058 dB at worst over the corners and both gain modes (run CI) |
-| bank_hold_rf_loss | The bank's hold resistors lose power at RF as a distributed line, and no better hold was found (not a row of the specification) | Bank Q at code 0 of 23.2 at tt and 22.8 at ss_cold with the holds split, against 36.4 and 35.0. NF at match code 8 moves by 0.004 dB (``make review-holds``, before the bank was recentred) |
+| bank_hold_rf_loss | The bank's hold resistors lose power at RF as a distributed line, and no better hold was found (not a row of the specification) | With wire resistance and lumped holds, the recentred bank's Q is 17.6 at tt and 16.7 at ss_cold at code 0, and 27.0 at code 15 at ss_cold (`make review-rc` on commit 55883ef). With the holds split, the code-0 Q fell from 36.4 to 23.2 at tt and NF at match code 8 moved by 0.004 dB (`make review-holds`, before the bank was recentred) |

@@ -46,14 +46,15 @@ the figure.
 - **The return to high gain still drifted 0.13 dB in 32 ns at ss_cold.** This was put down to a slow
   bias DAC, and the bench then judged the return against the high-gain amplitude before the switch. The
   tail was g instead, as the next entry shows.
-- **The LNA current took 0.6 us to come back after each lg edge.** The gate that turned on took about
-  3.5 pC from ibias, which dipped from 0.797 to 0.564 V at tt and left the current at 1.13 mA against
+- **The LNA current took 0.6 us to come back after each lg edge.** The gate that turned on took its
+  charge from ibias, which dipped from 0.797 to 0.564 V at tt and left the current at 1.13 mA against
   2.51 mA. vb followed ibias and pulled g down, and g came back through RB and the 20 pF on rf with a
   time constant near 0.27 us. The current was within 1 % of its final value only 0.58 us after the edge
   (a transient of the macro with lg toggled and no tone, at tt on commit adba6be, not kept). An off gate
   is now held at mid, the replica's copy of M1's drain, so it turns off at zero Vgs, and the gate that
-  turns off hands the replica about the charge that the other takes from ibias. The same run on the new
-  switch gave the current within 1 % after 0.09 us at tt, 0.11 us at ss_cold and 0.07 us at ff_hot.
+  turns off hands the replica about the charge that the other takes from ibias. The modes bench now
+  gives the current within 1 % after 0.08 us at tt and 0.29 us at worst (ss_cold, back to high gain,
+  run R of the datasheet).
 - **Off gates held at vb left XM2d on at ss_cold.** vb lies only 0.24 V under ibias, so the charge was
   smaller still, but the 1 um NMOS that holds an off gate could not pull it down to 0.64 V at ss_cold.
   After the return to high gain XM2d's gate stayed at 0.84 V and the LNA drew 2.64 against 2.47 mA.

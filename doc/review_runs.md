@@ -1,15 +1,17 @@
-# Review runs: ESD pair, reference range and package
+# Review runs: ESD pair, reference range, package and steady tone
 
-These runs check three conditions that the sign-off benches do not cover: a standard ESD diode pair on
-the pin in transmit, a reference current away from 10 uA after trim, and a package between the tester
-and the pad. None of them is part of CI. Each has one make target, which runs every corner and writes a
-.csv and a .txt in `build/review/`, the first line of the .txt giving the command and the commit.
+These runs check four conditions that the sign-off benches do not cover: a standard ESD diode pair on
+the pin in transmit, a reference current away from 10 uA after trim, a package between the tester and
+the pad, and a steady strong tone in low gain. None of them is part of CI. Each has one make target,
+which runs its corners and writes a .csv and a .txt in `build/review/`, the first line of the .txt
+giving the command and the commit.
 
 | Target | Bench (benches/review/runs.toml) | Output |
 |---|---|---|
 | `make review-esd` | esd (deck `benches/review/esd.sp`) | `build/review/esd.csv`, `esd.txt` |
 | `make review-iref` | iref (`benches/review/iref.py`) | `build/review/iref.csv`, `iref.txt` |
 | `make review-package` | package_search, then package (`benches/review/package.py`) | `build/review/package_ends.txt`, `package.csv`, `package.txt` |
+| `make review-steady` | steady (`benches/review/steady.py`) | `build/review/steady.csv`, `steady.txt` |
 
 The trim in the iref and package benches is the trimmed bench's own, at 1.20 V and 27 C, and the codes
 are then kept at the corner's own supply and temperature. Mismatch samples were not run. The figures
@@ -131,3 +133,15 @@ both ends, which was not run.
 
 The ESD pair of the section above puts about 50 fF on the pin in receive (a hand estimate from the kit's
 junction parameters at 0.56 V, not a run), which uses up most of the capacitance range.
+
+## Steady tone in low gain
+
+The modes bench reads compression from a tone that grows 0.25 dB a cycle. Once g swings below ground,
+the trigger's drain junction on g conducts and pumps g down with a time constant near 0.25 us, which such
+a ramp cannot show. The steady run trims the die as the modes bench does, runs the same low-gain ramp,
+and then holds a tone at full level for 1.5 us. It compares the gain from the EMF over the last 100 ns
+with the ramp's gain at the same level, and reads the device voltages and g over that span. The last
+100 ns must lie within 0.05 dB of the 100 ns before. The tones are the ramp's low-gain P1dB and the
+largest low-gain input that the README states, -7 dBm.
+
+@STEADY_SECTION@
