@@ -419,3 +419,65 @@ each corner's die first and the other benches run at the codes that their rows n
        the control leaf and the three cascode parts, and the datasheet gives XM2 and XM2h together M1's 150
        fingers.
      - ``make review-rc`` (outside CI, not run again). Documents.
+
+Review of the drawn core
+------------------------
+
+The LNA core is drawn, and the macro simulates it extracted, merged back into the schematic's
+transistors. This review compared that netlist with Magic's own, recentred the match on it, and read the
+paths of the drawing. Figures are from the runs named in the last column. Run CI is the clean-clone run
+named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - Magic extracts one transistor a finger, 743 in the core, and signoff simulates such RF
+       transistors finger by finger. The trimmed bench at tt took about 14.5 minutes on that netlist,
+       against 2 minutes on the merged one, both on a loaded machine.
+     - serious (CI time)
+     - The macro simulates the merged netlist of ``layout/merge_fingers.py``: every schematic transistor
+       once, with its drawn width, finger count and summed junctions, and all of Magic's 870 fF of wiring.
+     - ``make review-fingers`` at commit f9d2f88, and every wheat bench in run CI.
+   * - 2
+     - The two netlists disagree on the input. At tt the merged netlist keeps match code 6 and gives
+       20.71 dB, NF 2.95 dB and S11 -18.4 dB. Magic's per-finger netlist keeps code 10 and gives 18.00
+       dB, NF 3.12 dB and S11 -10.17 dB, with the same 2.508 mA. Each finger simulated as a device of
+       one finger carries the model's per-device fringe and gate terms, and signoff's notes give up to
+       20 % more gate capacitance for it.
+     - serious (method)
+     - No change. The merged netlist keeps the kit's multi-finger model as the schematic uses it. The
+       per-finger netlist still meets every binding row at tt, with S11 0.17 dB inside its limit. The
+       difference is printed in the README and the datasheet.
+     - ``make review-fingers`` at commit f9d2f88.
+   * - 3
+     - The drawn core moved the match. With the 8.3 nH gate coil the trim kept match code 0 at tt with
+       S11 -11.5 dB over the band, and the deepest S11 at 2.44 GHz lay below code 0.
+     - serious
+     - Gate coil 9.8 nH. The deepest S11 at 2.44 GHz then lies at codes 6 to 7 at tt, 3 at ss_cold, 6 at
+       ss_hot and ff_cold and 10 to 11 at ff_hot. Row lna_gate_cap keeps the core's input capacitance
+       within six codes of the bank either side of 497 fF.
+     - Bench match_sweep at every corner on commit 47400a0; rows of bench trimmed and row lna_gate_cap
+       in run CI.
+   * - 4
+     - Gate and source paths of M1. Unequal paths from g would weight the 15 cells unequally in noise
+       and gain.
+     - minor
+     - An H-tree from g feeds every cell. With wire resistance, g to each cell's gates is 4.80 Ohm, all
+       15 within 1 mOhm, and 0.81 Ohm to all 150 gates. A cell's sources reach the source port through
+       2.17 to 2.30 Ohm, mostly its own contacts and vias, and all 150 through 0.17 Ohm.
+     - ``make review-lna-rc`` at commit 0c059ec.
+   * - 5
+     - The largest transistor voltage in receive lies closest to its limit on the drawn core: 1.559 V at
+       ff_cold with -10 dBm in low gain, against 1.6 V (XM2 and XM2h, drain to body).
+     - minor
+     - No change; the row is met. The low-gain input limit row device_limit_lg gives -8.5 dBm at
+       ff_cold on the drawn core, and the README's largest low-gain input follows it.
+     - Bench modes at ff_cold on commit f9d2f88, and rows device_voltage_rx and device_limit_lg in run
+       CI.
