@@ -499,16 +499,39 @@ line between tt and a corner, and the study holds the tester's conditions only.
 
 ## Layout
 
-The trigger and the trim bank are drawn from the kit's device generators by the Magic scripts in
-`layout/`. Both pass the kit's DRC and match their schematics in run CI (`signoff run` on
-signoff/trigger.toml and signoff/trimbank.toml), and every figure marked extracted comes from their
-netlists with capacitance only. The trigger's four fingers surround the empty 6 um clamp site with their
-sources inward. The bank places its 16 units in one array inside a ring of dummies. The pictures are drawn
-by `make pictures` from the GDS that `make layout` builds.
+The trigger, the trim bank and the LNA core are drawn from the kit's device generators by the Magic
+scripts in `layout/`, on the procedures of `layout/draw.tcl`. All three pass the kit's DRC and match
+their schematics in run CI (`signoff run` on signoff/trigger.toml, signoff/trimbank.toml and
+signoff/lna.toml). The bias DAC and the control leaf are not drawn yet, so they are simulated as
+schematics with estimated wire loads. The pictures are drawn by `make pictures` from the GDS that `make
+layout` builds.
 
-| Trigger | Trim bank |
-|---|---|
-| ![trigger](trigger_layout.png) | ![trim bank](trimbank_layout.png) |
+- The trigger's four fingers surround the empty 6 um clamp site with their sources inward.
+- The bank places its 16 units in one array inside a ring of dummies.
+- The LNA core leaves its three coils to the receive arm, with g and source on its south edge and drain,
+  out and vdd_lna on its east edge. M1's 15 cells stand in one row with the replica in the middle and a
+  dummy at each end, fed by an H-tree from g. The cascode fingers stand over M1 on a shared strap, with
+  XM2d at both ends, and the MIMs form one row above. The gain switch is a small group between Clow and
+  Chigh, and mid reaches its off-gate holds on a Metal3 riser from the replica.
+
+| Block | Area | Run |
+|---|---|---|
+| trigger | 295 um2 | CI |
+| trimbank | 10,116 um2 | CI |
+| lna core | 14,875 um2 (217.3 by 68.4 um) | CI |
+| Drawn so far, without the coils | 25,286 um2 | CI |
+
+The bias DAC and the control leaf are estimated at about 18,000 and 7,700 um2 before they are drawn.
+
+The LNA core's extraction holds 870 fF of wiring capacitance: 88 fF on g (45 fF to vss, 33 fF to
+source), 372 fF on the cascode node, 141 fF on drain, 131 fF on source and 12 fF on out (`signoff
+extract signoff/lna.toml lna` on commit 47400a0, each coupling counted on both nets). With wire
+resistance, g reaches each M1 cell's gates through 4.80 Ohm and a cell's sources reach the source port
+through 2.17 to 2.30 Ohm (`make review-lna-rc` on commit 0c059ec).
+
+| Trigger | Trim bank | LNA core |
+|---|---|---|
+| ![trigger](trigger_layout.png) | ![trim bank](trimbank_layout.png) | ![LNA core](lna_layout.png) |
 
 ## Protection
 
@@ -575,7 +598,8 @@ These were not run, or were run only in part.
   port gained its tone gate. The modes bench trims through that port at every corner of run R.
 - The core's own wire loads are not in run R, and the low-gain limit and the -10 dBm row must be read
   again on the drawn core.
-- The LNA, its coils, the bias DAC and the control leaf are not drawn, so nothing of them is extracted.
+- The bias DAC, the control leaf and the three coils are not drawn. The coils stay models, and the two
+  leaves are schematics with estimated wire loads.
 - The bank's plate-to-drain resistance (1.90 Ohm) was extracted before the bank was recentred. The
   switched units' drawing did not change, and the extraction was not run again.
 - The model figure was drawn before the modes and the recentred bank. The other curves are from run
