@@ -35,93 +35,98 @@ trim, every result with its run, the curves, the real-number model and the prote
 
 Every die is trimmed once at the tester's 1.20 V and 27 C, and the codes are then kept over the whole
 supply and temperature range. The figures below come from the last CI run, `.ci/run` in a clean clone
-of commit 00855d7 on 2026-12-23 (SIGNOFF PASS on all three configurations, 24.9 minutes on 8 cores). A
-second clean-clone run on cbc080c, after the review runs and the documents, gave the same figures in
-24.5 minutes. The
-trigger and the trim bank are extracted layouts (capacitance only), and the LNA, the bias DAC and the
-control leaf are schematics with estimated wire loads. Each of the 16 mismatch samples at tt is also
-measured at 1.08 and 1.32 V and at -20 and 85 C with its codes kept, and the worst of those is its
-figure. Every figure is in the default mode (en high, lg low) unless its row says otherwise.
+of commit f9d2f88 on 2026-12-23 with an empty HOME (SIGNOFF PASS on lna, trigger and trimbank, and on
+wheat as its last line reports it in the closing notes of this landing). The LNA core, the trigger and
+the trim bank are extracted layouts (capacitance only; the LNA core as its merged netlist), and the bias
+DAC and the control leaf are schematics with estimated wire loads. Each of the 16 mismatch samples at tt
+is also measured at 1.08 and 1.32 V and at -20 and 85 C with its codes kept, and the worst of those is
+its figure. Every figure is in the default mode (en high, lg low) unless its row says otherwise.
 
 | Figure | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | Worst sample | Limit |
 |---|---|---|---|---|---|---|---|---|
-| Codes kept (bias, match) | trimmed | 8, 7 | 8, 3 | 8, 6 | 8, 7 | 8, 11 | 5 to 11, 6 to 7 | |
-| Gain at 2.44 GHz, pad to mixer gate | trimmed | 19.4 dB | 20.8 dB | 17.4 dB | 21.0 dB | 17.9 dB | 17.9 dB | 15 dB or more |
-| Noise figure at 2.44 GHz, estimated from .noise | trimmed | 2.97 dB | 2.28 dB | 3.85 dB | 2.31 dB | 3.82 dB | | 5.5 dB or less |
-| S11, worst from 2.40 to 2.48 GHz | trimmed | -23.4 dB | -20.6 dB | -21.0 dB | -17.7 dB | -22.3 dB | -19.2 dB | -10 dB or less |
-| S11 untrimmed, nominal codes | trimmed | -23.6 dB | -23.4 dB | -19.9 dB | -17.9 dB | -24.0 dB | | |
-| LNA supply current | trimmed | 2.508 mA | 2.465 mA | 2.485 mA | 2.538 mA | 2.538 mA | 2.443, 2.578 mA | 2.375 to 2.625 mA |
+| Codes kept (bias, match) | trimmed | 8, 6 | 8, 3 | 8, 6 | 8, 6 | 8, 10 | 5 to 10, 6 | |
+| Gain at 2.44 GHz, pad to mixer gate | trimmed | 20.7 dB | 22.1 dB | 18.4 dB | 22.5 dB | 19.1 dB | 18.9 dB | 15 dB or more |
+| Noise figure at 2.44 GHz, estimated from .noise | trimmed | 2.95 dB | 2.27 dB | 3.89 dB | 2.27 dB | 3.83 dB | | 5.5 dB or less |
+| S11, worst from 2.40 to 2.48 GHz | trimmed | -18.4 dB | -17.7 dB | -20.5 dB | -14.9 dB | -18.3 dB | -16.0 dB | -10 dB or less |
+| S11 untrimmed, nominal codes | s11 | -18.4 dB | -18.7 dB | -20.0 dB | -15.2 dB | -18.5 dB | | |
+| LNA supply current | trimmed | 2.508 mA | 2.465 mA | 2.485 mA | 2.538 mA | 2.538 mA | 2.426, 2.568 mA | 2.375 to 2.625 mA |
 | LNA current untrimmed, nominal codes | current | 2.508 mA | 2.465 mA | 2.485 mA | 2.538 mA | 2.538 mA | | |
-| Transmit isolation, pad to LNA gate, en high or low | trimmed | 18.7 dB | 17.5 dB | 16.1 dB | 20.1 dB | 18.4 dB | | 10 dB or more |
-| Transmit loss, PA port to pin, en high or low | trimmed | 0.55 dB | 0.50 dB | 0.63 dB | 0.49 dB | 0.62 dB | | 1.5 dB or less |
+| Transmit isolation, pad to LNA gate, en high or low | trimmed | 20.1 dB | 18.9 dB | 17.5 dB | 21.6 dB | 19.8 dB | | 10 dB or more |
+| Transmit loss, PA port to pin, en high or low | trimmed | 0.49 dB | 0.46 dB | 0.57 dB | 0.45 dB | 0.56 dB | | 1.5 dB or less |
 | Off trigger capacitance at its drain, extracted | trigger_cap | 41.4 fF | | | | | | 60 fF or less |
 | Power in receive | trimmed | 3.18 mW | | | | | | 6.5 mW or less at tt |
-| Whole macro, receive gain after a +4 dBm burst | function | 19.4 dB | 20.8 dB | 17.4 dB | 21.0 dB | 17.9 dB | | 15 dB or more |
-| Receive settling, 20 pF on rf | function | 1.32 us | 1.17 us | 0.96 us | 1.72 us | 1.36 us | | 10 us or less |
-| Largest transistor terminal voltage, +4 dBm burst | function | 1.23 V | 1.11 V | 1.12 V | 1.34 V | 1.35 V | | 1.6 V or less |
-| Least stability factor mu, 0.1 to 20 GHz | stability | 1.0023 | 1.0027 | 1.0035 | 1.0017 | 1.0022 | | 1 or more |
-| IIP3, two tones at 2.42 and 2.46 GHz | iip3 | -3.3 dBm | | | | | | -10 dBm or more (stretch) |
-| Real-number model against the transistors, largest gain error over both gain modes | model | 0.035 dB | 0.038 dB | 0.031 dB | 0.042 dB | 0.058 dB | | 0.5 dB or less |
+| Whole macro, receive gain after a +4 dBm burst | function | 20.7 dB | 22.1 dB | 18.4 dB | 22.4 dB | 19.1 dB | | 15 dB or more |
+| Receive settling, 20 pF on rf | function | 1.32 us | 1.17 us | 0.96 us | 1.71 us | 1.36 us | | 10 us or less |
+| Largest transistor terminal voltage, +4 dBm burst | function | 1.22 V | 1.11 V | 1.11 V | 1.34 V | 1.34 V | | 1.6 V or less |
+| Least stability factor mu, 0.1 to 20 GHz | stability | 1.002 | 1.003 | 1.003 | 1.002 | 1.002 | | 1 or more |
+| IIP3, two tones at 2.42 and 2.46 GHz | iip3 | -4.5 dBm | | | | | | -10 dBm or more (stretch) |
+| Real-number model against the transistors, largest gain error over both gain modes | model | 0.039 dB | 0.042 dB | 0.033 dB | 0.049 dB | 0.051 dB | | 0.5 dB or less |
+| Input capacitance of the LNA core at g, Magic's netlist | lna_core | 497 fF | 504 fF | 479 fF | 521 fF | 491 fF | | 437 to 557 fF (project row) |
 
 The worst sample is the worst of the 16 mismatch samples at tt, each at its own worst supply and
-temperature. Over the samples only gain, S11 and current are judged.
+temperature. Over the samples only gain, S11 and current are judged. The least mu lies at 0.1 GHz, where
+the LNA has no gain and mu tends to 1/abs(S22). The lna_core row is from the CI run of signoff/lna.toml
+(the tt figure) and from the first `signoff run signoff/lna.toml` on commit b67b6f5 (the other corners).
 
-The least mu lies at 0.1 GHz, where the LNA has no gain and mu tends to 1/abs(S22).
+### From the schematic to the drawn core
+
+The schematic column is the CI run on commit 00855d7, whose LNA carried estimated wire loads and an
+8.3 nH gate coil. The drawn column is the CI run above, with the core extracted and the gate coil
+recentred to 9.8 nH. The worst corner is the one that is worst in either run.
+
+| Figure | tt, schematic | tt, drawn | Shift | Worst, schematic | Worst, drawn | Shift |
+|---|---|---|---|---|---|---|
+| Gain at 2.44 GHz | 19.4 dB | 20.7 dB | +1.3 dB | 17.4 dB (ss_hot) | 18.4 dB (ss_hot) | +1.0 dB |
+| Noise figure | 2.97 dB | 2.95 dB | -0.02 dB | 3.85 dB (ss_hot) | 3.89 dB (ss_hot) | +0.04 dB |
+| S11 over the band | -23.4 dB | -18.4 dB | +5.0 dB | -17.7 dB (ff_cold) | -14.9 dB (ff_cold) | +2.8 dB |
+| LNA current | 2.508 mA | 2.508 mA | 0 | 2.538 mA (ff) | 2.538 mA (ff) | 0 |
+| Input P1dB in low gain | -3.1 dBm | -4.4 dBm | -1.3 dB | -8.7 dBm (ss_hot) | -9.0 dBm (ss_hot) | -0.3 dB |
+| Largest device voltage in receive | 1.34 V | 1.37 V | +0.03 V | 1.51 V (ff_cold) | 1.56 V (ff_cold) | +0.05 V |
+| Least mu | 1.0023 | 1.002 | 0 | 1.0017 (ff_cold) | 1.002 | 0 |
+
+The merged netlist and Magic's own netlist with one transistor a finger disagree on the input. At tt
+the merged one keeps match code 6 with 20.71 dB, NF 2.95 dB and S11 -18.4 dB, and Magic's keeps code 10
+with 18.00 dB, NF 3.12 dB and S11 -10.17 dB, at the same 2.508 mA (`make review-fingers` on commit
+f9d2f88, 2 and 14.5 minutes at tt). Each finger simulated as a device of its own carries the model's
+per-device terms, which add gate capacitance. CI simulates the merged netlist, which keeps the kit's
+multi-finger model as the schematic uses it. See the design review.
 
 ### Modes
 
 Project rows beyond the specification, from the same CI run. The receive figures are at the codes that
 the trim keeps (bench modes trims each corner's die first). Power-down and wake-up run at the nominal
-codes 8 and 8.
+codes 8 and 8. The transmit-from-power-down rows run at match code 0, where the bank's hold takes longest.
 
 | Figure | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|---|
-| Power-down current, vdd_lna, vdd and iref together | powerdown | 0.013 uA | 0.001 uA | 0.032 uA | 0.028 uA | 0.45 uA | 1 uA at tt, 10 uA |
-| Wake-up from en rising, 20 pF on rf | wakeup | 2.37 us | 2.26 us | 1.99 us | 2.82 us | 2.35 us | 5 us or less |
-| Gain step, high less low gain at 2.44 GHz | modes | 16.9 dB | 16.9 dB | 17.0 dB | 16.6 dB | 17.2 dB | 10 to 20 dB |
-| S11 in low gain, worst from 2.40 to 2.48 GHz | modes | -14.5 dB | -15.2 dB | -13.5 dB | -16.3 dB | -13.9 dB | -10 dB or less |
-| Input 1 dB compression in low gain | modes | -3.1 dBm | -5.5 dBm | -8.7 dBm | -2.7 dBm or more | -2.6 dBm or more | -10 dBm or more |
-| Largest transistor voltage in receive, -10 dBm low gain, -30 dBm high gain | modes | 1.34 V | 1.23 V | 1.18 V | 1.51 V | 1.44 V | 1.6 V or less |
-| Gain switch, lg toggled during a tone, worse direction | modes | 0.12 us | 0.16 us | 0.09 us | 0.14 us | 0.08 us | 2 us or less |
-| Noise figure in low gain | modes | 10.7 dB | 9.6 dB | 12.4 dB | 9.4 dB | 12.1 dB | printed |
-| Input 1 dB compression in high gain | modes | -11.5 dBm | -14.3 dBm | -15.6 dBm | -9.4 dBm | -10.3 dBm | printed |
-| Lowest input at which a transistor reaches 1.6 V in high gain | modes | -17.7 dBm | -16.2 dBm | -10.9 dBm | -22.7 dBm | -19.1 dBm | printed |
+| Power-down current, vdd_lna, vdd, iref and the logic pins together | powerdown | 0.016 uA | 0.001 uA | 0.032 uA | 0.042 uA | 0.48 uA | 1 uA at tt, 10 uA |
+| Wake-up from en rising, 20 pF on rf | wakeup | 2.37 us | 2.25 us | 2.00 us | 2.82 us | 2.35 us | 5 us or less |
+| Gain step, high less low gain at 2.44 GHz | modes | 16.7 dB | 16.8 dB | 16.8 dB | 16.4 dB | 16.9 dB | 10 to 20 dB |
+| S11 in low gain, worst from 2.40 to 2.48 GHz | modes | -16.3 dB | -16.9 dB | -14.8 dB | -18.2 dB | -15.4 dB | -10 dB or less |
+| Input 1 dB compression in low gain | modes | -4.4 dBm | -6.7 dBm | -9.0 dBm | -2.8 dBm | -3.4 dBm | -10 dBm or more |
+| Largest transistor voltage in receive, -10 dBm low gain, -30 dBm high gain | modes | 1.37 V | 1.26 V | 1.20 V | 1.56 V | 1.47 V | 1.6 V or less |
+| Gain switch, to within 0.5 dB of the amplitude 2 us after the edge, worse direction | modes | 0.048 us | 0.063 us | 0.056 us | 0.034 us | 0.021 us | 2 us or less |
+| Bank's bias lines within 10 mV after tx_en rises from power-down | tx_wake | 1.13 us | 3.32 us | 1.11 us | 1.38 us | 0.88 us | 5 us or less |
+| Largest transistor voltage, +4 dBm burst after tx_en rises from power-down | tx_wake | 1.22 V | 1.11 V | 1.11 V | 1.34 V | 1.34 V | 1.6 V or less |
+| Transmit loss in that burst | tx_wake | 0.41 dB | 0.41 dB | 0.50 dB | 0.36 dB | 0.45 dB | 1.5 dB or less |
+| Noise figure in low gain | modes | 9.9 dB | 8.7 dB | 11.6 dB | 8.5 dB | 11.3 dB | printed |
+| Input 1 dB compression in high gain | modes | -12.2 dBm | -15.1 dBm | -16.2 dBm | -11.1 dBm | -10.7 dBm | printed |
+| Lowest input at which a transistor reaches 1.6 V in high gain | modes | -19.4 dBm | -18.2 dBm | -12.7 dBm | -24.5 dBm | -20.9 dBm | printed |
+| Lowest input at which a transistor reaches 1.6 V in low gain | modes | -2.0 dBm or more | -2.0 dBm or more | -2.0 dBm or more | -8.5 dBm | -2.7 dBm | printed |
+| Lowest input at which g swings below -0.3 V, high gain | modes | -8.0 dBm or more | -8.0 dBm or more | -8.0 dBm or more | -8.0 dBm or more | -8.0 dBm or more | printed |
+| Lowest input at which g swings below -0.3 V, low gain | modes | -2.7 dBm | -2.7 dBm | -2.0 dBm or more | -3.5 dBm | -2.9 dBm | printed |
 
-The radio must switch to low gain above -22.7 dBm at the antenna port, where a transistor of the macro
-first reaches the kit's 1.6 V in high gain (XM2 at ff_cold). The high-gain compression sets no lower
-level, since it lies at -15.6 dBm or above. At ff_cold and ff_hot the low-gain tone did not compress
-before the ramp's last level, so the bench prints that level as a bound. All powers are available power
-at the antenna port (50 Ohm through 10 pF).
+The radio must switch to low gain above -24.5 dBm at the antenna port, where a transistor of the macro
+first reaches the kit's 1.6 V in high gain (ff_cold). In low gain the input must stay at or below
+-9 dBm, under the lowest level at which a transistor reaches 1.6 V (-8.5 dBm at ff_cold, XM2 and XM2h
+drain to body as the tank swings above the supply). A figure with "or more" is the ramp's last level,
+reached without the event. Beyond the level at which g swings below -0.3 V, the trigger's drain junction
+on g conducts and pumps g down over microseconds, which the ramp does not show (see the steady-tone run
+in the Review runs notes). All powers are available power at the antenna port (50 Ohm through 10 pF).
 
 ![Gain against input power](doc/gain_vs_input_power.png)
 
-### Rows added before the core is drawn
-
-These rows come from `signoff sim signoff/wheat.toml BENCH --corner CORNER` at each corner on commit
-98a123e, on the restructured macro, whose LNA core carries no estimated wire loads. They are not from
-the CI run above. The gain-switch row replaces the one above, which was read against an amplitude still
-moving, and the power-down row now counts the logic pins. The transmit rows run at match code 0, where
-the bank's hold takes longest.
-
-| Figure | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
-|---|---|---|---|---|---|---|---|
-| Lowest input at which a transistor reaches 1.6 V in low gain | modes | -2.0 dBm or more | -2.0 dBm or more | -2.0 dBm or more | -6.4 dBm | -2.0 dBm or more | printed |
-| Lowest input at which g swings below -0.3 V, high gain | modes | -8.0 dBm or more | -8.0 dBm or more | -8.0 dBm or more | -8.0 dBm or more | -8.0 dBm or more | printed |
-| Lowest input at which g swings below -0.3 V, low gain | modes | -2.0 dBm or more | -2.0 dBm or more | -2.0 dBm or more | -2.7 dBm | -2.6 dBm | printed |
-| Largest transistor voltage in receive, -10 dBm low gain, -30 dBm high gain | modes | 1.340 V | 1.232 V | 1.179 V | 1.506 V | 1.440 V | 1.6 V or less |
-| Gain switch, to within 0.5 dB of the amplitude 2 us after the edge, worse direction | modes | 0.049 us | 0.064 us | 0.057 us | 0.035 us | 0.022 us | 2 us or less |
-| Power-down current, vdd_lna, vdd, iref and the logic pins together | powerdown | 0.017 uA | 0.001 uA | 0.032 uA | 0.043 uA | 0.485 uA | 1 uA at tt, 10 uA |
-| Bank's bias lines within 10 mV after tx_en rises from power-down | tx_wake | 1.13 us | 3.32 us | 1.11 us | 1.38 us | 0.88 us | 5 us or less |
-| Largest transistor voltage, +4 dBm burst 5 us after tx_en rises from power-down | tx_wake | 1.228 V | 1.113 V | 1.118 V | 1.344 V | 1.349 V | 1.6 V or less |
-| Transmit loss in that burst | tx_wake | 0.46 dB | 0.46 dB | 0.57 dB | 0.40 dB | 0.50 dB | 1.5 dB or less |
-
-A figure with "or more" is the ramp's last level, reached without the event. In low gain the input must
-stay at or below -7 dBm available at the antenna port, under the lowest level at which a transistor
-reaches 1.6 V (-6.43 dBm at ff_cold, where XM2 on the tank is the worst device of the ramp). In low
-gain g swings below -0.3 V from -2.66 dBm at ff_cold, the top of the ramp. In high gain it stays above
--0.3 V up to -8 dBm, the top of that ramp, at every corner. Beyond that level the trigger's drain
-junction on g conducts and pumps g down over microseconds, which the ramp does not show (see the
-steady-tone run in the Review runs notes).
+The gain-against-power picture is from an earlier macro with the schematic LNA and was not drawn again.
 
 The trimmed bench at the four crossings of the ranges is recorded in `doc/crossings.md`, for an earlier
 macro without the modes.
@@ -238,8 +243,8 @@ en, lg and tx_en are driven at vdd level, like the code pins.
 - The reference's open-circuit voltage must not exceed vdd. In power-down XMiref cuts the pin off with
   its gate at vdd and its n-well on the pin, so a pin that floats higher turns it back on and lets the
   reference's current into the DAC.
-- In low gain the input must stay at or below -7 dBm at the antenna port (see Rows added before the
-  core is drawn).
+- In low gain the input must stay at or below -9 dBm at the antenna port, and the radio must switch to
+  low gain above -24.5 dBm (see Modes under the results).
 - The trim keeps a code spare at every corner only for up to 62.5 fF of added pin capacitance and up to
   0.125 nH of series inductance between the package pin and the pad (`make review-package`). A bond wire
   of 0.5 nH is beyond that.

@@ -194,6 +194,11 @@ through a test access that the chip provides.
 
 Each figure below names one of these runs.
 
+- **drawn.** `.ci/run` in a clean clone of commit f9d2f88 on 2026-12-23, with the LNA core drawn and
+  extracted (merged netlist) and the gate coil at 9.8 nH. Its figures are the README's results tables,
+  with the shift of the main figures from the schematic. The tables of this datasheet below that name
+  run CI or run R are from the macro before the core was drawn, and were not redrawn from run drawn.
+  Where they differ, run drawn holds.
 - **CI.** `.ci/run` in a clean clone of commit 00855d7 on 2026-12-23 (`signoff run` on every
   configuration, each ending SIGNOFF PASS, 24.9 minutes on 8 cores). These are the figures of the README.
 - **sim.** `signoff sim signoff/wheat.toml BENCH --corner CORNER`, one run for each bench and corner, on
@@ -293,8 +298,9 @@ their limits are the project's.
 | Lowest input at which a transistor reaches 1.6 V in high gain | -17.7 dBm | -16.2 dBm | -10.9 dBm | -22.7 dBm | -19.1 dBm | printed |
 | Gain switch, to within 0.5 dB of the final amplitude, worse direction | 0.12 us | 0.16 us | 0.09 us | 0.14 us | 0.08 us | 2 us or less |
 
-- **Change to low gain.** The radio must switch to low gain above -22.7 dBm available at the antenna
-  port, where XM2 first reaches the kit's 1.6 V in high gain at ff_cold. Below that level high gain keeps
+- **Change to low gain.** The radio must switch to low gain above -24.5 dBm available at the antenna
+  port, where a transistor first reaches the kit's 1.6 V in high gain at ff_cold on the drawn core (run
+  drawn; -22.7 dBm in run CI). Below that level high gain keeps
   every transistor within 1.6 V and the high-gain compression lies 7 dB or more higher.
 - In low gain at ff_cold and ff_hot the tone did not compress before the ramp's last level (-2 dBm,
   where ngspice stalls on the input coil), so the bench prints that level, a bound below the true figure.
@@ -336,9 +342,9 @@ tx_wake run at bias code 8, powerdown at match code 8 and tx_wake at match code 
 | Largest transistor voltage, +4 dBm burst 5 us after tx_en rises from power-down | 1.228 V | 1.113 V | 1.118 V | 1.344 V | 1.349 V | 1.6 V or less |
 | Transmit loss in that burst, PA port to antenna | 0.46 dB | 0.46 dB | 0.57 dB | 0.40 dB | 0.50 dB | 1.5 dB or less |
 
-- **Largest input in low gain.** The input must stay at or below -7 dBm available at the antenna port,
-  under the lowest level at which a transistor reaches 1.6 V (-6.43 dBm at ff_cold, where XM2 on the
-  tank is the worst device of the ramp). A figure with "or more" is the ramp's last level, reached
+- **Largest input in low gain.** The input must stay at or below -9 dBm available at the antenna port,
+  under the lowest level at which a transistor reaches 1.6 V on the drawn core (-8.5 dBm at ff_cold, run
+  drawn; -6.43 dBm in run R, where XM2 on the tank is the worst device of the ramp). A figure with "or more" is the ramp's last level, reached
   without the event.
 - **g below ground.** In low gain g swings below -0.3 V from -2.66 dBm at ff_cold, the top of the ramp.
   In high gain it stays above -0.3 V up to -8 dBm, the top of that ramp, at every corner. Beyond that
