@@ -13,9 +13,10 @@ from benches.tester.session import SimulationFailed                        # noq
 from benches.tester.trimmed import CENTRE, run_bench, show, start          # noqa: E402
 
 # STEADY TONE IN LOW GAIN
-# The tone starts at full level and is held for 1.5 us. The first read is the 20 to 40 ns that a short
-# transient would give, the last one the final 100 ns, which must lie within 0.05 dB of the 100 ns before.
-HOLD = 1.5e-6
+# The tone starts at full level and is held for 1.5 us, or hold_us from --at. The first read is the 20 to
+# 40 ns that a short transient would give, the last one the final 100 ns, which must lie within 0.05 dB of
+# the 100 ns before.
+HOLD = float(os.environ.get("SIGNOFF_HOLD_US", "1.5")) * 1e-6
 EARLY = (20e-9, 40e-9)
 LATE = 100e-9
 LATE_DRIFT_DB = 0.05
