@@ -379,7 +379,7 @@ each corner's die first and the other benches run at the codes that their rows n
        swings g below ground makes the trigger's drain junction conduct and pump g down over microseconds.
      - method
      - ``make review-steady`` holds a tone for 1.5 us in low gain at the ramp's P1dB and at the largest
-       low-gain input, -7 dBm, and compares it with the ramp at the same level. @STEADY_ROW@ The modes bench
+       low-gain input, -7 dBm, and compares it with the ramp at the same level. It did not finish here (see the pending list). The modes bench
        prints the lowest level at which g swings below -0.3 V in each mode (stretch rows g_limit_hg and
        g_limit_lg). In low gain that is -2.66 dBm at ff_cold, the top of the ramp, and in high gain g stays
        above -0.3 V up to -8 dBm, the top of that ramp, at every corner. The README and the datasheet state

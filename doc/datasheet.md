@@ -212,8 +212,6 @@ Each figure below names one of these runs.
 - **R.** `signoff sim signoff/wheat.toml BENCH --corner CORNER` for benches modes, powerdown and tx_wake
   at every corner and function at tt, on commit 98a123e, after the LNA leaf lost its coils and its
   estimated wire loads (the netlist below is mixed, less those loads).
-- **steady.** `make review-steady STEADY_CORNERS=ff_cold STEADY_P1DB=0` on commit 63de00d, whose
-  circuits are those of run R, described in the Review runs notes.
 
 The netlist column says what was simulated.
 
@@ -349,7 +347,7 @@ tx_wake run at bias code 8, powerdown at match code 8 and tx_wake at match code 
 - **g below ground.** In low gain g swings below -0.3 V from -2.66 dBm at ff_cold, the top of the ramp.
   In high gain it stays above -0.3 V up to -8 dBm, the top of that ramp, at every corner. Beyond that
   level the trigger's drain junction on g conducts and pumps g down over microseconds, which a ramp of
-  0.25 dB a cycle does not show. @STEADY@
+  0.25 dB a cycle does not show. The steady-tone run that measures this did not finish (see Not run).
 - **Gain switch.** The bench toggles lg for 2 us each way during a -40 dBm tone. The tone runs unbroken
   for 120 ns after each edge and then in 10 ns windows, switched through a gate in the tester port, and
   the final amplitude is the window 2 us after the edge, which must lie within 0.1 dB of the window
@@ -597,8 +595,10 @@ These were not run, or were run only in part.
 - Noise is a small-signal estimate from .noise. No noise is simulated in transient.
 - tx_en falling before the PA turns off was not simulated. Transmit from power-down runs at match code
   0 and bias code 8 only, and a burst before the PA's wait was not judged.
-- The steady-tone run held its tone at ff_cold only, and its second tone, at -7 dBm, @STEADY_NOTRUN@
-  The run at tt was stopped to leave its simulation slot to run R.
+- The steady-tone run (`make review-steady`) did not finish, so the difference between a steady tone
+  and the ramp is not stated. At ff_cold the tone at the ramp's low-gain P1dB (-2.66 dBm) was stopped
+  after 2 h 12 min of simulation short of 1.5 us, and the run at tt was stopped to free its slot for
+  run R. The -7 dBm tone at ff_cold had not finished when these notes were written.
 - Run R covers the modes, power-down, transmit-from-power-down and function benches. The trimmed, model,
   wake-up, stability and other benches were not run again after the gain switch changed and the tester's
   port gained its tone gate. The modes bench trims through that port at every corner of run R.

@@ -144,4 +144,8 @@ with the ramp's gain at the same level, and reads the device voltages and g over
 100 ns must lie within 0.05 dB of the 100 ns before. The tones are the ramp's low-gain P1dB and the
 largest low-gain input that the README states, -7 dBm.
 
-@STEADY_SECTION@
+The run has not finished, so no figure is given here. At ff_cold the tone at the ramp's P1dB (-2.66 dBm,
+the ramp's last level) was stopped after 2 h 12 min of simulation short of 1.5 us, and the run at tt was
+stopped to free its slot for other benches. The -7 dBm tone at ff_cold was still running when these notes
+were written. `STEADY_P1DB=0` leaves out the P1dB tone, and `--at hold_us=...` shortens the tone for a
+first look.
