@@ -35,8 +35,8 @@ trim, every result with its run, the curves, the real-number model and the prote
 
 Every die is trimmed once at the tester's 1.20 V and 27 C, and the codes are then kept over the whole
 supply and temperature range. The figures below come from the last CI run, `.ci/run` in a clean clone
-of commit f9d2f88 on 2026-12-23 with an empty HOME (SIGNOFF PASS on lna, trigger and trimbank, and on
-wheat as its last line reports it in the closing notes of this landing). The LNA core, the trigger and
+of commit f9d2f88 on 2026-12-23 with an empty HOME (SIGNOFF PASS on lna, trigger, trimbank and wheat,
+the planted faults caught, 58 minutes on 8 cores that were also running two review simulations). The LNA core, the trigger and
 the trim bank are extracted layouts (capacitance only; the LNA core as its merged netlist), and the bias
 DAC and the control leaf are schematics with estimated wire loads. Each of the 16 mismatch samples at tt
 is also measured at 1.08 and 1.32 V and at -20 and 85 C with its codes kept, and the worst of those is
