@@ -62,12 +62,13 @@ proc label_port {name layer args} {
 }
 
 # DEVICES
+# One move, since Magic refuses a move that would end on an identical copy, and a move east
+# then north can pass over one on the way.
 proc place {name angle x y} {
     select cell $name
     if {$angle != 0} {rotate $angle}
     lassign [box values] llx lly urx ury
-    move e [expr {$x - ($llx + $urx) / 2.0}]
-    move n [expr {$y - ($lly + $ury) / 2.0}]
+    move to [expr {$x - ($urx - $llx) / 2.0}] [expr {$y - ($ury - $lly) / 2.0}]
     select clear
 }
 
