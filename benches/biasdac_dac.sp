@@ -9,31 +9,35 @@ Iref 0 iref dc 10u
 Vload ibias 0 0.6
 
 * CODE
-* One swept source sets the code, and each bit follows it at full swing. The half step keeps
-* every point of the sweep clear of the floor's edges.
+* One swept source sets the code. Between two codes each bit ramps from its old level to its new
+* one, so every point of the sweep starts near its neighbour's solution. A jump from code 7 to 8
+* left Newton's method far off and needed ngspice's transient fallback.
+.func bit(code, weight) {floor(code/weight) - 2*floor(code/(2*weight))}
+.func ramp(code) {min(max((code - floor(code) - 0.3)/0.4, 0), 1)}
+.func level(code, weight) {bit(floor(code), weight) + (bit(floor(code) + 1, weight) - bit(floor(code), weight))*ramp(code)}
 Vcode code 0 0
-B0 b0 0 v={vdd}*(floor(v(code)+0.5)-2*floor((v(code)+0.5)/2))
-B1 b1 0 v={vdd}*(floor((v(code)+0.5)/2)-2*floor((v(code)+0.5)/4))
-B2 b2 0 v={vdd}*(floor((v(code)+0.5)/4)-2*floor((v(code)+0.5)/8))
-B3 b3 0 v={vdd}*(floor((v(code)+0.5)/8)-2*floor((v(code)+0.5)/16))
+B0 b0 0 v={vdd}*level(v(code), 1)
+B1 b1 0 v={vdd}*level(v(code), 2)
+B2 b2 0 v={vdd}*level(v(code), 4)
+B3 b3 0 v={vdd}*level(v(code), 8)
 
 Xdut iref b0 b1 b2 b3 en ibias vdd 0 biasdac
 
 .control
 set num_threads=1
 save vload#branch
-dc vcode 0 15 1
+dc vcode 0 15 0.1
 let i_ua = i(vload)*1e6
 let i_code0_ua = i_ua[0]
-let i_code8_ua = i_ua[8]
-let i_code15_ua = i_ua[15]
+let i_code8_ua = i_ua[80]
+let i_code15_ua = i_ua[150]
 let step_ua = (i_code15_ua - i_code0_ua)/15
 
 * DNL
 let step_error_max = 0
 let code = 0
 while code < 15
-  let error = abs(i_ua[code+1] - i_ua[code] - step_ua)/step_ua
+  let error = abs(i_ua[10*code+10] - i_ua[10*code] - step_ua)/step_ua
   if error > step_error_max
     let step_error_max = error
   end

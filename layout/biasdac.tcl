@@ -477,4 +477,4 @@ label_port vdd m4 [expr {$pmos_east - 0.5}] $vdd_y
 label_port ibias m4 [expr {$pmos_east - 0.5}] $ibias_y
 label_port vss m1 [lindex $ring 2] 90.0
 
-close_cell biasdac ", [expr {$columns - 2}] by [expr {$rows - 2}] NMOS cells, 12 PMOS units"
+close_cell biasdac ", [expr {$columns - 2}] by [expr {$rows - 2}] NMOS cells, [expr {$outputs + $diodes}] PMOS units"
