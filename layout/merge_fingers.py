@@ -81,15 +81,17 @@ def parse_device(line, where):
     return device
 
 
-def read_netlist(path, extracted):
+def read_lines(path):
     try:
-        text = Path(path).read_text()
+        return logical_lines(Path(path).read_text())
     except (OSError, UnicodeDecodeError) as error:
         raise MergeError(f"cannot read {path}: {error}") from None
 
+
+def read_extracted(path):
     name, ports, ended = None, None, False
     devices, wires = [], []
-    for number, line in logical_lines(text):
+    for number, line in read_lines(path):
         where = f"{path}:{number}"
         tokens = line.split()
         head = tokens[0].lower()
@@ -101,7 +103,7 @@ def read_netlist(path, extracted):
             ended = True
         elif head.startswith("x"):
             devices.append(parse_device(line, where))
-        elif extracted and head[0] in "cr" and len(tokens) == 4:
+        elif head[0] in "cr" and len(tokens) == 4:
             number = value(tokens[3], where)
             wires.append((line, number if head[0] == "c" else 0.0))
         else:
@@ -111,10 +113,106 @@ def read_netlist(path, extracted):
     return name, ports, devices, wires
 
 
+# SCHEMATIC HIERARCHY
+
+@dataclass
+class Subcircuit:
+    name: str
+    ports: list
+    where: str
+    lines: list = field(default_factory=list)
+
+
+def read_subcircuits(path):
+    cells, current = {}, None
+    for number, line in read_lines(path):
+        where = f"{path}:{number}"
+        tokens = line.split()
+        head = tokens[0].lower()
+        if head == ".subckt":
+            if current is not None:
+                raise MergeError(f"{where}: .subckt inside .subckt {current.name}")
+            if len(tokens) < 2 or "=" in line:
+                raise MergeError(f"{where}: cannot parse: {line}")
+            if tokens[1].lower() in cells:
+                raise MergeError(f"{where}: .subckt {tokens[1]} is defined twice")
+            repeated = sorted(port for port, count in collections.Counter(map(str.lower, tokens[2:])).items() if count > 1)
+            if repeated:
+                raise MergeError(f"{where}: .subckt {tokens[1]} repeats the port {' '.join(repeated)}")
+            current = Subcircuit(tokens[1], tokens[2:], where)
+        elif current is None:
+            raise MergeError(f"{where}: line outside a .subckt: {line}")
+        elif head == ".ends":
+            cells[current.name.lower()] = current
+            current = None
+        elif head.startswith("x"):
+            current.lines.append((where, line))
+        else:
+            raise MergeError(f"{where}: cannot parse: {line}")
+    if current is not None:
+        raise MergeError(f"{current.where}: .subckt {current.name} has no .ends")
+    if not cells:
+        raise MergeError(f"{path}: no complete .subckt ... .ends")
+    return cells
+
+
+def flatten(cells, cell, path, nets, origins, devices, stack=()):
+    # Names follow signoff extract: the net n of X2 inside X1 becomes x1_x2_n, in lower case, and the
+    # device XM1 there becomes X1_X2_XM1. Node 0 is global in SPICE and keeps its name.
+    def net(node):
+        if node == "0" or node.lower() in nets:
+            return nets.get(node.lower(), node)
+        flat = "_".join([*path, node]).lower() if path else node
+        origin = (tuple(path), node.lower())
+        if origins.setdefault(flat.lower(), origin) != origin:
+            other = origins[flat.lower()]
+            raise MergeError(f"the net {flat} comes from both {'/'.join([*other[0], other[1]])} "
+                             f"and {'/'.join([*path, node])}")
+        nets[node.lower()] = flat
+        return flat
+
+    for where, line in cell.lines:
+        tokens = line.split()
+        end = next((index for index, token in enumerate(tokens) if "=" in token), len(tokens))
+        callee = cells.get(tokens[end - 1].lower()) if end > 1 else None
+        if callee is None and end == len(tokens) > 2 and tokens[-1].lower() not in TRANSISTORS | PASSIVES:
+            raise MergeError(f"{where}: {tokens[0]} calls {tokens[-1]}, which is neither a known device "
+                             f"nor a .subckt of the schematic")
+        if callee is None:
+            device = parse_device(line, where)
+            device.name = "_".join([*path, device.name])
+            device.nodes = [net(node) for node in device.nodes]
+            devices.append(device)
+            continue
+
+        name, nodes = tokens[0], tokens[1:end - 1]
+        if end < len(tokens):
+            raise MergeError(f"{where}: {name} gives parameters to .subckt {callee.name}, which is not supported")
+        if len(nodes) != len(callee.ports):
+            raise MergeError(f"{where}: {name} has {len(nodes)} nodes for the {len(callee.ports)} ports "
+                             f"of .subckt {callee.name}")
+        if callee.name.lower() in (*stack, cell.name.lower()):
+            raise MergeError(f"{where}: {name} calls .subckt {callee.name} inside itself")
+        inner = {port.lower(): net(node) for port, node in zip(callee.ports, nodes)}
+        flatten(cells, callee, [*path, name], inner, origins, devices, (*stack, cell.name.lower()))
+
+
+def read_schematic(path, top=None):
+    cells = read_subcircuits(path)
+    name = top.lower() if top else list(cells)[-1]
+    if name not in cells:
+        raise MergeError(f"{path} has no .subckt {top}")
+    cell = cells[name]
+    devices = []
+    origins = {port.lower(): ((), port.lower()) for port in cell.ports}
+    flatten(cells, cell, [], {port.lower(): port for port in cell.ports}, origins, devices)
+    return cell.name, cell.ports, devices
+
+
 # FINGERS TO INSTANCES
 
 def net_key(device):
-    drain, gate, source, bulk = device.nodes
+    drain, gate, source, bulk = (node.lower() for node in device.nodes)
     return device.model, gate, bulk, tuple(sorted((drain, source)))
 
 
@@ -200,12 +298,12 @@ def merged_line(instance):
     # sg13_lv models take given values as totals over all ng fingers and do not scale them by ng.
     # A Magic device that spans several fingers already carries its whole run's junctions, and it
     # counts as its width over the schematic's finger width (w/ng) in fingers.
-    drain, source = instance.nodes[0], instance.nodes[2]
+    drain, source = instance.nodes[0].lower(), instance.nodes[2].lower()
     finger_width = instance.number("w") / instance.number("ng", 1.0)
     totals = {"w": 0.0, "as": 0.0, "ad": 0.0, "ps": 0.0, "pd": 0.0}
     count = 0
     for finger in instance.share:
-        swapped = finger.nodes[0] != drain and drain != source
+        swapped = finger.nodes[0].lower() != drain and drain != source
         for key in totals:
             side = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}.get(key, key) if swapped else key
             totals[key] += finger.number(side)
@@ -224,7 +322,7 @@ def merged_line(instance):
 
 def passive_lines(schematic, drawn):
     def key(device):
-        return device.model, tuple(sorted(device.nodes))
+        return device.model, tuple(sorted(node.lower() for node in device.nodes))
 
     names = {}
     for device in schematic:
@@ -241,9 +339,9 @@ def passive_lines(schematic, drawn):
     return lines
 
 
-def merge(schematic_path, extracted_path):
-    name, ports, instances, _ = read_netlist(schematic_path, extracted=False)
-    drawn_name, drawn_ports, drawn, wires = read_netlist(extracted_path, extracted=True)
+def merge(schematic_path, extracted_path, top=None):
+    name, ports, instances = read_schematic(schematic_path, top)
+    drawn_name, drawn_ports, drawn, wires = read_extracted(extracted_path)
     if drawn_name.lower() != name.lower() or sorted(drawn_ports) != sorted(ports):
         raise MergeError(f"{extracted_path} holds .subckt {drawn_name} {' '.join(drawn_ports)}, "
                          f"not {name} {' '.join(ports)}")
@@ -277,9 +375,10 @@ def main():
     parser.add_argument("schematic", help="the cell's schematic, cells/CELL.sp")
     parser.add_argument("extracted", help="Magic's extraction of the same cell")
     parser.add_argument("-o", "--output", required=True)
+    parser.add_argument("--top", help="the cell to flatten and merge (default: the schematic's last .subckt)")
     args = parser.parse_args()
     try:
-        text, summary = merge(args.schematic, args.extracted)
+        text, summary = merge(args.schematic, args.extracted, args.top)
     except MergeError as error:
         sys.exit(f"merge_fingers: {error}\nmerge_fingers: nothing written")
     Path(args.output).parent.mkdir(parents=True, exist_ok=True)

@@ -8,6 +8,8 @@ ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "layout" / "merge_fingers.py"
 SCHEMATIC = ROOT / "tests" / "cases" / "merge_tiny.sp"
 EXTRACTED = ROOT / "tests" / "cases" / "merge_tiny_magic.spice"
+NESTED = ROOT / "tests" / "cases" / "merge_nested.sp"
+NESTED_EXTRACTED = ROOT / "tests" / "cases" / "merge_nested_magic.spice"
 SCALE = {"p": 1e-12, "u": 1e-6}
 
 
@@ -15,7 +17,10 @@ def number(text):
     return float(text[:-1]) * SCALE[text[-1]] if text[-1] in SCALE else float(text)
 
 
-class MergeFingersTest(unittest.TestCase):
+class MergeCase(unittest.TestCase):
+    schematic = SCHEMATIC
+    extracted = EXTRACTED
+
     def setUp(self):
         self.folder = tempfile.TemporaryDirectory()
         self.output = Path(self.folder.name) / "tiny_merged.spice"
@@ -23,14 +28,15 @@ class MergeFingersTest(unittest.TestCase):
     def tearDown(self):
         self.folder.cleanup()
 
-    def run_merge(self, extracted=EXTRACTED, schematic=SCHEMATIC):
-        return subprocess.run([sys.executable, str(SCRIPT), str(schematic), str(extracted), "-o", str(self.output)],
+    def run_merge(self, extracted=None, schematic=None, *options):
+        return subprocess.run([sys.executable, str(SCRIPT), str(schematic or self.schematic),
+                               str(extracted or self.extracted), "-o", str(self.output), *options],
                               capture_output=True, text=True)
 
-    def edited(self, old, new):
-        text = EXTRACTED.read_text()
+    def edited(self, old, new, source=None, name="edited.spice"):
+        text = (source or self.extracted).read_text()
         self.assertIn(old, text)
-        path = Path(self.folder.name) / "edited.spice"
+        path = Path(self.folder.name) / name
         path.write_text(text.replace(old, new, 1))
         return path
 
@@ -46,8 +52,8 @@ class MergeFingersTest(unittest.TestCase):
         path.write_text("\n".join(lines) + "\n")
         return path
 
-    def merged(self):
-        result = self.run_merge()
+    def merged(self, *options):
+        result = self.run_merge(None, None, *options)
         self.assertEqual(result.returncode, 0, result.stderr)
         lines = self.output.read_text().splitlines()
         devices = {}
@@ -64,6 +70,8 @@ class MergeFingersTest(unittest.TestCase):
             self.assertIn(word, result.stderr)
         self.assertFalse(self.output.exists())
 
+
+class MergeFingersTest(MergeCase):
     # KNOWN ANSWER
 
     def test_header_and_ports(self):
@@ -216,6 +224,104 @@ class MergeFingersTest(unittest.TestCase):
         missing = Path(self.folder.name) / "absent.spice"
         self.assert_fails(self.run_merge(missing), "cannot read", "absent.spice")
         self.assert_fails(self.run_merge(schematic=missing), "cannot read", "absent.spice")
+
+
+class NestedMergeTest(MergeCase):
+    schematic = NESTED
+    extracted = NESTED_EXTRACTED
+    TRANSISTORS = ["Xpair0_Xleft_XMa", "Xpair0_Xleft_XMb", "Xpair0_Xright_XMa", "Xpair0_Xright_XMb",
+                   "Xunit_XMa", "Xunit_XMb", "Xload0_XMtop", "Xload0_XMbottom", "XMp"]
+
+    def edited_schematic(self, old, new):
+        return self.edited(old, new, NESTED, "edited.sp")
+
+    # KNOWN ANSWER
+
+    def test_ports(self):
+        lines, _ = self.merged()
+        self.assertEqual(lines[1], ".subckt nested in out bias vdd vss")
+        self.assertEqual(lines[-1], ".ends nested")
+
+    def test_flattened_names(self):
+        _, devices = self.merged()
+        transistors = [name for name, (nodes, _) in devices.items() if nodes[-1].startswith("sg13_")]
+        self.assertEqual(transistors, self.TRANSISTORS)
+        self.assertEqual(devices["Xpair0_Xleft_XMa"][0], ["xpair0_xleft_mid", "in", "vss", "vss", "sg13_lv_nmos"])
+        self.assertEqual(devices["Xpair0_Xright_XMb"][0], ["out", "in", "xpair0_xright_mid", "vss", "sg13_lv_nmos"])
+        self.assertEqual(devices["Xunit_XMa"][0], ["xunit_mid", "in", "vss", "vss", "sg13_lv_nmos"])
+        self.assertEqual(devices["Xload0_XMbottom"][0], ["out", "bias", "xload0_mid", "vdd", "sg13_lv_pmos"])
+
+    def test_top_named(self):
+        default, _ = self.merged()
+        named, _ = self.merged("--top", "nested")
+        self.assertEqual(named, default)
+
+    def test_merged_widths(self):
+        _, devices = self.merged()
+        sizes = {name: tuple(devices[name][1][key] for key in ("w", "l", "ng")) for name in self.TRANSISTORS}
+        self.assertEqual(sizes, {"Xpair0_Xleft_XMa": ("2u", "0.5u", "2"), "Xpair0_Xleft_XMb": ("1u", "0.5u", "1"),
+                                 "Xpair0_Xright_XMa": ("2u", "0.5u", "2"), "Xpair0_Xright_XMb": ("1u", "0.5u", "1"),
+                                 "Xunit_XMa": ("2u", "0.5u", "2"), "Xunit_XMb": ("1u", "0.5u", "1"),
+                                 "Xload0_XMtop": ("4u", "1u", "2"), "Xload0_XMbottom": ("6u", "0.5u", "3"),
+                                 "XMp": ("2u", "0.13u", "1")})
+
+    def test_swapped_fingers_summed(self):
+        _, devices = self.merged()
+        params = devices["Xload0_XMbottom"][1]
+        self.assertEqual([params[key] for key in ("as", "ad", "ps", "pd")], ["1.05p", "0.75p", "10u", "7u"])
+        params = devices["Xpair0_Xleft_XMa"][1]
+        self.assertEqual([params[key] for key in ("as", "ad", "ps", "pd")], ["0.61p", "0.41p", "7.3u", "4.9u"])
+
+    def test_dummy_dropped(self):
+        result = self.run_merge()
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("9 transistors from 14 drawn devices, 1 dummies dropped", result.stdout)
+        self.assertNotIn("vss vss vss vss", self.output.read_text())
+
+    def test_passives_renamed(self):
+        lines, devices = self.merged()
+        self.assertIn("Xpair0_Xleft_XCm xpair0_xleft_mid vss cap_cmim l=5u w=5u", lines)
+        self.assertIn("Xpair0_Xright_XCm xpair0_xright_mid vss cap_cmim l=5u w=5u", lines)
+        self.assertIn("Xunit_XCm xunit_mid vss cap_cmim l=5u w=5u", lines)
+        self.assertIn("XR1 vdd bias vss rhigh l=10u w=0.5u", lines)
+        self.assertFalse([name for name in devices if name[1:].isdigit()])
+
+    def test_capacitance_kept(self):
+        lines, _ = self.merged()
+        wiring = [line for line in NESTED_EXTRACTED.read_text().splitlines() if line.startswith("Cw")]
+        self.assertEqual(len(wiring), 6)
+        self.assertEqual([line for line in lines if line.startswith("Cw")], wiring)
+        self.assertAlmostEqual(sum(float(line.split()[3]) for line in wiring), 0.29e-15, delta=1e-21)
+        self.assertIn("6 wiring elements, 0.290 fF", self.run_merge().stdout)
+
+    # FAILURES
+
+    def test_missing_finger(self):
+        result = self.run_merge(self.edited("X14 xunit_mid in vss", "* X14 xunit_mid in vss"))
+        self.assert_fails(result, "Xunit_XMa", "w=1u")
+        self.assertNotIn("Xpair0", result.stderr)
+
+    def test_finger_in_other_instance(self):
+        result = self.run_merge(self.edited("X14 xunit_mid in vss", "X14 xpair0_xleft_mid in vss"))
+        self.assert_fails(result, "Xunit_XMa", "Xpair0_Xleft_XMa", "w=3u")
+
+    def test_net_names_collide(self):
+        path = self.edited_schematic("XR1 bias vdd vss", "XR1 xunit_mid vdd vss")
+        self.assert_fails(self.run_merge(schematic=path), "xunit_mid", "Xunit/mid")
+
+    def test_bad_hierarchy(self):
+        for old, new, words in [("Xunit out in vss unit", "Xunit out in unit", ("Xunit", "2 nodes", "3 ports")),
+                                ("Xunit out in vss unit", "Xunit out in vss unit m=2", ("Xunit", "parameters")),
+                                ("Xunit out in vss unit", "Xunit out in vss cell", ("Xunit", "cell", "neither")),
+                                ("Xright out gate vss unit", "Xright out gate vss pair", ("Xright", "inside itself")),
+                                (".ends load", "", ("inside .subckt load",)),
+                                (".subckt pair", ".subckt unit", ("unit", "twice"))]:
+            with self.subTest(new=new):
+                self.assert_fails(self.run_merge(schematic=self.edited_schematic(old, new)), "edited.sp", *words)
+
+    def test_unknown_top(self):
+        self.assert_fails(self.run_merge(None, None, "--top", "absent"), "no .subckt absent")
+        self.assert_fails(self.run_merge(None, None, "--top", "pair"), "not pair")
 
 
 if __name__ == "__main__":
