@@ -20,17 +20,19 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/resistor_layers.py
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$*.tcl </dev/null
 	$(PYTHON_EXE) layout/resistor_layers.py $@
 
-# MERGED LNA NETLIST
+# MERGED NETLISTS
 # Magic writes one device a finger, and the LNA's benches ran about 15 times longer on that. signoff
-# takes this netlist instead, with each schematic transistor once and all of Magic's wiring.
-LNA_MAGIC := build/extracted/magic/lna.spice
+# takes these netlists instead, with each schematic transistor once and all of Magic's wiring. A
+# hierarchical schematic is flattened under the names that signoff extract gives its nets.
+MERGED := lna biasdac
+MAGIC_NETLISTS := build/extracted/magic
 
 check: build/extracted/lna_merged.spice
 
-build/extracted/lna_merged.spice: build/layout/lna.gds signoff/lna.toml cells/lna.sp layout/merge_fingers.py
-	rm -f $(LNA_MAGIC) $@
-	signoff extract signoff/lna.toml lna --to $(dir $(LNA_MAGIC))
-	python3 layout/merge_fingers.py cells/lna.sp $(LNA_MAGIC) -o $@
+$(MERGED:%=build/extracted/%_merged.spice): build/extracted/%_merged.spice: build/layout/%.gds signoff/%.toml cells/%.sp layout/merge_fingers.py
+	rm -f $(MAGIC_NETLISTS)/$*.spice $@
+	signoff extract signoff/$*.toml $* --to $(MAGIC_NETLISTS)/
+	python3 layout/merge_fingers.py cells/$*.sp $(MAGIC_NETLISTS)/$*.spice --top $* -o $@
 
 pictures: layout
 	for cell in $(LAYOUTS); do \
