@@ -1,6 +1,6 @@
 PYTHON_EXE ?= python3
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := trigger trimbank lna
+LAYOUTS := trigger trimbank lna control
 
 # Included ahead of the top's first rule, this file would take over the default goal, so it
 # hands the choice back at its end.
