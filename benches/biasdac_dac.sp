@@ -25,11 +25,28 @@ Xdut iref b0 b1 b2 b3 en ibias vdd 0 biasdac
 
 .control
 set num_threads=1
+* At reltol 1e-4 the sweep stopped on sum within about 2 mV of its solution in one sample, and the
+* last step read 0.48 of its size where a single point at code 15 gave 1.00.
+option reltol=1e-6
 save vload#branch
 dc vcode 0 15 0.1
 let i_ua = i(vload)*1e6
+* The current at each whole code, for the datasheet's curve
 let i_code0_ua = i_ua[0]
+let i_code1_ua = i_ua[10]
+let i_code2_ua = i_ua[20]
+let i_code3_ua = i_ua[30]
+let i_code4_ua = i_ua[40]
+let i_code5_ua = i_ua[50]
+let i_code6_ua = i_ua[60]
+let i_code7_ua = i_ua[70]
 let i_code8_ua = i_ua[80]
+let i_code9_ua = i_ua[90]
+let i_code10_ua = i_ua[100]
+let i_code11_ua = i_ua[110]
+let i_code12_ua = i_ua[120]
+let i_code13_ua = i_ua[130]
+let i_code14_ua = i_ua[140]
 let i_code15_ua = i_ua[150]
 let step_ua = (i_code15_ua - i_code0_ua)/15
 
@@ -43,6 +60,8 @@ while code < 15
   end
   let code = code + 1
 end
-print i_code0_ua i_code8_ua i_code15_ua step_ua step_error_max
+print i_code0_ua i_code1_ua i_code2_ua i_code3_ua i_code4_ua i_code5_ua i_code6_ua i_code7_ua
+print i_code8_ua i_code9_ua i_code10_ua i_code11_ua i_code12_ua i_code13_ua i_code14_ua i_code15_ua
+print step_ua step_error_max
 .endc
 .end

@@ -10,6 +10,7 @@ SCHEMATIC = ROOT / "tests" / "cases" / "merge_tiny.sp"
 EXTRACTED = ROOT / "tests" / "cases" / "merge_tiny_magic.spice"
 NESTED = ROOT / "tests" / "cases" / "merge_nested.sp"
 NESTED_EXTRACTED = ROOT / "tests" / "cases" / "merge_nested_magic.spice"
+UNNAMED = ROOT / "tests" / "cases" / "merge_nested_unnamed.spice"
 SCALE = {"p": 1e-12, "u": 1e-6}
 
 
@@ -322,6 +323,37 @@ class NestedMergeTest(MergeCase):
     def test_unknown_top(self):
         self.assert_fails(self.run_merge(None, None, "--top", "absent"), "no .subckt absent")
         self.assert_fails(self.run_merge(None, None, "--top", "pair"), "not pair")
+
+
+class UnnamedNetsTest(MergeCase):
+    # The nested case again, with the four inner nets under Magic's place names, as netgen leaves
+    # them inside equal subcircuits
+    schematic = NESTED
+    extracted = UNNAMED
+
+    def test_same_as_named(self):
+        lines, _ = self.merged()
+        self.assertEqual(self.run_merge(NESTED_EXTRACTED).returncode, 0)
+        self.assertEqual(lines[1:], self.output.read_text().splitlines()[1:])
+
+    def test_names_counted(self):
+        self.assertIn("4 nets named from their devices", self.run_merge().stdout)
+        self.assertIn("0 nets named from their devices", self.run_merge(NESTED_EXTRACTED).stdout)
+
+    def test_wiring_renamed(self):
+        lines, _ = self.merged()
+        self.assertIn("Cw1 xpair0_xleft_mid vss 5e-17", lines)
+        self.assertIn("Cw4 xload0_mid out 1e-16", lines)
+        self.assertNotIn("net_", "\n".join(lines))
+
+    def test_net_fits_nothing(self):
+        result = self.run_merge(self.edited("X14 net_68_5_3_4 in vss", "X14 net_68_5_3_4 bias vss"))
+        self.assert_fails(result, "net_68_5_3_4", "fits no net of the schematic")
+
+    def test_other_length_fits_nothing(self):
+        result = self.run_merge(self.edited("X1 net_20_95_7_2 bias vdd vdd sg13_lv_pmos ad=0.4p pd=4.4u as=0.6p ps=6.6u w=2u l=1u",
+                                            "X1 net_20_95_7_2 bias vdd vdd sg13_lv_pmos ad=0.4p pd=4.4u as=0.6p ps=6.6u w=2u l=2u"))
+        self.assert_fails(result, "net_20_95_7_2", "fits no net of the schematic")
 
 
 if __name__ == "__main__":
