@@ -2,7 +2,7 @@ CONFIG := signoff/wheat.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all function bench test lint model check ron crossings sweeps curves plots compression yield clean
+.PHONY: all function bench test lint model check ron crossings sweeps curves plots compression dac yield clean
 
 all: function
 
@@ -78,6 +78,17 @@ compression: layout
 	$(ENSURE_MATPLOTLIB)
 	$(PLOT_PYTHON) doc/plots.py --run "$(MODES_SIM) at commit $$(git describe --always --dirty)" \
 	  --compression $(CURVE_CORNERS:%=build/modes/spec/modes/%/compression.csv)
+
+# The bias DAC's current at each code, drawn and extracted against its schematic, with the 16 samples at tt,
+# outside CI; CI runs the same bench in signoff/biasdac.toml
+DAC_SIM := signoff sim signoff/biasdac.toml biasdac_dac --corner tt -j 2
+dac: build/layout/biasdac.gds
+	rm -rf build/dac
+	$(DAC_SIM) --out build/dac/extracted
+	$(DAC_SIM) --schematic --out build/dac/schematic
+	$(ENSURE_MATPLOTLIB)
+	$(PLOT_PYTHON) doc/plots.py --run "$(DAC_SIM) [--schematic] at commit $$(git describe --always --dirty)" \
+	  --dac build/dac/extracted/spec/biasdac_dac build/dac/schematic/spec/biasdac_dac
 
 # Trim yield on the real-number model, outside CI. The model bench gives the parameter sets at the tester's
 # 1.20 V and 27 C: tt with its 16 mismatch samples, and the process of every other corner. They are made

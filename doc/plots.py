@@ -5,9 +5,11 @@
 #   python3 doc/plots.py --run "signoff sim ... at commit X" --currents A.csv B.csv ... \
 #       --response response.csv --noise noise.csv [--model model_vs_transistors.csv] [--out doc]
 #   python3 doc/plots.py --run "..." --compression build/modes/spec/modes/*/compression.csv
+#   python3 doc/plots.py --run "..." --dac build/dac/extracted/spec/biasdac_dac build/dac/schematic/spec/biasdac_dac
 import argparse
 import csv
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -32,6 +34,8 @@ NF_PNG = "nf_vs_frequency.png"
 CURRENT_PNG = "current_vs_bias_code.png"
 MODEL_PNG = "model_vs_transistors.png"
 COMPRESSION_PNG = "gain_vs_input_power.png"
+DAC_PNG = "dac_current_vs_code.png"
+DAC_STEP_LIMIT = 0.5
 
 
 class DataError(Exception):
@@ -121,6 +125,49 @@ def read_currents(paths):
                            "codes": [row["bias_code"] for row in rows],
                            "i_lna_ma": [row["i_lna_ma"] for row in rows]}
     return corners
+
+
+def read_dac_log(path):
+    """The bias DAC sweep's printed figures from one ngspice log: the current at each code, the step error."""
+    found = {}
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise DataError(f"cannot read {path}: {error}") from None
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*(i_code\d+_ua|step_error_max)\s*=\s*(\S+)\s*", line)
+        if match:
+            if match[1] in found:
+                raise DataError(f"{path}: {match[1]} is printed twice")
+            try:
+                found[match[1]] = number(match[2])
+            except ValueError as error:
+                raise DataError(f"{path}: {match[1]}: {error}") from None
+    missing = [name for name in (*(f"i_code{c}_ua" for c in range(trim.CODES)), "step_error_max") if name not in found]
+    if missing:
+        raise DataError(f"{path}: no {', '.join(missing)}")
+    extra = sorted(name for name in found if name.startswith("i_code") and name not in
+                   {f"i_code{c}_ua" for c in range(trim.CODES)})
+    if extra:
+        raise DataError(f"{path}: codes outside 0 to {trim.CODES - 1}: {', '.join(extra)}")
+    return {"i_ua": [found[f"i_code{c}_ua"] for c in range(trim.CODES)], "step_error": found["step_error_max"]}
+
+
+def read_dac(folders):
+    """The bench folder of signoff sim for the drawn DAC, then for its schematic: tt and tt_sample_N runs."""
+    views = {}
+    for view, folder in zip(("extracted", "schematic"), folders):
+        folder = Path(folder)
+        samples = sorted((int(run.name.rsplit("_", 1)[1]), run) for run in folder.glob("tt_sample_*"))
+        if not samples:
+            raise DataError(f"{folder}: no tt_sample_N runs")
+        if [number for number, _ in samples] != list(range(1, len(samples) + 1)):
+            raise DataError(f"{folder}: the samples are not 1 to {len(samples)}")
+        views[view] = {"nominal": read_dac_log(folder / "tt" / "run.log"),
+                       "samples": [read_dac_log(run / "run.log") for _, run in samples]}
+    if len(views["extracted"]["samples"]) != len(views["schematic"]["samples"]):
+        raise DataError("the drawn DAC and its schematic have different sample counts")
+    return views
 
 
 def read_response(path):
@@ -311,6 +358,36 @@ def draw_compression(corners, run, path):
     finish(fig, [ax], path)
 
 
+def draw_dac(views, run, path):
+    fig = figure(run)
+    left, right = fig.subplots(1, 2, gridspec_kw={"width_ratios": [3, 2]})
+    codes = list(range(trim.CODES))
+    for index, sample in enumerate(views["extracted"]["samples"]):
+        left.plot(codes, sample["i_ua"], color="0.75", linewidth=0.6,
+                  label="drawn, mismatch samples" if index == 0 else None)
+    left.plot(codes, views["schematic"]["nominal"]["i_ua"], color="tab:orange", linewidth=1.2, label="schematic")
+    left.plot(codes, views["extracted"]["nominal"]["i_ua"], color="tab:blue", linestyle="none", marker="o",
+              markersize=3, label="drawn, extracted")
+    left.set_xticks(range(0, trim.CODES, 3))
+    left.set_xlabel("Bias code")
+    left.set_ylabel("Output current into 0.6 V (uA)")
+    left.set_title("Bias DAC output, tt", fontsize=9)
+    left.legend(fontsize=6)
+
+    count = len(views["extracted"]["samples"])
+    numbers = range(1, count + 1)
+    right.bar([n - 0.2 for n in numbers], [s["step_error"] for s in views["extracted"]["samples"]], width=0.4,
+              color="tab:blue", label="drawn")
+    right.bar([n + 0.2 for n in numbers], [s["step_error"] for s in views["schematic"]["samples"]], width=0.4,
+              color="tab:orange", label="schematic")
+    right.axhline(DAC_STEP_LIMIT, color="tab:red", linewidth=0.8, linestyle="--", label=f"limit {DAC_STEP_LIMIT} step")
+    right.set_xlabel("Mismatch sample")
+    right.set_ylabel("Largest step error (steps)")
+    right.set_title("Step error, codes 0 to 15", fontsize=9)
+    right.legend(fontsize=6)
+    finish(fig, [left, right], path)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Draw the datasheet's curves from the benches' CSV files.")
     parser.add_argument("--run", required=True, help="the run that made the data, for each figure's footnote")
@@ -320,10 +397,12 @@ def main():
     parser.add_argument("--model", metavar="CSV", help="the model bench's comparison with the transistors")
     parser.add_argument("--compression", nargs="+", default=[], metavar="CSV",
                         help="compression.csv of the modes bench, one a corner")
+    parser.add_argument("--dac", nargs=2, metavar=("DRAWN", "SCHEMATIC"),
+                        help="the bias DAC bench's folders from signoff sim, extracted and --schematic, with samples")
     parser.add_argument("--out", default=str(ROOT / "doc"), help="folder for the PNGs (default doc/)")
     args = parser.parse_args()
-    if not (args.currents or args.response or args.noise or args.model or args.compression):
-        parser.error("no CSV file given")
+    if not (args.currents or args.response or args.noise or args.model or args.compression or args.dac):
+        parser.error("no data given")
     if not args.run.strip():
         parser.error("--run is empty")
 
@@ -334,6 +413,7 @@ def main():
         noise = read_noise(args.noise) if args.noise else None
         model = read_model(args.model) if args.model else None
         compression = read_compression(args.compression) if args.compression else None
+        dac = read_dac(args.dac) if args.dac else None
     except DataError as error:
         print(f"plots.py: {error}", file=sys.stderr)
         return 1
@@ -351,6 +431,8 @@ def main():
         draw_model(model, args.run, out / MODEL_PNG)
     if compression:
         draw_compression(compression, args.run, out / COMPRESSION_PNG)
+    if dac:
+        draw_dac(dac, args.run, out / DAC_PNG)
     return 0
 
 
