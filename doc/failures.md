@@ -251,3 +251,24 @@ the figure.
 - **A planted fault in the schematic no longer reached the macro.** rb_tenfold lengthened RB in
   cells/lna.sp only, while the macro now simulates the netlist extracted from the layout. The patch now
   lengthens RB in both, and the fault's build makes the layout and the merged netlist again.
+
+## Drawn bias DAC and control leaf
+
+- **Unit devices left behind when placed.** The shared place procedure moved a cell east and then
+  north, and Magic refuses a move that ends on an identical copy, so some of the DAC's equal unit cells
+  stayed at the origin. place now moves a cell in one step. The other four layouts are unchanged by it
+  (an XOR of their GDS before and after, every layer empty).
+- **The finger merge found no instance for the DAC's unit cells.** netgen matches nets of identical
+  neighbourhoods inside equal subcircuits by choice, and signoff extract leaves such nets under Magic's
+  place names (120 of them, net_26_95_154_96 and the like), so no finger fitted a schematic instance.
+  layout/merge_fingers.py now names each such net from its devices: model, length, terminal and the
+  names of the other terminals, taking a net of the schematic with the same set. The LNA's merged
+  netlist is byte for byte the same as before.
+- **The DAC's code sweep stepped from code 7 to 8 at once.** Newton's method started far from the new
+  point and needed ngspice's transient fallback. The bits now ramp between two codes over a sweep in
+  tenths of a code.
+- **A step of 0.48 at code 15 in one sample of the schematic.** At reltol 1e-4 the sweep stopped on the
+  sum node about 2 mV from its solution, and the last step read 1.56 against 3.12 uA, while a lone point
+  at code 15 gave the full step. The sweep runs at reltol 1e-6, and the schematic's largest step error over
+  the 16 samples is 0.043 of a step (`make dac` on commit 12fcfb4). The macro's benches keep reltol 1e-4, and whether the DAC's current in them carries a
+  similar error was not checked.
