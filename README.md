@@ -133,11 +133,13 @@ macro without the modes.
 
 ## Layout
 
-The trigger, the trim bank and the LNA core are drawn by the Magic scripts in `layout/` from the kit's
-device generators, with the procedures that they share in `layout/draw.tcl`. All three pass the kit's DRC
-and match their schematics (`signoff run signoff/trigger.toml`, `signoff/trimbank.toml` and
-`signoff/lna.toml`). The bias DAC and the control leaf are not drawn yet, so they are simulated as
-schematics with estimated wire loads.
+Every leaf of the macro is drawn: the trigger, the trim bank, the LNA core, the bias DAC and the control
+leaf, each by a Magic script in `layout/` from the kit's device generators, with the procedures that they
+share in `layout/draw.tcl`. Each passes the kit's DRC and matches its schematic in a configuration of
+its own (`signoff run signoff/NAME.toml`), and the macro's benches simulate all five extracted with
+capacitance only. Only the three coils stay models, since the kit has no inductor model and Magic
+extracts no inductance.
+
 The trigger's four fingers surround the empty 6 um clamp site with their sources inward. The bank places
 its 16 units in one array inside a ring of dummies.
 
@@ -148,15 +150,47 @@ ends. The MIMs form one row above, and the gain switch is a small group of its o
 `signoff/lna.toml` checks the core alone with the bench `benches/lna_core.sp`, whose row keeps the
 input capacitance at g within the range that the bank recentres.
 
-Magic extracts one transistor a finger, 743 in the core, and the macro's benches ran about fifteen times
-longer on that netlist. The macro therefore simulates `build/extracted/lna_merged.spice`, which
+The bias DAC's 16 reference, 24 fixed and 15 code cells stand in one common-centroid array of 11 by 5
+inside a ring of dummies, each group paired about the centre cell (bit 0), with the reference cells
+spread over every row so that a linear gradient cancels in the ratio of output to reference. The 12
+PMOS self-cascode units stand in two mirrored columns east of the array, the two diode units at the
+centre and a dummy at each column's ends. `signoff/biasdac.toml` sweeps the codes with
+`benches/biasdac_dac.sp`, and its rows keep the largest error of one code step under half a step over
+the 16 samples at tt and at every corner.
+
+The control leaf's four code-line filter capacitors stand in one row at their full 36.51 um, each with
+its rhigh and ports in a strip along its south edge, and the 0.5 pF hold capacitor sits over the NOR and
+the hold switch. `signoff/control.toml` keeps the hold's drop at its load with `benches/control_hold.sp`.
+
+Magic extracts one transistor a finger, 743 in the LNA core and 621 in the bias DAC, and the macro's
+benches ran about fifteen times longer on the LNA's netlist. The macro therefore simulates
+`build/extracted/lna_merged.spice` and `build/extracted/biasdac_merged.spice`, which
 `layout/merge_fingers.py` makes from Magic's extraction: every transistor of the schematic once, with its
-drawn width, finger count and junctions, and every wiring capacitor that Magic finds. signoff checks that
-it matches the schematic and holds Magic's capacitance.
+drawn width, finger count and junctions, and every wiring capacitor that Magic finds. Nets that the
+extraction leaves under Magic's place names, as inside the DAC's equal unit cells, are named from their
+devices. signoff checks that each matches its schematic and holds Magic's capacitance. The leaves' own
+configurations simulate Magic's netlist.
+
+| Leaf | Area | Size |
+|---|---|---|
+| trigger | 295 um2 | |
+| trimbank | 10,116 um2 | |
+| lna core | 14,875 um2 | 217.3 by 68.4 um |
+| biasdac | 31,680 um2 | 161.8 by 195.8 um |
+| control | 7,239 um2 | 171.5 by 42.2 um |
+| All five, without the coils | 64,205 um2 | |
+
+The areas are signoff's CELL.area_um2 figures, the bounding box of each drawn leaf, from the CI run
+below. The leaves are not yet placed in one macro layout, so the sum leaves out the space between them
+and the three coils.
 
 | Trigger | Trim bank | LNA core |
 |---|---|---|
 | ![trigger](doc/trigger_layout.png) | ![trim bank](doc/trimbank_layout.png) | ![LNA core](doc/lna_layout.png) |
+
+| Bias DAC | Control leaf |
+|---|---|
+| ![bias DAC](doc/biasdac_layout.png) | ![control leaf](doc/control_layout.png) |
 
 ## Running it
 
@@ -175,7 +209,8 @@ make check    # the tests: unit tests, the model's lint, the layouts, signoff ru
 on-resistance at tt and ss_hot, `make crossings` runs the trimmed bench at the crossings, and `make
 sweeps` writes the match sweeps in `tests/cases/` that the match pick's noise test reads. `make model`
 runs the model bench at every corner, `make plots` draws the datasheet's curves and `make compression`
-the gain against input power (both install matplotlib in `build/venv` if it is missing), and `make yield`
+the gain against input power, `make dac` the bias DAC's current at each code against its schematic
+(all three install matplotlib in `build/venv` if it is missing), and `make yield`
 trims many seeded dies on the model. `make review-rc`, `review-holds`, `review-lna-rc`, `review-fingers`,
 `review-esd`, `review-iref`, `review-package` and `review-steady` are the review runs of the design review.
 None of these is part of

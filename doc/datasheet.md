@@ -503,12 +503,12 @@ line between tt and a corner, and the study holds the tester's conditions only.
 
 ## Layout
 
-The trigger, the trim bank and the LNA core are drawn from the kit's device generators by the Magic
-scripts in `layout/`, on the procedures of `layout/draw.tcl`. All three pass the kit's DRC and match
-their schematics in run CI (`signoff run` on signoff/trigger.toml, signoff/trimbank.toml and
-signoff/lna.toml). The bias DAC and the control leaf are not drawn yet, so they are simulated as
-schematics with estimated wire loads. The pictures are drawn by `make pictures` from the GDS that `make
-layout` builds.
+Every leaf is drawn from the kit's device generators by the Magic scripts in `layout/`, on the procedures
+of `layout/draw.tcl`: the trigger, the trim bank, the LNA core, the bias DAC and the control leaf. Each
+passes the kit's DRC and matches its schematic in run all-drawn (`signoff run` on signoff/trigger.toml,
+signoff/trimbank.toml, signoff/lna.toml, signoff/biasdac.toml and signoff/control.toml), and the macro's
+benches simulate all five extracted with capacitance only. The three coils stay models. The pictures are
+drawn by `make pictures` from the GDS that `make layout` builds.
 
 - The trigger's four fingers surround the empty 6 um clamp site with their sources inward.
 - The bank places its 16 units in one array inside a ring of dummies.
@@ -517,15 +517,60 @@ layout` builds.
   dummy at each end, fed by an H-tree from g. The cascode fingers stand over M1 on a shared strap, with
   XM2d at both ends, and the MIMs form one row above. The gain switch is a small group between Clow and
   Chigh, and mid reaches its off-gate holds on a Metal3 riser from the replica.
+- The bias DAC's 55 NMOS cells (16 reference, 24 fixed, 1, 2, 4 and 8 code cells) stand in one
+  common-centroid array of 11 by 5 inside a ring of dummies. Each group is dealt out in pairs about the
+  centre cell, which takes bit 0, so every group shares the array's centroid, and the reference cells are
+  spread over every row so that a linear gradient cancels in the ratio of output to reference. Thirteen
+  Metal3 tracks cross each row, and every cell reaches them through Metal2 stubs of one length, so the
+  cells differ only in their Via2 cuts. The 12 PMOS self-cascode units stand in two mirrored columns of
+  eight, the two diodes at the centre and a dummy at each end; the logic and the reference switch stand
+  west of the array.
+- The control leaf's four code-line capacitors stand in one row at their full 36.51 um, each with its
+  rhigh and ports in a strip along its south edge, and the 0.5 pF hold capacitor sits over the NOR, the
+  hold switch and the tx_en filter.
 
 | Block | Area | Run |
 |---|---|---|
 | trigger | 295 um2 | CI |
 | trimbank | 10,116 um2 | CI |
 | lna core | 14,875 um2 (217.3 by 68.4 um) | CI |
-| Drawn so far, without the coils | 25,286 um2 | CI |
+| biasdac | 31,680 um2 (161.8 by 195.8 um) | all-drawn |
+| control | 7,239 um2 (171.5 by 42.2 um) | all-drawn |
+| All five, without the coils | 64,205 um2 | |
 
-The bias DAC and the control leaf are estimated at about 18,000 and 7,700 um2 before they are drawn.
+Each area is the bounding box of the drawn leaf (signoff's CELL.area_um2). The leaves are not yet placed
+in one macro layout, so the sum leaves out the space between them and the three coils. The review that
+sized the two last leaves from their devices estimated the DAC at about 18,000 um2. In the drawn DAC
+the PMOS columns take 75 by 191 um (16 unit sites, each with its 80/4 um and 240/1 um devices, for 12
+units), the NMOS array with its ring 51 by 183 um, and the Metal2 spines, the logic and the reference
+switch a strip about 29 um wide along the west side (the instances' bounding boxes in the GDS of run
+all-drawn).
+
+### Bias DAC, drawn against its schematic
+
+![Bias DAC current against code](dac_current_vs_code.png)
+
+`make dac` on commit 12fcfb4 runs the bench of signoff/biasdac.toml at tt on Magic's netlist of the drawn
+DAC and on its schematic, each with the 16 mismatch samples, and `doc/plots.py` draws the result. The
+bench sweeps the code with ibias held at 0.6 V and 10 uA into iref.
+
+| Figure | Schematic | Drawn, Magic's netlist | Drawn, merged netlist |
+|---|---|---|---|
+| Output current at code 0, tt | 75.17 uA | 75.17 uA | 75.17 uA |
+| Output current at code 8, tt | 100.22 uA | 100.22 uA | 100.22 uA |
+| Output current at code 15, tt | 122.13 uA | 122.14 uA | 122.14 uA |
+| Mean step, tt | 3.131 uA | 3.131 uA | 3.131 uA |
+| Largest step error, tt | 0.0002 step | 0.0003 step | 0.0002 step |
+| Largest step error over the 16 samples at tt | 0.043 step (sample 7) | 0.067 step (sample 6) | 0.075 step (sample 13) |
+
+The drawn DAC's wiring adds 2.71 pF in all: 1.37 pF on sum, the PMOS gate line, and 0.47 pF on gate,
+the NMOS units' gate line (each coupling counted on both nets, from the merged netlist of commit
+cc1fcd0). It moves no current by more than 0.01 uA. The mismatch samples differ between the columns because each netlist lists its
+devices in its own order, and each device takes its draws in that order; Magic's netlist also draws each
+finger apart. The merged column was run outside CI, with a copy of signoff/biasdac.toml whose cell names
+`extracted = "build/extracted/biasdac_merged.spice"`, on commit cc1fcd0's circuits; the macro simulates
+that netlist. At the five corners without mismatch the largest step error is under 0.001 step (run
+all-drawn).
 
 The LNA core's extraction holds 870 fF of wiring capacitance: 88 fF on g (45 fF to vss, 33 fF to
 source), 372 fF on the cascode node, 141 fF on drain, 131 fF on source and 12 fF on out (`signoff
@@ -536,6 +581,10 @@ through 2.17 to 2.30 Ohm (`make review-lna-rc` on commit 0c059ec).
 | Trigger | Trim bank | LNA core |
 |---|---|---|
 | ![trigger](trigger_layout.png) | ![trim bank](trimbank_layout.png) | ![LNA core](lna_layout.png) |
+
+| Bias DAC | Control leaf |
+|---|---|
+| ![bias DAC](biasdac_layout.png) | ![control leaf](control_layout.png) |
 
 ## Protection
 
