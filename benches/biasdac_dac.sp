@@ -9,8 +9,8 @@ Iref 0 iref dc 10u
 Vload ibias 0 0.6
 
 * CODE
-* One swept source sets the code. Between two codes each bit ramps from its old level to its new
-* one, so every point of the sweep starts near its neighbour's solution. A jump from code 7 to 8
+* One swept source sets the code, in fifths. Between two codes each bit ramps from its old level to
+* its new one, so every point of the sweep starts near its neighbour's solution. A jump from code 7 to 8
 * left Newton's method far off and needed ngspice's transient fallback.
 .func bit(code, weight) {floor(code/weight) - 2*floor(code/(2*weight))}
 .func ramp(code) {min(max((code - floor(code) - 0.3)/0.4, 0), 1)}
@@ -29,32 +29,32 @@ set num_threads=1
 * last step read 0.48 of its size where a single point at code 15 gave 1.00.
 option reltol=1e-6
 save vload#branch
-dc vcode 0 15 0.1
+dc vcode 0 15 0.2
 let i_ua = i(vload)*1e6
 * The current at each whole code, for the datasheet's curve
 let i_code0_ua = i_ua[0]
-let i_code1_ua = i_ua[10]
-let i_code2_ua = i_ua[20]
-let i_code3_ua = i_ua[30]
-let i_code4_ua = i_ua[40]
-let i_code5_ua = i_ua[50]
-let i_code6_ua = i_ua[60]
-let i_code7_ua = i_ua[70]
-let i_code8_ua = i_ua[80]
-let i_code9_ua = i_ua[90]
-let i_code10_ua = i_ua[100]
-let i_code11_ua = i_ua[110]
-let i_code12_ua = i_ua[120]
-let i_code13_ua = i_ua[130]
-let i_code14_ua = i_ua[140]
-let i_code15_ua = i_ua[150]
+let i_code1_ua = i_ua[5]
+let i_code2_ua = i_ua[10]
+let i_code3_ua = i_ua[15]
+let i_code4_ua = i_ua[20]
+let i_code5_ua = i_ua[25]
+let i_code6_ua = i_ua[30]
+let i_code7_ua = i_ua[35]
+let i_code8_ua = i_ua[40]
+let i_code9_ua = i_ua[45]
+let i_code10_ua = i_ua[50]
+let i_code11_ua = i_ua[55]
+let i_code12_ua = i_ua[60]
+let i_code13_ua = i_ua[65]
+let i_code14_ua = i_ua[70]
+let i_code15_ua = i_ua[75]
 let step_ua = (i_code15_ua - i_code0_ua)/15
 
 * DNL
 let step_error_max = 0
 let code = 0
 while code < 15
-  let error = abs(i_ua[10*code+10] - i_ua[10*code] - step_ua)/step_ua
+  let error = abs(i_ua[5*code+5] - i_ua[5*code] - step_ua)/step_ua
   if error > step_error_max
     let step_error_max = error
   end

@@ -45,9 +45,12 @@ class Blocks:
             self.session.command(f"alterparam {name}={value}")
         self.session.command("reset")
 
-    def run(self, analysis):
-        # destroy all, so that a deck with keepopinfo always leaves its operating point in op1
+    def run(self, analysis, source_stepping=False):
+        # destroy all, so that a deck with keepopinfo always leaves its operating point in op1. reset
+        # restores the deck's options, so source stepping is asked for again before each analysis.
         self.session.command("destroy all")
+        if source_stepping:
+            self.session.command("option gminsteps=0")
         lines = self.session.command(analysis)
         if not any("analysis at TEMP" in line for line in lines):
             raise SimulationFailed(f"'{analysis}' printed no analysis line")
@@ -71,13 +74,38 @@ def match_gains(model, bias):
 
 # BLOCK SIMULATIONS
 
+# Direct Newton fails on the blocks' operating points, and ngspice's dynamic gmin stepping once returned
+# one, at bias code 11 at tt, with g 60 mV below vb, as if gmin were still on, and M1's gm at half. No
+# current flows through RB at DC, so g must sit at vb. Where a copy's g is farther from its vb than
+# BIAS_TOLERANCE_V, the point is solved again by source stepping, which met that case but did not
+# converge in 10 minutes at ss_cold on the first code, so it is not the default.
+BIAS_TOLERANCE_V = 1e-3
+COPIES = ("a", "b", "c")
+
+
+def bias_error(blocks):
+    return max(abs(float(blocks.vector(f"op1.g_{copy}")[0]) - float(blocks.vector(f"op1.x{copy}.xlna.vb")[0]))
+               for copy in COPIES)
+
+
+def receive_run(blocks, code):
+    blocks.run(SWEEP)
+    if bias_error(blocks) <= BIAS_TOLERANCE_V:
+        return
+    print(f"# bias code {code}: g {1e3 * bias_error(blocks):.1f} mV from vb after gmin stepping, "
+          f"solved again by source stepping", flush=True)
+    blocks.run(SWEEP, source_stepping=True)
+    if bias_error(blocks) > BIAS_TOLERANCE_V:
+        raise extract.ExtractionError(f"bias code {code}: g is {1e3 * bias_error(blocks):.1f} mV from vb "
+                                      f"after source stepping too")
+
 def lna_mode(blocks, device_names, low_gain, loads=None):
     """Every parameter of the LNA at each bias code in one gain mode. In low gain the cascode fit takes
     the high-gain drain loads, so that alpha and tau carry what the gain step changes."""
     per_code, dac, lna = {}, {}, {}
     for code in range(trim.CODES):
         blocks.set(bias_code=code, enable=1, low_gain=low_gain)
-        blocks.run(SWEEP)
+        receive_run(blocks, code)
         dac[code] = float(blocks.vector("op1.vdac_a#branch")[0])
         lna[code] = float(-blocks.vector("op1.vlna_a#branch")[0])
         v_gate = float(blocks.vector("op1.g_a")[0])

@@ -111,7 +111,7 @@ The figures in these notes were simulated under the conditions below, which are 
 | Load on out | Mixer input transistor, sg13_lv_nmos 20 um by 0.13 um in 4 fingers, gate biased at 0.5 V through about 39 kOhm of rhigh |
 | tx_en driver | Two-stage CMOS buffer on vdd (PMOS 4 um, NMOS 2 um at the output) |
 | Code and mode pin drivers | 0 V or vdd through 1 kOhm |
-| Wire loads assumed in the schematic | 20 fF pad to gate coil, 25 fF on g, 15 fF on the route from out to the mixer gate |
+| Wire loads outside the drawn leaves | 20 fF from the pad to the gate coil, 15 fF on the route from out to the mixer gate (estimates; the leaves themselves are extracted) |
 
 A few rules follow from these conditions.
 
@@ -653,8 +653,9 @@ These were not run, or were run only in part.
   port gained its tone gate. The modes bench trims through that port at every corner of run R.
 - The core's own wire loads are not in run R, and the low-gain limit and the -10 dBm row must be read
   again on the drawn core.
-- The bias DAC, the control leaf and the three coils are not drawn. The coils stay models, and the two
-  leaves are schematics with estimated wire loads.
+- The three coils are not drawn and stay models. The five leaves are drawn and extracted one by one, with
+  capacitance only, but not yet placed in one macro layout, so the wiring between them and the coil
+  leads stays estimated (20 fF at the pad, 15 fF to the mixer gate).
 - The bank's plate-to-drain resistance (1.90 Ohm) was extracted before the bank was recentred. The
   switched units' drawing did not change, and the extraction was not run again.
 - The model figure was drawn before the modes and the recentred bank. The other curves are from run

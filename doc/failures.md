@@ -270,5 +270,13 @@ the figure.
 - **A step of 0.48 at code 15 in one sample of the schematic.** At reltol 1e-4 the sweep stopped on the
   sum node about 2 mV from its solution, and the last step read 1.56 against 3.12 uA, while a lone point
   at code 15 gave the full step. The sweep runs at reltol 1e-6, and the schematic's largest step error over
-  the 16 samples is 0.043 of a step (`make dac` on commit 12fcfb4). The macro's benches keep reltol 1e-4, and whether the DAC's current in them carries a
-  similar error was not checked.
+  the 16 samples is 0.043 of a step (`make dac` on commit 12fcfb4). The sweep also steps in fifths of a code now, which halves its time.
+- **The model row failed at tt with the drawn DAC: 5.14 dB of gain error at bias code 11.** Direct
+  Newton fails on every operating point of the macro's blocks, and ngspice's dynamic gmin stepping
+  returned one at bias code 11 with g at 0.500 V against vb at 0.560 V, 60 mV across RB with no current
+  to carry it, as if gmin were still on. M1's gm came out at 18.9 against about 34.7 mS, and the model's
+  fit took it. Source stepping (ngspice's gminsteps=0) gives g equal to vb at that code, but it did not
+  converge in 10 minutes on the first receive point at ss_cold, nor on the power-down block at tt. The
+  model bench's receive runs therefore keep gmin stepping, check that each copy's g lies within 1 mV of
+  its vb, and solve a point that fails again by source stepping. Every other bench's operating points also pass through
+  dynamic gmin stepping (the CI logs of commit 97a50cd), and they were not checked for the same error.
