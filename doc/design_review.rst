@@ -481,3 +481,76 @@ named in the README.
        ff_cold on the drawn core, and the README's largest low-gain input follows it.
      - Bench modes at ff_cold on commit f9d2f88, and rows device_voltage_rx and device_limit_lg in run
        CI.
+
+Review of the drawn bias DAC and control leaf
+---------------------------------------------
+
+The bias DAC and the control leaf are drawn, so every leaf of the macro is extracted and only the three
+coils stay models. This review read the DAC's drawing and its netlists, swept its codes against the
+schematic, and read the macro's benches on the extracted leaves. Figures are from the runs named in the
+last column. Run all-drawn is the clean-clone CI run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - The finger merge found no instance for the DAC's unit cells. Inside equal subcircuits netgen
+       pairs nets by choice, and signoff extract leaves 120 of the DAC's inner nets under Magic's place
+       names.
+     - serious (method)
+     - ``layout/merge_fingers.py`` names each such net from its devices (model, length, terminal and
+       the other terminals' names). The merged DAC gives the same currents as Magic's netlist to
+       0.01 uA at tt; the LNA's merged netlist is unchanged byte for byte.
+     - Unit tests of the merge on a case with unnamed inner nets; ``make dac`` at commit 12fcfb4 and a
+       copy of signoff/biasdac.toml on the merged netlist (datasheet, Bias DAC); every wheat bench in
+       run all-drawn.
+   * - 2
+     - The DAC's code sweep read a step of 0.48 at code 15 in one sample of the schematic, where a
+       single point gave the full step. At reltol 1e-4 the sweep stopped about 2 mV from the solution
+       on sum.
+     - serious (method)
+     - The sweep runs at reltol 1e-6, in fifths of a code. The largest step error over the 16 samples
+       is 0.043 step on the schematic and 0.067 step on the drawn DAC.
+     - ``make dac`` at commit 12fcfb4; rows dac_step_error and dac_step_error_corners in run
+       all-drawn.
+   * - 3
+     - The model row failed at tt once the DAC was drawn: 5.14 dB of gain error at bias code 11.
+       ngspice's dynamic gmin stepping returned that block point with g 60 mV below vb, as if gmin
+       were still on, and M1's gm at half.
+     - serious
+     - The model bench checks that each copy's g lies within 1 mV of its vb and solves a point that
+       fails again by source stepping. The model's gain error at tt is 0.039 dB again and its
+       current error 0.005 mA. The other benches also pass through dynamic gmin stepping, and their
+       operating points were not checked for the same error.
+     - Bench model at every corner on commit fd4860b's bench (outside CI); row model in run
+       all-drawn.
+   * - 4
+     - The drawn DAC takes 31,680 um2 against the 18,000 um2 that the sizing review estimated. Its
+       PMOS columns take 75 by 191 um for 12 units in 16 sites, and the west strip of spines, logic
+       and reference switch about 29 um.
+     - minor
+     - No change in this review. The area is stated in the README and the datasheet.
+     - Figure biasdac.area_um2 in run all-drawn.
+   * - 5
+     - The two DAC faults patched the schematic only, while the macro now simulates the drawn DAC.
+     - serious (method)
+     - dac_mirror_half also draws the east column's five output units as dummies, and iref_switch_on
+       runs the reference switch's gate to vss on Metal3. Each patched layout is DRC and LVS clean,
+       and each fault's build makes the layout and the merged netlist again.
+     - Check faults in run all-drawn.
+   * - 6
+     - The drawn leaves' effect on the macro. The DAC's wiring adds 2.71 pF (1.37 pF on sum) and the
+       control leaf's 61.8 fF.
+     - minor
+     - No change. At tt the trimmed bench keeps the same codes with the same gain, NF, S11 and current
+       to the printed digits. From the CI run of commit f9d2f88, whose DAC and control leaf were
+       schematics, to run all-drawn, power-down and wake-up move by at most 0.01 uA and 0.03 us at any
+       corner.
+     - Benches trimmed, powerdown and wakeup at tt on the tree of commit cc1fcd0 (outside CI); every
+       row in run all-drawn.

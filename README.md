@@ -35,44 +35,72 @@ trim, every result with its run, the curves, the real-number model and the prote
 
 Every die is trimmed once at the tester's 1.20 V and 27 C, and the codes are then kept over the whole
 supply and temperature range. The figures below come from the last CI run, `.ci/run` in a clean clone
-of commit f9d2f88 on 2026-12-23 with an empty HOME (SIGNOFF PASS on lna, trigger, trimbank and wheat,
-the planted faults caught, 58 minutes on 8 cores that were also running two review simulations). The LNA core, the trigger and
-the trim bank are extracted layouts (capacitance only; the LNA core as its merged netlist), and the bias
-DAC and the control leaf are schematics with estimated wire loads. Each of the 16 mismatch samples at tt
-is also measured at 1.08 and 1.32 V and at -20 and 85 C with its codes kept, and the worst of those is
-its figure. Every figure is in the default mode (en high, lg low) unless its row says otherwise.
+of commit fd4860b on 2026-12-23 with an empty HOME: SIGNOFF PASS on biasdac, control, lna, trigger,
+trimbank and wheat, the planted faults caught and 247 unit tests passed, in 1673 s (27.9 minutes) on 8
+cores of an otherwise idle machine. All five leaves are extracted layouts with capacitance only (the LNA
+core and the bias DAC as their merged netlists); only the three coils are models. Each of the 16
+mismatch samples at tt is also measured at 1.08 and 1.32 V and at -20 and 85 C with its codes kept, and
+the worst of those is its figure. Every figure is in the default mode (en high, lg low) unless its row
+says otherwise.
 
 | Figure | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | Worst sample | Limit |
 |---|---|---|---|---|---|---|---|---|
-| Codes kept (bias, match) | trimmed | 8, 6 | 8, 3 | 8, 6 | 8, 6 | 8, 10 | 5 to 10, 6 | |
-| Gain at 2.44 GHz, pad to mixer gate | trimmed | 20.7 dB | 22.1 dB | 18.4 dB | 22.5 dB | 19.1 dB | 18.9 dB | 15 dB or more |
-| Noise figure at 2.44 GHz, estimated from .noise | trimmed | 2.95 dB | 2.27 dB | 3.89 dB | 2.27 dB | 3.83 dB | | 5.5 dB or less |
+| Codes kept (bias, match) | trimmed | 8, 6 | 8, 3 | 8, 6 | 8, 6 | 8, 10 | 5 to 10, 6 |  |
+| Gain at 2.44 GHz, pad to mixer gate | trimmed | 20.7 dB | 22.1 dB | 18.5 dB | 22.5 dB | 19.1 dB | 19.0 dB | 15 dB or more |
+| Noise figure at 2.44 GHz, estimated from .noise | trimmed | 2.95 dB | 2.27 dB | 3.89 dB | 2.27 dB | 3.83 dB |  | 5.5 dB or less |
 | S11, worst from 2.40 to 2.48 GHz | trimmed | -18.4 dB | -17.7 dB | -20.5 dB | -14.9 dB | -18.3 dB | -16.0 dB | -10 dB or less |
-| S11 untrimmed, nominal codes | s11 | -18.4 dB | -18.7 dB | -20.0 dB | -15.2 dB | -18.5 dB | | |
-| LNA supply current | trimmed | 2.508 mA | 2.465 mA | 2.485 mA | 2.538 mA | 2.538 mA | 2.426, 2.568 mA | 2.375 to 2.625 mA |
-| LNA current untrimmed, nominal codes | current | 2.508 mA | 2.465 mA | 2.485 mA | 2.538 mA | 2.538 mA | | |
-| Transmit isolation, pad to LNA gate, en high or low | trimmed | 20.1 dB | 18.9 dB | 17.5 dB | 21.6 dB | 19.8 dB | | 10 dB or more |
-| Transmit loss, PA port to pin, en high or low | trimmed | 0.49 dB | 0.46 dB | 0.57 dB | 0.45 dB | 0.56 dB | | 1.5 dB or less |
-| Off trigger capacitance at its drain, extracted | trigger_cap | 41.4 fF | | | | | | 60 fF or less |
-| Power in receive | trimmed | 3.18 mW | | | | | | 6.5 mW or less at tt |
-| Whole macro, receive gain after a +4 dBm burst | function | 20.7 dB | 22.1 dB | 18.4 dB | 22.4 dB | 19.1 dB | | 15 dB or more |
-| Receive settling, 20 pF on rf | function | 1.32 us | 1.17 us | 0.96 us | 1.71 us | 1.36 us | | 10 us or less |
-| Largest transistor terminal voltage, +4 dBm burst | function | 1.22 V | 1.11 V | 1.11 V | 1.34 V | 1.34 V | | 1.6 V or less |
-| Least stability factor mu, 0.1 to 20 GHz | stability | 1.002 | 1.003 | 1.003 | 1.002 | 1.002 | | 1 or more |
-| IIP3, two tones at 2.42 and 2.46 GHz | iip3 | -4.5 dBm | | | | | | -10 dBm or more (stretch) |
-| Real-number model against the transistors, largest gain error over both gain modes | model | 0.039 dB | 0.042 dB | 0.033 dB | 0.049 dB | 0.051 dB | | 0.5 dB or less |
+| S11 untrimmed, nominal codes | s11 | -18.4 dB | -18.7 dB | -20.0 dB | -15.2 dB | -18.5 dB |  |  |
+| LNA supply current | trimmed | 2.508 mA | 2.465 mA | 2.485 mA | 2.538 mA | 2.539 mA | 2.431, 2.567 mA | 2.375 to 2.625 mA |
+| LNA current untrimmed, nominal codes | current | 2.508 mA | 2.465 mA | 2.485 mA | 2.538 mA | 2.539 mA |  |  |
+| Transmit isolation, pad to LNA gate, en high or low | trimmed | 20.1 dB | 18.9 dB | 17.5 dB | 21.6 dB | 19.8 dB |  | 10 dB or more |
+| Transmit loss, PA port to pin, en high or low | trimmed | 0.49 dB | 0.46 dB | 0.57 dB | 0.45 dB | 0.56 dB |  | 1.5 dB or less |
+| Off trigger capacitance at its drain, extracted | trigger_cap | 41.4 fF |  |  |  |  |  | 60 fF or less |
+| Power in receive | trimmed | 3.18 mW |  |  |  |  |  | 6.5 mW or less at tt |
+| Whole macro, receive gain after a +4 dBm burst | function | 20.7 dB | 22.1 dB | 18.4 dB | 22.5 dB | 19.1 dB |  | 15 dB or more |
+| Receive settling, 20 pF on rf | function | 1.31 us | 1.17 us | 0.96 us | 1.71 us | 1.36 us |  | 10 us or less |
+| Largest transistor terminal voltage, +4 dBm burst | function | 1.22 V | 1.11 V | 1.11 V | 1.34 V | 1.34 V |  | 1.6 V or less |
+| Least stability factor mu, 0.1 to 20 GHz | stability | 1.002 | 1.003 | 1.003 | 1.002 | 1.002 |  | 1 or more |
+| IIP3, two tones at 2.42 and 2.46 GHz | iip3 | -4.5 dBm |  |  |  |  |  | -10 dBm or more (stretch) |
+| Real-number model against the transistors, largest gain error over both gain modes | model | 0.039 dB | 0.042 dB | 0.033 dB | 0.049 dB | 0.051 dB |  | 0.5 dB or less |
 | Input capacitance of the LNA core at g, Magic's netlist | lna_core | 497 fF | 504 fF | 479 fF | 521 fF | 491 fF | | 437 to 557 fF (project row) |
+| Largest error of one code step of the bias DAC, Magic's netlist | biasdac_dac | 0.0002 step | 0.0004 step | 0.0004 step | 0.0001 step | 0.0002 step | 0.067 step | 0.5 step or less (project rows) |
+| Drop of the bank's hold at its load | control_hold | 3.00 mV | 3.03 mV | 3.66 mV | 2.48 mV | 2.96 mV | | 20 mV or less (project row) |
 
 The worst sample is the worst of the 16 mismatch samples at tt, each at its own worst supply and
 temperature. Over the samples only gain, S11 and current are judged. The least mu lies at 0.1 GHz, where
-the LNA has no gain and mu tends to 1/abs(S22). The lna_core row is from the CI run of signoff/lna.toml
-(the tt figure) and from the first `signoff run signoff/lna.toml` on commit b67b6f5 (the other corners).
+the LNA has no gain and mu tends to 1/abs(S22). The last three rows come from the leaves' own configurations in
+the same CI run (signoff/lna.toml, signoff/biasdac.toml and signoff/control.toml), each on Magic's netlist
+of its leaf alone. The bias DAC's worst sample is over its 16 samples at tt, and its corner figures are
+without mismatch.
+
+### From schematic leaves to all five drawn
+
+The schematic column is the CI run on commit f9d2f88, whose bias DAC and control leaf were schematics
+with estimated wire loads and whose other three leaves were drawn, as in the section below. The drawn
+column is the CI run above. The f9d2f88 figures are known to the digits printed here, so a shift under
+the last digit reads 0. The worst corner is the one that is worst in either run.
+
+| Figure | tt, schematic leaves | tt, all drawn | Shift | Worst, schematic leaves | Worst, all drawn | Shift |
+|---|---|---|---|---|---|---|
+| Gain at 2.44 GHz | 20.7 dB | 20.7 dB | 0 | 18.4 dB (ss_hot) | 18.45 dB (ss_hot) | 0 to +0.1 dB |
+| Noise figure | 2.95 dB | 2.95 dB | 0 | 3.89 dB (ss_hot) | 3.89 dB (ss_hot) | 0 |
+| S11 over the band | -18.4 dB | -18.4 dB | 0 | -14.9 dB (ff_cold) | -14.9 dB (ff_cold) | 0 |
+| LNA current | 2.508 mA | 2.508 mA | 0 | 2.426 mA (a sample) | 2.431 mA (a sample) | +0.005 mA |
+| Input P1dB in low gain | -4.4 dBm | -4.4 dBm | 0 | -9.0 dBm (ss_hot) | -9.0 dBm (ss_hot) | 0 |
+| Largest device voltage in receive | 1.37 V | 1.37 V | 0 | 1.56 V (ff_cold) | 1.56 V (ff_cold) | 0 |
+| Least mu | 1.002 | 1.002 | 0 | 1.002 | 1.002 | 0 |
+| Power-down current | 0.016 uA | 0.015 uA | -0.001 uA | 0.48 uA (ff_hot) | 0.472 uA (ff_hot) | -0.01 uA |
+| Wake-up | 2.37 us | 2.39 us | +0.02 us | 2.82 us (ff_cold) | 2.84 us (ff_cold) | +0.02 us |
+
+The drawn DAC's wiring adds 2.71 pF, 1.37 pF of it on sum, the PMOS mirror's gate line, and the control
+leaf's 61.8 fF. The largest shifts are 0.02 us of wake-up and 0.01 uA of power-down current. The bias DAC drawn against
+its schematic is in the datasheet (Bias DAC, drawn against its schematic).
 
 ### From the schematic to the drawn core
 
 The schematic column is the CI run on commit 00855d7, whose LNA carried estimated wire loads and an
-8.3 nH gate coil. The drawn column is the CI run above, with the core extracted and the gate coil
-recentred to 9.8 nH. The worst corner is the one that is worst in either run.
+8.3 nH gate coil. The drawn column is the CI run on commit f9d2f88, with the core extracted and the
+gate coil recentred to 9.8 nH. The worst corner is the one that is worst in either run.
 
 | Figure | tt, schematic | tt, drawn | Shift | Worst, schematic | Worst, drawn | Shift |
 |---|---|---|---|---|---|---|
@@ -99,14 +127,14 @@ codes 8 and 8. The transmit-from-power-down rows run at match code 0, where the 
 
 | Figure | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|---|
-| Power-down current, vdd_lna, vdd, iref and the logic pins together | powerdown | 0.016 uA | 0.001 uA | 0.032 uA | 0.042 uA | 0.48 uA | 1 uA at tt, 10 uA |
-| Wake-up from en rising, 20 pF on rf | wakeup | 2.37 us | 2.25 us | 2.00 us | 2.82 us | 2.35 us | 5 us or less |
+| Power-down current, vdd_lna, vdd, iref and the logic pins together | powerdown | 0.015 uA | 0.001 uA | 0.032 uA | 0.039 uA | 0.472 uA | 1 uA at tt, 10 uA |
+| Wake-up from en rising, 20 pF on rf | wakeup | 2.39 us | 2.28 us | 2.03 us | 2.84 us | 2.38 us | 5 us or less |
 | Gain step, high less low gain at 2.44 GHz | modes | 16.7 dB | 16.8 dB | 16.8 dB | 16.4 dB | 16.9 dB | 10 to 20 dB |
 | S11 in low gain, worst from 2.40 to 2.48 GHz | modes | -16.3 dB | -16.9 dB | -14.8 dB | -18.2 dB | -15.4 dB | -10 dB or less |
 | Input 1 dB compression in low gain | modes | -4.4 dBm | -6.7 dBm | -9.0 dBm | -2.8 dBm | -3.4 dBm | -10 dBm or more |
 | Largest transistor voltage in receive, -10 dBm low gain, -30 dBm high gain | modes | 1.37 V | 1.26 V | 1.20 V | 1.56 V | 1.47 V | 1.6 V or less |
-| Gain switch, to within 0.5 dB of the amplitude 2 us after the edge, worse direction | modes | 0.048 us | 0.063 us | 0.056 us | 0.034 us | 0.021 us | 2 us or less |
-| Bank's bias lines within 10 mV after tx_en rises from power-down | tx_wake | 1.13 us | 3.32 us | 1.11 us | 1.38 us | 0.88 us | 5 us or less |
+| Gain switch, to within 0.5 dB of the amplitude 2 us after the edge, worse direction | modes | 0.048 us | 0.064 us | 0.057 us | 0.034 us | 0.021 us | 2 us or less |
+| Bank's bias lines within 10 mV after tx_en rises from power-down | tx_wake | 1.13 us | 3.31 us | 1.11 us | 1.39 us | 0.88 us | 5 us or less |
 | Largest transistor voltage, +4 dBm burst after tx_en rises from power-down | tx_wake | 1.22 V | 1.11 V | 1.11 V | 1.34 V | 1.34 V | 1.6 V or less |
 | Transmit loss in that burst | tx_wake | 0.41 dB | 0.41 dB | 0.50 dB | 0.36 dB | 0.45 dB | 1.5 dB or less |
 | Noise figure in low gain | modes | 9.9 dB | 8.7 dB | 11.6 dB | 8.5 dB | 11.3 dB | printed |
@@ -181,7 +209,7 @@ configurations simulate Magic's netlist.
 | All five, without the coils | 64,205 um2 | |
 
 The areas are signoff's CELL.area_um2 figures, the bounding box of each drawn leaf, from the CI run
-below. The leaves are not yet placed in one macro layout, so the sum leaves out the space between them
+of the results above. The leaves are not yet placed in one macro layout, so the sum leaves out the space between them
 and the three coils.
 
 | Trigger | Trim bank | LNA core |
@@ -233,7 +261,7 @@ python3 -m trim RECORD.json --gain-drop-db 2.0
 
 The record holds the 16 currents and the match readings (`tests/cases/record_typical.json` is an
 example). The trimmed bench uses the same functions on a simulated die, with a drop of 2.0 dB. The
-largest drop in the last CI run was 1.59 dB, at ss_hot.
+largest drop in the last CI run was 1.80 dB, at ss_hot.
 
 ## Ports
 
@@ -285,7 +313,7 @@ en, lg and tx_en are driven at vdd level, like the code pins.
   of 0.5 nH is beyond that.
 - From power-down, the PA must wait 5 us after tx_en rises before it starts a burst. The bank's bias
   lines start only once the hold's half supply passes the PMOS threshold of their inverters, and at match
-  code 0 they are within 10 mV of their final value 3.32 us at most (ss_cold) after tx_en (bench
+  code 0 they are within 10 mV of their final value 3.31 us at most (ss_cold) after tx_en (bench
   tx_wake). The bench bursts at +4 dBm after the wait at every corner.
 
 ## Blocks

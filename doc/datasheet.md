@@ -165,9 +165,9 @@ the trimmed bench runs the same functions on each simulated die.
    reflection at the mean of the two edges. A reading that gives no passive impedance refuses the die.
 3. **Pad-gain check.** The EMF gain at 2.44 GHz and the kept codes is converted to pad gain by
    subtracting 20 log10(abs(1 + S11)/2). It must be at least 15 dB plus the drop to the worst supply
-   and temperature, taken as 2.0 dB, so 17.0 dB in all. The allowance is 0.4 dB above the largest drop
-   that the trimmed bench gives over the corners and the 16 mismatch samples (gain_drop_db, 1.59 dB at
-   ss_hot in run CI).
+   and temperature, taken as 2.0 dB, so 17.0 dB in all. The allowance is 0.2 dB above the largest drop
+   that the trimmed bench gives over the corners and the 16 mismatch samples (gain_drop_db, 1.80 dB at
+   ss_hot in run all-drawn; it was 1.59 dB in run CI, before the LNA core was drawn).
 
 A die is refused with exit code 1 when the kept current lies outside 2.375 to 2.625 mA, when any reading
 failed or cannot be read, when the match readings were taken at another bias code than the one kept, or
@@ -194,6 +194,10 @@ through a test access that the chip provides.
 
 Each figure below names one of these runs.
 
+- **all-drawn.** `.ci/run` in a clean clone of commit fd4860b on 2026-12-23, with all five leaves drawn
+  and extracted (the LNA core and the bias DAC as merged netlists). Its figures are the README's results
+  tables, with the shift of the main figures from run drawn, whose DAC and control leaf were schematics.
+  Where a table below differs from it, run all-drawn holds.
 - **drawn.** `.ci/run` in a clean clone of commit f9d2f88 on 2026-12-23, with the LNA core drawn and
   extracted (merged netlist) and the gate coil at 9.8 nH. Its figures are the README's results tables,
   with the shift of the main figures from the schematic. The tables of this datasheet below that name
@@ -356,6 +360,21 @@ tx_wake run at bias code 8, powerdown at match code 8 and tx_wake at match code 
   transient of 0.44 us with 21743 time points (commit 2cee50f). Both ran beside one other simulation.
 - **Power-down pins.** m3 is the largest pin current, 28.7 nA at ff_hot, with match code 8. A pin counts
   only where its current flows into the macro.
+
+### Power-down and wake-up with every leaf drawn
+
+Run all-drawn, with the bias DAC and the control leaf extracted as the other leaves are. Benches
+powerdown and wakeup run at the nominal codes 8 and 8 with a PMOS mirror as the reference, and bench
+tx_wake at match code 0 and bias code 8. The limits are the project's.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
+|---|---|---|---|---|---|---|
+| Power-down current, vdd_lna, vdd, iref and the logic pins together | 0.015 uA | 0.001 uA | 0.032 uA | 0.039 uA | 0.472 uA | 1 uA at tt, 10 uA |
+| Wake-up from en rising, current within 1 % and g within 3 mV, 20 pF on rf | 2.39 us | 2.28 us | 2.03 us | 2.84 us | 2.38 us | 5 us or less |
+| Bank's bias lines within 10 mV after tx_en rises from power-down | 1.13 us | 3.31 us | 1.11 us | 1.39 us | 0.88 us | 5 us or less |
+
+Against run drawn, whose DAC and control leaf were schematics with estimated wire loads, power-down moves
+by 0.01 uA at most (ff_hot) and wake-up by 0.03 us at most (ss_cold, ss_hot and ff_hot).
 
 ### Stretch rows and untrimmed figures
 
@@ -552,7 +571,8 @@ all-drawn).
 
 `make dac` on commit 12fcfb4 runs the bench of signoff/biasdac.toml at tt on Magic's netlist of the drawn
 DAC and on its schematic, each with the 16 mismatch samples, and `doc/plots.py` draws the result. The
-bench sweeps the code with ibias held at 0.6 V and 10 uA into iref.
+bench sweeps the code with ibias held at 0.6 V and 10 uA into iref, then in tenths of a code; the
+same bench in fifths of a code gives the README's rows in run all-drawn (0.067 step over the samples).
 
 | Figure | Schematic | Drawn, Magic's netlist | Drawn, merged netlist |
 |---|---|---|---|

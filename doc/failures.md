@@ -266,11 +266,11 @@ the figure.
   netlist is byte for byte the same as before.
 - **The DAC's code sweep stepped from code 7 to 8 at once.** Newton's method started far from the new
   point and needed ngspice's transient fallback. The bits now ramp between two codes over a sweep in
-  tenths of a code.
+  fractions of a code (tenths, and fifths since the model bench's fix).
 - **A step of 0.48 at code 15 in one sample of the schematic.** At reltol 1e-4 the sweep stopped on the
   sum node about 2 mV from its solution, and the last step read 1.56 against 3.12 uA, while a lone point
   at code 15 gave the full step. The sweep runs at reltol 1e-6, and the schematic's largest step error over
-  the 16 samples is 0.043 of a step (`make dac` on commit 12fcfb4). The sweep also steps in fifths of a code now, which halves its time.
+  the 16 samples is 0.043 of a step (`make dac` on commit 12fcfb4).
 - **The model row failed at tt with the drawn DAC: 5.14 dB of gain error at bias code 11.** Direct
   Newton fails on every operating point of the macro's blocks, and ngspice's dynamic gmin stepping
   returned one at bias code 11 with g at 0.500 V against vb at 0.560 V, 60 mV across RB with no current
