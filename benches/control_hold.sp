@@ -1,11 +1,15 @@
 WHEAT control leaf hold supply under the bank's divider
 .include ../cells/control.sp
+.include ../cells/trimbank.sp
 Xdut en tx_en 0 0 0 0 bank_m0 bank_m1 bank_m2 bank_m3 hold vdd 0 control
 Vdd vdd 0 {vdd}
 
 * BANK LOAD
-* The bank's half-supply divider is two 195 kOhm rhigh in series from hold to vss, about 3 uA at 1.2 V.
-Rdivider hold 0 390k
+* The trim bank as the macro connects it: its half-supply divider (two 195 kOhm rhigh, about 3 uA at
+* 1.2 V) and the code inverters on hold, and the filtered code lines on their gates. The pin sits at the
+* LNA gate bias, about 0.56 V in receive, which is the bank's only DC path at rf.
+Xbank rf bank_m0 bank_m1 bank_m2 bank_m3 hold 0 trimbank
+Vrf rf 0 0.56
 
 * MODES
 * Receive (en high, tx_en low) to 1 us, transmit (en low, tx_en high) to 2 us, power-down after.
