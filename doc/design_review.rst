@@ -507,7 +507,7 @@ last column. Run all-drawn is the clean-clone CI run named in the README.
      - ``layout/merge_fingers.py`` names each such net from its devices (model, length, terminal and
        the other terminals' names). The merged DAC gives the same currents as Magic's netlist to
        0.01 uA at tt; the LNA's merged netlist is unchanged byte for byte.
-     - Unit tests of the merge on a case with unnamed inner nets; ``make dac`` at commit 12fcfb4 and a
+     - Unit tests of the merge on a case with unnamed inner nets; ``make dac`` at commit 93b7e9e and a
        copy of signoff/biasdac.toml on the merged netlist (datasheet, Bias DAC); every wheat bench in
        run all-drawn.
    * - 2
@@ -515,10 +515,10 @@ last column. Run all-drawn is the clean-clone CI run named in the README.
        single point gave the full step. At reltol 1e-4 the sweep stopped about 2 mV from the solution
        on sum.
      - serious (method)
-     - The sweep runs at reltol 1e-6, in fifths of a code. The largest step error over the 16 samples
-       is 0.043 step on the schematic and 0.067 step on the drawn DAC.
-     - ``make dac`` at commit 12fcfb4; rows dac_step_error and dac_step_error_corners in run
-       all-drawn.
+     - The sweep runs at reltol 1e-6, in tenths of a code. The largest step error over the 16 samples
+       is 0.043 step on the schematic and 0.067 step on the drawn DAC with ibias at 0.6 V, and 0.064
+       and 0.072 step with the LNA core as the load (row 7).
+     - ``make dac`` at commits 12fcfb4 and 93b7e9e; rows dac_step_error and dac_step_error_corners.
    * - 3
      - The model row failed at tt once the DAC was drawn: 5.14 dB of gain error at bias code 11.
        ngspice's dynamic gmin stepping returned that block point with g 60 mV below vb, as if gmin
@@ -554,3 +554,12 @@ last column. Run all-drawn is the clean-clone CI run named in the README.
        corner.
      - Benches trimmed, powerdown and wakeup at tt on the tree of commit cc1fcd0 (outside CI); every
        row in run all-drawn.
+   * - 7
+     - The leaf benches loaded their leaves with ideal parts: the DAC's ibias held at 0.6 V, where the
+       LNA's replica sets it near 0.82 V at tt and leaves the PMOS mirror 0.22 V less, and the hold with
+       an ideal 390 kOhm for the bank's divider.
+     - minor (method)
+     - The DAC's bench feeds the LNA core and the hold bench the trim bank's cell. The DAC's largest
+       step error without mismatch rises to 0.021 step at ss_cold, and the hold's drop to 5.59 mV at
+       ss_hot, both far inside their rows.
+     - ``signoff run`` on signoff/biasdac.toml and signoff/control.toml at commit 93b7e9e.

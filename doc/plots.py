@@ -9,7 +9,6 @@
 import argparse
 import csv
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -21,6 +20,7 @@ import matplotlib                                                          # noq
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt                                            # noqa: E402
 
+from benches.review import summary                                         # noqa: E402
 from benches.tester.trimmed import BAND                                    # noqa: E402
 from trim import procedure as trim                                         # noqa: E402
 
@@ -129,27 +129,11 @@ def read_currents(paths):
 
 def read_dac_log(path):
     """The bias DAC sweep's printed figures from one ngspice log: the current at each code, the step error."""
-    found = {}
+    needed = [*(f"i_code{c}_ua" for c in range(trim.CODES)), "step_error_max"]
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise DataError(f"cannot read {path}: {error}") from None
-    for line in text.splitlines():
-        match = re.fullmatch(r"\s*(i_code\d+_ua|step_error_max)\s*=\s*(\S+)\s*", line)
-        if match:
-            if match[1] in found:
-                raise DataError(f"{path}: {match[1]} is printed twice")
-            try:
-                found[match[1]] = number(match[2])
-            except ValueError as error:
-                raise DataError(f"{path}: {match[1]}: {error}") from None
-    missing = [name for name in (*(f"i_code{c}_ua" for c in range(trim.CODES)), "step_error_max") if name not in found]
-    if missing:
-        raise DataError(f"{path}: no {', '.join(missing)}")
-    extra = sorted(name for name in found if name.startswith("i_code") and name not in
-                   {f"i_code{c}_ua" for c in range(trim.CODES)})
-    if extra:
-        raise DataError(f"{path}: codes outside 0 to {trim.CODES - 1}: {', '.join(extra)}")
+        found = summary.read_run(path, needed)
+    except summary.SummaryError as error:
+        raise DataError(str(error)) from None
     return {"i_ua": [found[f"i_code{c}_ua"] for c in range(trim.CODES)], "step_error": found["step_error_max"]}
 
 
@@ -370,7 +354,7 @@ def draw_dac(views, run, path):
               markersize=3, label="drawn, extracted")
     left.set_xticks(range(0, trim.CODES, 3))
     left.set_xlabel("Bias code")
-    left.set_ylabel("Output current into 0.6 V (uA)")
+    left.set_ylabel("Output current into the LNA core (uA)")
     left.set_title("Bias DAC output, tt", fontsize=9)
     left.legend(fontsize=6)
 

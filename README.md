@@ -63,14 +63,15 @@ says otherwise.
 | IIP3, two tones at 2.42 and 2.46 GHz | iip3 | -4.5 dBm |  |  |  |  |  | -10 dBm or more (stretch) |
 | Real-number model against the transistors, largest gain error over both gain modes | model | 0.039 dB | 0.042 dB | 0.033 dB | 0.049 dB | 0.051 dB |  | 0.5 dB or less |
 | Input capacitance of the LNA core at g, Magic's netlist | lna_core | 497 fF | 504 fF | 479 fF | 521 fF | 491 fF | | 437 to 557 fF (project row) |
-| Largest error of one code step of the bias DAC, Magic's netlist | biasdac_dac | 0.0002 step | 0.0004 step | 0.0004 step | 0.0001 step | 0.0002 step | 0.067 step | 0.5 step or less (project rows) |
-| Drop of the bank's hold at its load | control_hold | 3.00 mV | 3.03 mV | 3.66 mV | 2.48 mV | 2.96 mV | | 20 mV or less (project row) |
+| Largest error of one code step of the bias DAC, Magic's netlist | biasdac_dac | 0.0026 step | 0.0208 step | 0.0048 step | 0.0031 step | 0.0011 step | 0.072 step | 0.5 step or less (project rows) |
+| Drop of the bank's hold at its load | control_hold | 3.00 mV | 3.64 mV | 5.59 mV | 1.79 mV | 2.84 mV | | 20 mV or less (project row) |
 
 The worst sample is the worst of the 16 mismatch samples at tt, each at its own worst supply and
 temperature. Over the samples only gain, S11 and current are judged. The least mu lies at 0.1 GHz, where
-the LNA has no gain and mu tends to 1/abs(S22). The last three rows come from the leaves' own configurations in
-the same CI run (signoff/lna.toml, signoff/biasdac.toml and signoff/control.toml), each on Magic's netlist
-of its leaf alone. The bias DAC's worst sample is over its 16 samples at tt, and its corner figures are
+the LNA has no gain and mu tends to 1/abs(S22). The last three rows come from the leaves' own configurations, each
+on Magic's netlist of its leaf alone: signoff/lna.toml in the same CI run, and signoff/biasdac.toml and
+signoff/control.toml from `signoff run` on commit 93b7e9e, whose benches load the DAC with the LNA core
+and the hold with the trim bank (the wheat benches are those of the CI run). The bias DAC's worst sample is over its 16 samples at tt, and its corner figures are
 without mismatch.
 
 ### From schematic leaves to all five drawn
@@ -92,8 +93,11 @@ the last digit reads 0. The worst corner is the one that is worst in either run.
 | Power-down current | 0.016 uA | 0.015 uA | -0.001 uA | 0.48 uA (ff_hot) | 0.472 uA (ff_hot) | -0.01 uA |
 | Wake-up | 2.37 us | 2.39 us | +0.02 us | 2.82 us (ff_cold) | 2.84 us (ff_cold) | +0.02 us |
 
-The drawn DAC's wiring adds 2.71 pF, 1.37 pF of it on sum, the PMOS mirror's gate line, and the control
-leaf's 61.8 fF. The largest shifts are 0.02 us of wake-up and 0.01 uA of power-down current. The bias DAC drawn against
+The drawn DAC's wiring adds 2.71 pF, 1.37 pF of it on sum, the PMOS mirror's gate line (its merged netlist on
+commit cc1fcd0), and the control
+leaf's 61.8 fF (control.wiring_fF, `signoff run signoff/control.toml` on commit 93b7e9e). The largest
+shifts over the five corners are 0.03 us of wake-up (ss_cold, ss_hot and ff_hot) and 0.01 uA of
+power-down current (ff_hot). The bias DAC drawn against
 its schematic is in the datasheet (Bias DAC, drawn against its schematic).
 
 ### From the schematic to the drawn core
@@ -190,7 +194,8 @@ The control leaf's four code-line filter capacitors stand in one row at their fu
 its rhigh and ports in a strip along its south edge, and the 0.5 pF hold capacitor sits over the NOR and
 the hold switch. `signoff/control.toml` keeps the hold's drop at its load with `benches/control_hold.sp`.
 
-Magic extracts one transistor a finger, 743 in the LNA core and 621 in the bias DAC, and the macro's
+Magic extracts one transistor a finger, 743 in the LNA core and 621 in the bias DAC (layout/merge_fingers.py's
+counts on commit cc1fcd0), and the macro's
 benches ran about fifteen times longer on the LNA's netlist. The macro therefore simulates
 `build/extracted/lna_merged.spice` and `build/extracted/biasdac_merged.spice`, which
 `layout/merge_fingers.py` makes from Magic's extraction: every transistor of the schematic once, with its

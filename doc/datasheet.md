@@ -569,28 +569,30 @@ all-drawn).
 
 ![Bias DAC current against code](dac_current_vs_code.png)
 
-`make dac` on commit 12fcfb4 runs the bench of signoff/biasdac.toml at tt on Magic's netlist of the drawn
+`make dac` on commit 93b7e9e runs the bench of signoff/biasdac.toml at tt on Magic's netlist of the drawn
 DAC and on its schematic, each with the 16 mismatch samples, and `doc/plots.py` draws the result. The
-bench sweeps the code with ibias held at 0.6 V and 10 uA into iref, then in tenths of a code; the
-same bench in fifths of a code gives the README's rows in run all-drawn (0.067 step over the samples).
+bench sweeps the code in tenths, with 10 uA into iref and the DAC feeding the LNA core in high gain, so
+that ibias sits at the replica's gate voltage (about 0.82 V at tt) as in the macro. The mismatch
+samples' curves lie under the markers at this scale: their spread is about 0.2 uA a code.
 
 | Figure | Schematic | Drawn, Magic's netlist | Drawn, merged netlist |
 |---|---|---|---|
-| Output current at code 0, tt | 75.17 uA | 75.17 uA | 75.17 uA |
-| Output current at code 8, tt | 100.22 uA | 100.22 uA | 100.22 uA |
-| Output current at code 15, tt | 122.13 uA | 122.14 uA | 122.14 uA |
-| Mean step, tt | 3.131 uA | 3.131 uA | 3.131 uA |
-| Largest step error, tt | 0.0002 step | 0.0003 step | 0.0002 step |
-| Largest step error over the 16 samples at tt | 0.043 step (sample 7) | 0.067 step (sample 6) | 0.075 step (sample 13) |
+| Output current at code 0, tt | 75.13 uA | 75.13 uA | 75.13 uA |
+| Output current at code 8, tt | 100.10 uA | 100.10 uA | 100.10 uA |
+| Output current at code 15, tt | 121.90 uA | 121.90 uA | 121.90 uA |
+| Mean step, tt | 3.118 uA | 3.118 uA | 3.118 uA |
+| Largest step error, tt | 0.0027 step | 0.0026 step | 0.0027 step |
+| Largest step error over the 16 samples at tt | 0.064 step (sample 12) | 0.072 step (sample 9) | 0.060 step (sample 8) |
 
 The drawn DAC's wiring adds 2.71 pF in all: 1.37 pF on sum, the PMOS gate line, and 0.47 pF on gate,
 the NMOS units' gate line (each coupling counted on both nets, from the merged netlist of commit
-cc1fcd0). It moves no current by more than 0.01 uA. The mismatch samples differ between the columns because each netlist lists its
-devices in its own order, and each device takes its draws in that order; Magic's netlist also draws each
-finger apart. The merged column was run outside CI, with a copy of signoff/biasdac.toml whose cell names
-`extracted = "build/extracted/biasdac_merged.spice"`, on commit cc1fcd0's circuits; the macro simulates
-that netlist. At the five corners without mismatch the largest step error is under 0.001 step (run
-all-drawn).
+cc1fcd0). It moves no current by more than 0.01 uA. The mismatch samples differ between the columns
+because each netlist lists its devices in its own order, and each device takes its draws in that order;
+Magic's netlist also draws each finger apart. The merged column was run outside CI on commit 93b7e9e,
+with a copy of signoff/biasdac.toml whose cell names `extracted = "build/extracted/biasdac_merged.spice"`;
+the macro simulates that netlist. At the five corners without mismatch the largest step error is 0.021
+step, at ss_cold, where the supply leaves the PMOS mirror least headroom over the replica's voltage
+(`signoff run signoff/biasdac.toml` on commit 93b7e9e).
 
 The LNA core's extraction holds 870 fF of wiring capacitance: 88 fF on g (45 fF to vss, 33 fF to
 source), 372 fF on the cascode node, 141 fF on drain, 131 fF on source and 12 fF on out (`signoff

@@ -266,7 +266,7 @@ the figure.
   netlist is byte for byte the same as before.
 - **The DAC's code sweep stepped from code 7 to 8 at once.** Newton's method started far from the new
   point and needed ngspice's transient fallback. The bits now ramp between two codes over a sweep in
-  fractions of a code (tenths, and fifths since the model bench's fix).
+  tenths of a code. A sweep in fifths, tried once, took 258 s in CI against 184 s for tenths.
 - **A step of 0.48 at code 15 in one sample of the schematic.** At reltol 1e-4 the sweep stopped on the
   sum node about 2 mV from its solution, and the last step read 1.56 against 3.12 uA, while a lone point
   at code 15 gave the full step. The sweep runs at reltol 1e-6, and the schematic's largest step error over
@@ -280,3 +280,9 @@ the figure.
   model bench's receive runs therefore keep gmin stepping, check that each copy's g lies within 1 mV of
   its vb, and solve a point that fails again by source stepping. Every other bench's operating points also pass through
   dynamic gmin stepping (the CI logs of commit 97a50cd), and they were not checked for the same error.
+- **The leaf benches loaded their leaves with ideal parts.** The DAC's sweep held ibias at 0.6 V, while
+  the LNA's replica sets it near 0.82 V at tt and leaves the PMOS mirror less headroom, and the hold
+  bench loaded hold with an ideal 390 kOhm for the bank's divider. The DAC now feeds the LNA core and
+  the hold the trim bank's cell. At tt the DAC's largest step error went from 0.0002 to 0.0026 step
+  and its code-8 current from 100.22 to 100.10 uA, and the hold's drop from 2.995 to 3.003 mV
+  (`signoff sim` at tt on commit 93b7e9e).
