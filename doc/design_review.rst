@@ -563,3 +563,9 @@ last column. Run all-drawn is the clean-clone CI run named in the README.
        step error without mismatch rises to 0.021 step at ss_cold, and the hold's drop to 5.59 mV at
        ss_hot, both far inside their rows.
      - ``signoff run`` on signoff/biasdac.toml and signoff/control.toml at commit 93b7e9e.
+   * - 8
+     - Documents gave an 8.3 nH gate coil, a pin capacitance range run before the core was drawn, no
+       rule for wiring on g, and vdd_lna's current without its mode.
+     - minor
+     - Corrected in the README, datasheet and review notes.
+     - None.

@@ -13,7 +13,7 @@ production.
          |
    +-----+-------------------+----------------------------+
    |                         |                            |
- trimbank                 Lg 8.3 nH                    clamp (the chip's SCR)
+ trimbank                 Lg 9.8 nH                    clamp (the chip's SCR)
  15 x 30 fF switched         |
  + 1 x 30 fF fixed           g ---- trigger: 4 x NMOS 10u/0.13u to vss,
    ^                         |      gates through rhigh from tx_en
@@ -313,9 +313,10 @@ en, lg and tx_en are driven at vdd level, like the code pins.
   reference's current into the DAC.
 - In low gain the input must stay at or below -9 dBm at the antenna port, and the radio must switch to
   low gain above -24.5 dBm (see Modes under the results).
-- The trim keeps a code spare at every corner only for up to 62.5 fF of added pin capacitance and up to
-  0.125 nH of series inductance between the package pin and the pad (`make review-package`). A bond wire
-  of 0.5 nH is beyond that.
+- The trim keeps a code spare at every corner only for up to 0.125 nH of series inductance between the
+  package pin and the pad (`make review-package`, run before the LNA core was drawn). A bond wire of
+  0.5 nH is beyond that. On the drawn macro the ss_cold die keeps match code 0, the end of the bank, with
+  50 fF and with 62.5 fF of added pin capacitance, so no code is spare there; S11 still meets its limit.
 - From power-down, the PA must wait 5 us after tx_en rises before it starts a burst. The bank's bias
   lines start only once the hold's half supply passes the PMOS threshold of their inverters, and at match
   code 0 they are within 10 mV of their final value 3.31 us at most (ss_cold) after tx_en (bench

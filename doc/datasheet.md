@@ -8,9 +8,9 @@ needs no separate trigger device, ballast or series resistor. This is the semi-s
 Two 4-bit codes, both pins, are set once in production: one recentres the input match and one sets the
 LNA current.
 
-These notes are for the designer who places the macro. Only the trigger and the trim bank are drawn.
-The LNA with its three coils and the bias DAC exist as schematics only, and the coils are a model (Q of 8
-at 2.44 GHz and 27 C, TopMetal2 spirals), so the macro has no complete layout yet.
+These notes are for the designer who places the macro. All five leaves (the LNA core, the trigger, the
+trim bank, the bias DAC and the control leaf) are drawn and extracted. Only the three coils are models
+(Q of 8 at 2.44 GHz and 27 C, TopMetal2 spirals), so the macro has no complete layout yet.
 
 ## How it works
 
@@ -21,7 +21,7 @@ at 2.44 GHz and 27 C, TopMetal2 spirals), so the macro has no complete layout ye
                                    |
        +---------------------------+----------------------------+
        |                           |                            |
-   trimbank                    Lg 8.3 nH                   SCR clamp (the chip's),
+   trimbank                    Lg 9.8 nH                   SCR clamp (the chip's),
    1 fixed + 15 switched           |                       placed in the empty site
    units of about 30 fF            |                       at the trigger's centre
        ^                      g ---+--- trigger: 4 NMOS 10/0.13 um to vss,
@@ -41,7 +41,7 @@ at 2.44 GHz and 27 C, TopMetal2 spirals), so the macro has no complete layout ye
  iref 10 uA ---> biasdac (b0..b3, en) ---> ibias, 100 uA at code 8 ---> replica of M1 and M2 ---> vb
 ```
 
-- **Receive arm.** The pin reaches the LNA gate (g) through the 8.3 nH gate coil, which tunes out the
+- **Receive arm.** The pin reaches the LNA gate (g) through the 9.8 nH gate coil, which tunes out the
   gate capacitance of M1. The 0.35 nH source coil sets the real part of the input impedance. M1 is 262.5 um
   wide, drawn as 15 instances of 10 fingers to keep the model's gate resistance low. The cascode is split
   in three parts (see Modes). XM2 and XM2h together have M1's 150 fingers and feed the tank in high
@@ -50,8 +50,8 @@ at 2.44 GHz and 27 C, TopMetal2 spirals), so the macro has no complete layout ye
 - **Trigger at the LNA gate.** Four sg13_lv_nmos fingers of 10 um by 0.13 um have their drains on g and
   their sources and bodies on vss. With tx_en high they ground g, so M1 turns off and the gate coil with
   the trigger's on-resistance forms a shunt branch at the pin. Isolation rests on the ratio of that
-  branch's impedance to the on-resistance, which is why the gate coil is 8.3 nH. With tx_en low the
-  trigger is off and loads g with its drain capacitance only.
+  branch's impedance to the on-resistance. With tx_en low the trigger is off and loads g with its drain
+  capacitance only.
 - **Bias.** The bias DAC sums a fixed part of 24 units and binary-weighted units switched by b0..b3,
   each unit 1/16 of the 10 uA reference, and a PMOS self-cascode mirror multiplies the sum by 5 into
   ibias. At code 8 that is 32 units and 100 uA. One code step is one unit, 1/32 of the nominal current,
@@ -85,7 +85,7 @@ at 2.44 GHz and 27 C, TopMetal2 spirals), so the macro has no complete layout ye
 | b0..b3 | in | Bias code, static after trim, b0 the LSB | 0 V or vdd, nominal code 8 |
 | m0..m3 | in | Match code, static after trim, m0 the LSB | 0 V or vdd, nominal code 8 |
 | iref | in | 10 uA reference current source | Current flows into the pin. None is taken in power-down, so the source must tolerate an open load |
-| vdd_lna | supply | LNA stack | 1.08 to 1.32 V, 2.5 mA after trim |
+| vdd_lna | supply | LNA stack | 1.08 to 1.32 V, 2.5 mA after trim in high gain, more in low gain |
 | vdd | supply | Bias DAC, bank midpoint hold, code inverters, mode logic | 1.08 to 1.32 V |
 | vss | ground | Ground and p-substrate | 0 V |
 
@@ -102,7 +102,7 @@ The figures in these notes were simulated under the conditions below, which are 
 | Temperature | -20 to 85 C |
 | Reference | 10 uA into iref, fed from vdd in the benches. The power-down and wake-up benches feed it from a PMOS mirror, so that the pin can float up when the macro takes nothing |
 | Reference after trim | 9.62 to 10.35 uA over supply and temperature (below) |
-| Package | At most 62.5 fF of added pin capacitance and 0.125 nH between the package pin and the pad (below) |
+| Package | At most 0.125 nH between the package pin and the pad (below) |
 | PA in transmit | 50 Ohm source, rated at +4 dBm available at the PA port (1.0 V of EMF), through its 10 pF coupling capacitor |
 | PA in receive | Must present 5 kOhm in parallel with 100 fF, behind its 10 pF coupling capacitor |
 | Coupling capacitance on rf | 20 pF at most in all (10 pF from the PA and 10 pF from the antenna in the benches) |
@@ -111,7 +111,7 @@ The figures in these notes were simulated under the conditions below, which are 
 | Load on out | Mixer input transistor, sg13_lv_nmos 20 um by 0.13 um in 4 fingers, gate biased at 0.5 V through about 39 kOhm of rhigh |
 | tx_en driver | Two-stage CMOS buffer on vdd (PMOS 4 um, NMOS 2 um at the output) |
 | Code and mode pin drivers | 0 V or vdd through 1 kOhm |
-| Wire loads outside the drawn leaves | 20 fF from the pad to the gate coil, 15 fF on the route from out to the mixer gate (estimates; the leaves themselves are extracted) |
+| Wire loads outside the drawn leaves | 20 fF from the pad to the gate coil, 15 fF on the route from out to the mixer gate (estimates; the leaves themselves are extracted). The benches put none on g, so the trigger's drains and the core's gate must meet at g with a short route, since capacitance on g detunes the match beyond what the bank recentres |
 
 A few rules follow from these conditions.
 
@@ -130,10 +130,12 @@ A few rules follow from these conditions.
   With iref open the LNA draws at most 20 uA, receives nothing (gain -27.3 dB at best, ff_hot), and the
   trim refuses the die at every corner.
 - Added pin capacitance and package inductance move the match. The trim keeps a code spare at every
-  corner for 0 to 62.5 fF of added capacitance from the package pin to vss, and for 0 to 0.125 nH between
-  the package pin and the pad (`make review-package` on the final macro, both ends run at every
-  corner). A bond wire of about 0.5 nH lies far beyond that range (an earlier run, before the modes,
-  kept code 15 at ff_hot with 0.5 nH), so the macro needs a bump or a similar short path.
+  corner for 0 to 0.125 nH between the package pin and the pad (`make review-package` on the macro
+  before the LNA core was drawn, both ends run at every corner). On the drawn macro the ss_cold die
+  keeps match code 0, the end of the bank, with 50 fF and with 62.5 fF of added pin capacitance, so no
+  code is spare there; S11 still meets its limit. A bond wire of about 0.5 nH lies far beyond that range
+  (an earlier run, before the modes, kept code 15 at ff_hot with 0.5 nH), so the macro needs a bump or
+  a similar short path.
 - From power-down, transmit starts with tx_en, which turns the bank's hold on. The half supply rises with
   the divider and its 1 pF, but each bias line starts only once half passes the PMOS threshold of its
   inverter, and that PMOS then charges the line's midpoints with little overdrive. At match code 0, where
@@ -642,12 +644,12 @@ In transmit the pin rests at 0 V, so the PA's swing takes it below ground by its
 (diodevdd_2kv from the pin to vdd and diodevss_2kv from vss to the pin), the vss diode's conduction
 current reaches 1 % of the PA's peak current from +7.4 dBm at the hot corners and +8.5 dBm at tt, and at
 the rated +4 dBm the pair adds 0.033 dB of transmit loss (0.68 dB worst, ss_hot). The pin therefore stays
-above the diodes' turn-on for PA powers up to +7.4 dBm at every corner (`make review-esd` on the final
-macro, see `doc/review_runs.md`).
+above the diodes' turn-on for PA powers up to +7.4 dBm at every corner (`make review-esd` on the macro
+before the LNA core was drawn, see `doc/review_runs.md`).
 
 No ESD event was simulated, because the kit gives no snapback model for its devices or for an SCR.
 Whether the trigger turns the clamp on, and turns off after it, is therefore not shown. Note also that
-the trigger's drains sit on g, behind the 8.3 nH gate coil, while the paper's output transistor has its
+the trigger's drains sit on g, behind the 9.8 nH gate coil, while the paper's output transistor has its
 drain on the pad. The effect of the coil on triggering was not analysed.
 
 ## Not run, and open rows

@@ -15,7 +15,8 @@ giving the command and the commit.
 
 The trim in the iref and package benches is the trimmed bench's own, at 1.20 V and 27 C, and the codes
 are then kept at the corner's own supply and temperature. Mismatch samples were not run. The figures
-below come from the three targets on the final macro, each section naming its commit.
+below come from the three targets on the macro before the LNA core was drawn, each section naming its
+commit.
 
 ## ESD pair in transmit
 
@@ -40,8 +41,8 @@ antenna voltage in the transient.
 | ff_cold | +9.28 dBm | -0.864 V | -0.474 V | 0.505 dB | 0.537 dB |
 | ff_hot | +7.44 dBm | -0.695 V | -0.470 V | 0.580 dB | 0.612 dB |
 
-The table is from `make review-esd` on the final macro (commit 6e44b81, whose circuits and benches are
-those of the last CI run on 00855d7). An earlier run at commit 7bb8bbc, before the low-gain mode and the
+The table is from `make review-esd` on the macro before the LNA core was drawn (commit 6e44b81, whose
+circuits and benches are those of the last CI run on 00855d7). An earlier run at commit 7bb8bbc, before the low-gain mode and the
 recentred bank, gave turn-on 0.1 to 0.2 dB higher and a loss 0.1 dB higher.
 
 - At the rated +4 dBm the vss diode's current stays under 0.5 uA, the floor of the subtraction and
@@ -61,8 +62,8 @@ pin capacitance range in the package section below, and the pair was not run in 
 
 The trim was run once at 10 uA, and the kept codes were then held while iref was set to 8, 9, 10, 11 and
 12 uA and to 0 (the pin open). The range is interpolated linearly between the runs. The table is from
-`make review-iref` on the final macro (commit 6e44b81, whose circuits and benches are those of the last
-CI run on 00855d7).
+`make review-iref` on the macro before the LNA core was drawn (commit 6e44b81, whose circuits and
+benches are those of the last CI run on 00855d7).
 
 | Corner | Codes kept | 8 uA | 9 uA | 10 uA | 11 uA | 12 uA | In 2.375 to 2.625 mA |
 |---|---|---|---|---|---|---|---|
@@ -104,8 +105,8 @@ every corner, which leaves one code spare each way.
 The ends were found by halving, with the other part at 0, at ss_cold and ff_hot, the corners with the
 lowest and the highest kept match code without a package (3 and 11). The search steps were 6.25 fF
 from 0 to 100 fF and 0.0625 nH from 0 to 1 nH. Both ends of each range, and the two ends together,
-were then trimmed at every corner. The table is from `make review-package` on the final macro (commit
-68c83b1, whose circuits and benches are those of the last CI run on 00855d7).
+were then trimmed at every corner. The table is from `make review-package` on the macro before the LNA
+core was drawn (commit 68c83b1, whose circuits and benches are those of the last CI run on 00855d7).
 
 | Corner | No package | 62.5 fF | 0.125 nH | 62.5 fF and 0.125 nH |
 |---|---|---|---|---|
@@ -118,8 +119,10 @@ were then trimmed at every corner. The table is from `make review-package` on th
 Each cell gives the kept bias and match codes and the worst S11 from 2.40 to 2.48 GHz after trim, at
 the corner's own supply and temperature.
 
-- Pin capacitance from 0 to 62.5 fF keeps a spare code, set by ss_cold at code 1. The search's next
-  step was beyond the bank there.
+- On that macro, pin capacitance from 0 to 62.5 fF kept a spare code, set by ss_cold at code 1. The
+  search's next step was beyond the bank there. On the drawn macro the ss_cold die keeps match code 0,
+  the end of the bank, with 50 fF and with 62.5 fF of added pin capacitance, so no code is spare there;
+  S11 still meets its limit.
 - Series inductance from 0 to 0.125 nH keeps a spare code, set by ff_hot at code 14. The range does not
   reach a bond wire of about 0.5 nH.
 - The kept match code falls by one code per 16 to 31 fF of pin capacitance and rises by one code per
