@@ -41,9 +41,9 @@ antenna voltage in the transient.
 | ff_cold | +9.28 dBm | -0.864 V | -0.474 V | 0.505 dB | 0.537 dB |
 | ff_hot | +7.44 dBm | -0.695 V | -0.470 V | 0.580 dB | 0.612 dB |
 
-The table is from `make review-esd` on the macro before the LNA core was drawn (commit 6e44b81, whose
-circuits and benches are those of the last CI run on 00855d7). An earlier run at commit 7bb8bbc, before the low-gain mode and the
-recentred bank, gave turn-on 0.1 to 0.2 dB higher and a loss 0.1 dB higher.
+The table is from `make review-esd` at commit 6e44b81, whose circuits and benches are those of the CI
+run on 00855d7. An earlier run at commit 7bb8bbc, before the low-gain mode and the recentred bank, gave
+turn-on 0.1 to 0.2 dB higher and a loss 0.1 dB higher.
 
 - At the rated +4 dBm the vss diode's current stays under 0.5 uA, the floor of the subtraction and
   under 5e-5 of the PA's 10.7 mA peak. The pair stays off with at least 3.4 dB of margin at every
@@ -62,8 +62,7 @@ pin capacitance range in the package section below, and the pair was not run in 
 
 The trim was run once at 10 uA, and the kept codes were then held while iref was set to 8, 9, 10, 11 and
 12 uA and to 0 (the pin open). The range is interpolated linearly between the runs. The table is from
-`make review-iref` on the macro before the LNA core was drawn (commit 6e44b81, whose circuits and
-benches are those of the last CI run on 00855d7).
+`make review-iref` at commit 6e44b81, whose circuits and benches are those of the CI run on 00855d7.
 
 | Corner | Codes kept | 8 uA | 9 uA | 10 uA | 11 uA | 12 uA | In 2.375 to 2.625 mA |
 |---|---|---|---|---|---|---|---|
@@ -105,8 +104,8 @@ every corner, which leaves one code spare each way.
 The ends were found by halving, with the other part at 0, at ss_cold and ff_hot, the corners with the
 lowest and the highest kept match code without a package (3 and 11). The search steps were 6.25 fF
 from 0 to 100 fF and 0.0625 nH from 0 to 1 nH. Both ends of each range, and the two ends together,
-were then trimmed at every corner. The table is from `make review-package` on the macro before the LNA
-core was drawn (commit 68c83b1, whose circuits and benches are those of the last CI run on 00855d7).
+were then trimmed at every corner. The table is from `make review-package` at commit 68c83b1, whose
+circuits and benches are those of the CI run on 00855d7.
 
 | Corner | No package | 62.5 fF | 0.125 nH | 62.5 fF and 0.125 nH |
 |---|---|---|---|---|
