@@ -6,14 +6,18 @@ CORNER ?= tt
 
 all: function
 
-function:
+# The drawn leaves and the merged netlists that the benches simulate; included here, after the default
+# goal, so that the rules below see LAYOUTS and MERGED
+include layout/*.mk
+
+function: layout
 	signoff sim $(CONFIG) function --corner $(CORNER)
 
-bench:
+bench: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Trigger on-resistance at the typical and the slow hot corner
-ron:
+ron: layout
 	signoff sim $(CONFIG) trigger_ron --corner tt
 	signoff sim $(CONFIG) trigger_ron --corner ss_hot
 
@@ -106,7 +110,7 @@ YIELD_DIES ?= 500
 YIELD_SEED ?= 1
 YIELD_SOURCES := model/wheat.sv model/wheat_tb.sv $(wildcard benches/model/*.py benches/model/*.sp) \
   benches/tester/trimmed.py benches/tester/session.py $(wildcard benches/parts/*.sp cells/*.sp) models/coil.sp \
-  $(CONFIG) signoff/wheat.limits.toml $(LAYOUTS:%=build/layout/%.gds)
+  $(CONFIG) signoff/wheat.limits.toml $(LAYOUTS:%=build/layout/%.gds) $(MERGED:%=build/extracted/%_merged.spice)
 YIELD_TT_SIM := signoff sim $(CONFIG) model --corner tt --samples $(YIELD_SAMPLE_COUNT) $(YIELD_AT) -j 2 --out $(YIELD)/tt
 YIELD_CORNER_SIM := signoff sim $(CONFIG) model --corner $(YIELD_CORNER_LIST) --samples 0 $(YIELD_AT) -j 2 \
   --out $(YIELD)/corners
@@ -131,5 +135,3 @@ yield: $(YIELD)/tt.stamp $(YIELD)/corners.stamp
 
 clean:
 	rm -rf build
-
-include layout/*.mk

@@ -1,6 +1,9 @@
 PYTHON_EXE ?= python3
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := trigger trimbank lna control biasdac
+# Magic writes one device a finger, and the LNA's benches ran about 15 times longer on that. signoff
+# takes these netlists instead, with each schematic transistor once and all of Magic's wiring.
+MERGED := lna biasdac
 
 # Included ahead of the top's first rule, this file would take over the default goal, so it
 # hands the choice back at its end.
@@ -8,7 +11,7 @@ layout_default_goal := $(.DEFAULT_GOAL)
 
 .PHONY: layout pictures
 
-layout: $(LAYOUTS:%=build/layout/%.gds)
+layout: $(LAYOUTS:%=build/layout/%.gds) $(MERGED:%=build/extracted/%_merged.spice)
 
 check: layout
 
@@ -21,20 +24,15 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/resistor_layers.py
 	$(PYTHON_EXE) layout/resistor_layers.py $@
 
 # MERGED NETLISTS
-# Magic writes one device a finger, and the LNA's benches ran about 15 times longer on that. signoff
-# takes these netlists instead, with each schematic transistor once and all of Magic's wiring. A
-# hierarchical schematic is flattened under the names that signoff extract gives its nets.
-MERGED := lna biasdac
+# A hierarchical schematic is flattened under the names that signoff extract gives its nets.
 MAGIC_NETLISTS := build/extracted/magic
-
-check: $(MERGED:%=build/extracted/%_merged.spice)
 
 $(MERGED:%=build/extracted/%_merged.spice): build/extracted/%_merged.spice: build/layout/%.gds signoff/%.toml cells/%.sp layout/merge_fingers.py
 	rm -f $(MAGIC_NETLISTS)/$*.spice $@
 	signoff extract signoff/$*.toml $* --to $(MAGIC_NETLISTS)/
 	python3 layout/merge_fingers.py cells/$*.sp $(MAGIC_NETLISTS)/$*.spice --top $* -o $@
 
-pictures: layout
+pictures: $(LAYOUTS:%=build/layout/%.gds)
 	for cell in $(LAYOUTS); do \
 	  klayout -zz -rd gds=build/layout/$$cell.gds -rd png=doc/$${cell}_layout.png -r layout/plot.py || exit 1; \
 	done
