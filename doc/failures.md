@@ -102,6 +102,9 @@ the figure.
   breakpoints every 8 ps cover the burst alone.
 - **Trimmed bench found no PSP model in the ngspice library.** libngspice does not read the start-up
   file that signoff writes for the decks. The bench sends its lines as commands before it loads the deck.
+- **`make` failed in a fresh clone.** The function target ran the macro with no drawn leaves, since
+  only `make check` built the GDS and the merged netlists. The layout target now brings both, and
+  every target that simulates the macro depends on it.
 
 ## Bias DAC
 
