@@ -316,7 +316,8 @@ en, lg and tx_en are driven at vdd level, like the code pins.
 - The trim keeps a code spare at every corner only for up to 0.125 nH of series inductance between the
   package pin and the pad (`make review-package`, run before the LNA core was drawn). A bond wire of
   0.5 nH is beyond that. On the drawn macro the ss_cold die keeps match code 0, the end of the bank, with
-  50 fF and with 62.5 fF of added pin capacitance, so no code is spare there; S11 still meets its limit.
+  50 fF and with 62.5 fF of added pin capacitance, so no code is spare there; S11 still meets its limit
+  (bench package at ss_cold on commit bdb0a01, see `doc/review_runs.md`).
 - From power-down, the PA must wait 5 us after tx_en rises before it starts a burst. The bank's bias
   lines start only once the hold's half supply passes the PMOS threshold of their inverters, and at match
   code 0 they are within 10 mV of their final value 3.31 us at most (ss_cold) after tx_en (bench

@@ -133,7 +133,8 @@ A few rules follow from these conditions.
   corner for 0 to 0.125 nH between the package pin and the pad (`make review-package` on the macro
   before the LNA core was drawn, both ends run at every corner). On the drawn macro the ss_cold die
   keeps match code 0, the end of the bank, with 50 fF and with 62.5 fF of added pin capacitance, so no
-  code is spare there; S11 still meets its limit. A bond wire of about 0.5 nH lies far beyond that range
+  code is spare there; S11 still meets its limit (bench package at ss_cold on commit bdb0a01, in
+  `doc/review_runs.md`). A bond wire of about 0.5 nH lies far beyond that range
   (an earlier run, before the modes, kept code 15 at ff_hot with 0.5 nH), so the macro needs a bump or
   a similar short path.
 - From power-down, transmit starts with tx_en, which turns the bank's hold on. The half supply rises with

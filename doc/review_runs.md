@@ -121,7 +121,8 @@ the corner's own supply and temperature.
 - On that macro, pin capacitance from 0 to 62.5 fF kept a spare code, set by ss_cold at code 1. The
   search's next step was beyond the bank there. On the drawn macro the ss_cold die keeps match code 0,
   the end of the bank, with 50 fF and with 62.5 fF of added pin capacitance, so no code is spare there;
-  S11 still meets its limit.
+  S11 still meets its limit (`signoff sim benches/review/runs.toml package --corner ss_cold --samples 0
+  --at c_pin=0,50e-15,62.5e-15 --at l_package=0` on commit bdb0a01, which keeps code 3 without them).
 - Series inductance from 0 to 0.125 nH keeps a spare code, set by ff_hot at code 14. The range does not
   reach a bond wire of about 0.5 nH.
 - The kept match code falls by one code per 16 to 31 fF of pin capacitance and rises by one code per
