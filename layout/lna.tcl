@@ -119,13 +119,15 @@ foreach side {-1 1} {
 }
 
 # CASCODE STRAP
-# Metal1 breaks around the replica's ring, and Metal2 runs over it.
+# Metal1 breaks around the replica's ring, and Metal2 runs over it. The Metal2 strap and the bars
+# on both sides are all wider than 0.39 um and run side by side for the whole row, so it keeps
+# within 5 nm of the Metal1 strap to leave them 0.24 um apart.
 set strap_end [expr {$block_outer - 0.065}]
 foreach {x1 x2} [list -$strap_end [expr {$replica_ring - 0.43}] [expr {$replica_ring_east + 0.43}] $strap_end] {
     rect m1 $x1 $strap_low $x2 $strap_high
     rect via1 [expr {$x1 + 0.1}] [expr {$strap_low + 0.05}] [expr {$x2 - 0.1}] [expr {$strap_high - 0.05}]
 }
-rect m2 -$strap_end [expr {$strap_low - 0.035}] $strap_end [expr {$strap_high + 0.035}]
+rect m2 -$strap_end [expr {$strap_low - 0.005}] $strap_end [expr {$strap_high + 0.005}]
 
 # BARS OVER THE ROWS
 # A Metal2 bar picks up the generator's Via1 strips, and cuts fill the overlaps above it.

@@ -318,7 +318,9 @@ for {set bit 0} {$bit < 4} {incr bit} {
     foreach x [list $pmos_x $nmos_x] {
         rect m1 [expr {$x - 0.13}] [expr {$y - 0.75}] [expr {$x + 0.13}] [expr {$y - 0.39}]
     }
-    rect m1 [expr {$pmos_x - 0.13}] [expr {$y + 0.39}] [expr {$nmos_x + 0.13}] [expr {$y + 0.55}]
+    # The gate bar sits 30 nm above the contacts' lower edge: the drain strip below is wider than
+    # 0.3 um for 1.62 um, and the two stay 0.24 um apart, 0.22 um at the via's pad.
+    rect m1 [expr {$pmos_x - 0.13}] [expr {$y + 0.42}] [expr {$nmos_x + 0.13}] [expr {$y + 0.58}]
     rect m1 [expr {$pmos_x + 0.19}] [expr {$y - 0.18}] [expr {$nmos_x - 0.19}] [expr {$y + 0.18}]
     set middle [expr {($pmos_x + $nmos_x) / 2.0}]
     via_stack 1 2 $middle [expr {$y + 0.65}]
