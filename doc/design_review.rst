@@ -443,7 +443,7 @@ named in the README.
        against 2 minutes on the merged one, both on a loaded machine.
      - serious (CI time)
      - The macro simulates the merged netlist of ``layout/merge_fingers.py``: every schematic transistor
-       once, with its drawn width, finger count and summed junctions, and all of Magic's 870 fF of wiring.
+       once, with its drawn width, finger count and summed junctions, and all of Magic's wiring capacitance.
      - ``make review-fingers`` at commit f9d2f88, and every wheat bench in run CI.
    * - 2
      - The two netlists disagree on the input. At tt the merged netlist keeps match code 6 and gives

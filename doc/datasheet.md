@@ -597,9 +597,9 @@ the macro simulates that netlist. At the five corners without mismatch the large
 step, at ss_cold, where the supply leaves the PMOS mirror least headroom over the replica's voltage
 (`signoff run signoff/biasdac.toml` on commit 93b7e9e).
 
-The LNA core's extraction holds 870 fF of wiring capacitance: 88 fF on g (45 fF to vss, 33 fF to
-source), 372 fF on the cascode node, 141 fF on drain, 131 fF on source and 12 fF on out (`signoff
-extract signoff/lna.toml lna` on commit 47400a0, each coupling counted on both nets). With wire
+The LNA core's extraction holds 857 fF of wiring capacitance: 88 fF on g (45 fF to vss, 33 fF to
+source), 359 fF on the cascode node, 138 fF on drain, 128 fF on source and 12 fF on out (`signoff
+extract signoff/lna.toml lna` on commit 40d96e7, each coupling counted on both nets). With wire
 resistance, g reaches each M1 cell's gates through 4.80 Ohm and a cell's sources reach the source port
 through 2.17 to 2.30 Ohm (`make review-lna-rc` on commit 0c059ec).
 

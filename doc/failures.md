@@ -157,6 +157,10 @@ the figure.
   trim kept code 0 at four corners. The bank's fixed part went from seven units to one, and the array is
   redrawn with eight columns. The deepest S11 at 2.44 GHz at tt is at code 7 again (two fixed units left
   it at code 5).
+- **Gate bars too close to the drain strips (M1.e).** The Metal1 gate bar of each bias line's inverter
+  stood 0.21 um above a 0.36 um drain strip over 1.62 um, where 0.22 um is needed. The via's pad splits
+  the strip's edge into two 0.61 um pieces, shorter than the rule's 1.0 um run, so the kit's deck passed
+  it. The bar now sits 30 nm higher.
 
 ## Control and power-down
 
@@ -254,6 +258,10 @@ the figure.
 - **A planted fault in the schematic no longer reached the macro.** rb_tenfold lengthened RB in
   cells/lna.sp only, while the macro now simulates the netlist extracted from the layout. The patch now
   lengthens RB in both, and the fault's build makes the layout and the merged netlist again.
+- **Wide Metal2 too close along the row (M2.e).** The cascode strap's Metal2, 0.67 um wide, stood
+  0.21 um from the source and drain bars on both sides over the whole row, where lines wider than
+  0.39 um need 0.24 um. The kit's KLayout deck passed it. The strap now keeps within 5 nm of its
+  Metal1 and stands 0.24 um from both bars.
 
 ## Drawn bias DAC and control leaf
 
